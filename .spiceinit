@@ -1,0 +1,4 @@
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa

@@ -1,0 +1,141 @@
+detector block bench
+* ------------------------------------------------------------------------------
+* detector.sp    detector output, step, settling, ripple and current
+* ------------------------------------------------------------------------------
+
+.include build/dev/header_tt.spice
+.include cells/parray_up.spice
+.include cells/strongarm.spice
+.include cells/detector.spice
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+* amp is the peak of each side, half the differential peak. The step adds 3.5%
+* from step_at, which lies on a whole carrier period so the two tones add in phase.
+.param amp      = 8m
+.param step_at  = 125n
+.param enable   = {vdd}
+
+vdd    vdd   0     {vdd}
+vmeas  vdd   vdet  0
+ven    en    0     {enable}
+
+* zq at mid code
+vzq0   zq0   0     0
+vzq1   zq1   0     0
+vzq2   zq2   0     0
+vzq3   zq3   0     0
+vzq4   zq4   0     {vdd}
+
+* nb from one unit device at 50 uA
+ibias  vdd   nb    50u
+xmb    nb    nb    0  0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* open-drain output: 2 mA a side into 50 ohm to vdd, tone as a drain current
+rlp    vdd   inp   50
+rln    vdd   inn   50
+idcp   inp   0     dc 2m
+idcn   inn   0     dc 2m
+itonep inp   0     dc 0 sin(0 {amp/50} 4e9 0 0 0)
+itonen inn   0     dc 0 sin(0 {-amp/50} 4e9 0 0 0)
+istepp inp   0     dc 0 sin(0 {0.035*amp/50} 4e9 {step_at} 0 0)
+istepn inn   0     dc 0 sin(0 {-0.035*amp/50} 4e9 {step_at} 0 0)
+
+xdut   vdet  0  inp inn en nb det detref zq0 zq1 zq2 zq3 zq4 detector
+
+* ------------------------------------------------------------------------------
+* Trim comparator load
+* ------------------------------------------------------------------------------
+* 50 MHz strobe; rising edges at 1 ns + k * 20 ns
+vclk   clks  0     pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+rclk   clks  clk   50
+vrefp  refp  0     0.65
+vrefn  refn  0     0.62
+xcmp   clk   det  detref refp refn outp outn vdd 0 strongarm
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* No tone
+* ------------------------------------------------------------------------------
+alterparam amp=0
+reset
+tran 2p 41n 0 2p
+let diff = v(det) - v(detref)
+meas tran quiet_offset avg diff from=21n to=41n
+let offset_mv = quiet_offset * 1e3
+echo "offset_mv = $&offset_mv"
+
+* ------------------------------------------------------------------------------
+* Tone with a 3.5% step
+* ------------------------------------------------------------------------------
+alterparam amp=8m
+reset
+tran 2p 262n 0 2p
+let diff = v(det) - v(detref)
+meas tran tone_level avg diff from=101n to=121n
+meas tran tone_supply avg i(vmeas) from=101n to=121n
+meas tran tone_ripple pp v(det) from=257n to=260.5n
+
+* decision instants, 1 ns before each strobe edge
+meas tran s100 find diff at=100n
+meas tran s120 find diff at=120n
+meas tran s140 find diff at=140n
+meas tran s160 find diff at=160n
+meas tran s180 find diff at=180n
+meas tran s200 find diff at=200n
+meas tran s220 find diff at=220n
+meas tran s240 find diff at=240n
+meas tran s260 find diff at=260n
+let tone_final = (s220 + s240 + s260) / 3
+let pre_step = (s100 + s120) / 2
+
+* settled from the sample after the last one off by more than 0.5 mV
+let settled_at = 140n
+if abs(s140 - tone_final) > 0.5m
+  let settled_at = 160n
+end
+if abs(s160 - tone_final) > 0.5m
+  let settled_at = 180n
+end
+if abs(s180 - tone_final) > 0.5m
+  let settled_at = 200n
+end
+if abs(s200 - tone_final) > 0.5m
+  let settled_at = 220n
+end
+if abs(s220 - tone_final) > 0.5m
+  let settled_at = 240n
+end
+if abs(s240 - tone_final) > 0.5m
+  let settled_at = 260n
+end
+if abs(s260 - tone_final) > 0.5m
+  let settled_at = 262n
+end
+
+let det_mv = tone_level * 1e3
+let step_mv = (tone_final - pre_step) * 1e3
+let settle_ns = (settled_at - 125n) * 1e9
+let ripple_mv = tone_ripple * 1e3
+let current_ma = tone_supply * 1e3
+echo "det_mv = $&det_mv"
+echo "step_mv = $&step_mv"
+echo "settle_ns = $&settle_ns"
+echo "ripple_mv = $&ripple_mv"
+echo "current_ma = $&current_ma"
+
+* ------------------------------------------------------------------------------
+* Enable low
+* ------------------------------------------------------------------------------
+alterparam enable=0
+reset
+tran 2p 41n 0 2p
+meas tran off_supply avg i(vmeas) from=21n to=41n
+let off_current_ma = off_supply * 1e3
+echo "off_current_ma = $&off_current_ma"
+.endc
+
+.end

@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------------------
+* controls.spice    static codes, tap enables, DAC bits and strobes
+* ------------------------------------------------------------------------------
+* Calibration codes sit at 16, the typical-corner result of the start-up
+* searches. Every other control starts low; a bench raises them with alter.
+
+vhi   hi    0 {vdd}
+vzq0   zq0   0  0
+vzq1   zq1   0  0
+vzq2   zq2   0  0
+vzq3   zq3   0  0
+vzq4   zq4   hi 0
+vlq0   lq0   0  0
+vlq1   lq1   0  0
+vlq2   lq2   0  0
+vlq3   lq3   0  0
+vlq4   lq4   hi 0
+vlqf0   lqf0   0  0
+vlqf1   lqf1   0  0
+vlqf2   lqf2   0  0
+vlqf3   lqf3   0  0
+vlqf4   lqf4   hi 0
+vlqr0   lqr0   0  0
+vlqr1   lqr1   0  0
+vlqr2   lqr2   0  0
+vlqr3   lqr3   0  0
+vlqr4   lqr4   hi 0
+ven0  en0   0 0
+ven1  en1   0 0
+ven2  en2   0 0
+ven3  en3   0 0
+ven4  en4   0 0
+ven5  en5   0 0
+ven6  en6   0 0
+ven7  en7   0 0
+vd0   d0   0 0
+vd1   d1   0 0
+vd2   d2   0 0
+vd3   d3   0 0
+vd4   d4   0 0
+vd5   d5   0 0
+vd6   d6   0 0
+vd7   d7   0 0
+vd8   d8   0 0
+vd9   d9   0 0
+vd10  d10  0 0
+vd11  d11  0 0
+vd12  d12  0 0
+vd13  d13  0 0
+vd14  d14  0 0
+vd15  d15  0 0
+vd16  d16  0 0
+vd17  d17  0 0
+vd18  d18  0 0
+vd19  d19  0 0
+vd20  d20  0 0
+vd21  d21  0 0
+vd22  d22  0 0
+vd23  d23  0 0
+vd24  d24  0 0
+vd25  d25  0 0
+vd26  d26  0 0
+vd27  d27  0 0
+vd28  d28  0 0
+vd29  d29  0 0
+vd30  d30  0 0
+vd31  d31  0 0
+vdeten det_en 0 0
+vcalm cal_mode 0 0
+vcalc cal_clk 0 0
+vtrmc trim_clk 0 0
+vclk  clk 0 0

@@ -1,0 +1,109 @@
+trim: start-up calibration and the tap 7 search with the controller in the loop
+* ------------------------------------------------------------------------------
+* trim.sp    power-up, calibration and tap 7 trim on transistors
+* ------------------------------------------------------------------------------
+* The supply ramps in 10 ns and the bench holds rst_n low until 100 ns. The
+* 4 GHz bench tone, 100 mV peak EMF behind 50 ohm (-16 dBm available), starts
+* at 1.0 us, after the zq and lq searches. The bench reference level
+* ref_p - ref_n is the detector output for that tone at the trim target.
+* After the search on tap 7 the code probe steps the held code until the
+* comparator's majority changes; code_error is |F - (T - 1)|, and a run that
+* ends with fault high or without a probe result fails with code_error = 99.
+* gain_db is the transducer gain on tap 7 at code F over the last 40 ns.
+
+.include cells/tap_array.spice
+.include cells/tsuru_tap_core.spice
+.include cells/tsuru_tap.spice
+
+.param ref_mv = 52
+
+* ------------------------------------------------------------------------------
+* Supply, reset, clock and static inputs
+* ------------------------------------------------------------------------------
+vdd   vdd     0 pwl(0 0 10n {vdd})
+vrst  rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
+rrst  rst_src rst_n 100
+vclk  clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk  clk_src clk 50
+ven   en_src  0 pwl(0 0 10n {vdd})
+ren   en_src  en 100
+rsel0 en sel0 100
+rsel1 en sel1 100
+rsel2 en sel2 100
+rprb  en probe_en 100
+
+* ------------------------------------------------------------------------------
+* Board
+* ------------------------------------------------------------------------------
+* bench tone generator, off until 1.0 us
+vsrc  src   0 sin(0 0.1 4e9 1u)
+rsrc  src   rf_in 50
+rlp   out_p vdd 50
+rln   out_n vdd 50
+rext  rext  0 1k
+vrefn ref_n 0 0.8
+vrefp ref_p 0 {0.8 + ref_mv/1000}
+
+xtop  rf_in out_p out_n ref_p ref_n rext clk rst_n en sel0 sel1 sel2
++     done fault probe_en probe_done found0 found1 found2 found3
++     threshold0 threshold1 threshold2 threshold3 threshold4 vdd 0 tsuru_tap
+
+.control
+set num_threads=1
+* the top cell reads the compiled controller from ./cosim
+shell ln -sfn $ROOT/build/cosim cosim
+shell date +%s > trim_start.txt
+
+tran 20p 3.2u 0 20p
+
+shell date +%s > trim_end.txt
+
+* ------------------------------------------------------------------------------
+* Controller results
+* ------------------------------------------------------------------------------
+let half = 0.9
+meas tran v_done     find v(done)       at=3.15u
+meas tran v_fault    find v(fault)      at=3.15u
+meas tran v_pdone    find v(probe_done) at=3.15u
+let found = 0
+let threshold = 0
+foreach i 0 1 2 3
+  meas tran v_bit find v(found$i) at=3.15u
+  let found = found + (v_bit > half)*2^$i
+end
+foreach i 0 1 2 3 4
+  meas tran v_bit find v(threshold$i) at=3.15u
+  let threshold = threshold + (v_bit > half)*2^$i
+end
+let zq = 0
+let lq = 0
+foreach i 0 1 2 3 4
+  meas tran v_bit find v(xtop.zq$i) at=3.15u
+  let zq = zq + (v_bit > half)*2^$i
+  meas tran v_bit find v(xtop.lq$i) at=3.15u
+  let lq = lq + (v_bit > half)*2^$i
+end
+echo calibration codes zq $&zq lq $&lq, tap 7 found $&found threshold $&threshold
+echo done $&v_done fault $&v_fault probe_done $&v_pdone
+
+* the trim phase must not start before the tone
+meas tran t_trim when v(xtop.phase2)=0.9 rise=1
+echo trim phase starts at $&t_trim
+
+if (v_pdone > half) & (v_fault < half) & (t_trim > 1.0u)
+  let code_error = abs(found - (threshold - 1))
+else
+  let code_error = 99
+end
+echo code_error = $&code_error
+
+* ------------------------------------------------------------------------------
+* Gain at the trimmed code
+* ------------------------------------------------------------------------------
+let vod = v(out_p) - v(out_n)
+meas tran vod_pp pp vod from=3.16u to=3.2u
+let gain_db = 20*log10(vod_pp/2/0.05) - 3
+echo gain_db = $&gain_db
+.endc
+
+.end

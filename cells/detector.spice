@@ -1,0 +1,103 @@
+* ------------------------------------------------------------------------------
+* detector.spice    preamp, doubling envelope detector and replica
+* ------------------------------------------------------------------------------
+* Each follower's hold capacitor returns to the opposite preamp output, so the
+* follower rectifies the whole differential swing. The two hold nodes carry
+* opposite RF, which cancels where they are averaged into det.
+
+.subckt detector vdd vss inp inn en nb det detref zq0 zq1 zq2 zq3 zq4
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+xenp   enb  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic
+xenn   enb  en   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static logic
+xtgn   nb   en   ntg  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes no DC current
+xtgp   nb   enb  ntg  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes no DC current
+xrtg   ntg  ntail vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, keeps tail ripple off nb
+xctg   ntail vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, 10 ns with xrtg
+xoff   ntail enb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tails off
+
+* ------------------------------------------------------------------------------
+* Gate bias
+* ------------------------------------------------------------------------------
+xrd1   vdd  vbd  vss sky130_fd_pr__res_high_po w=0.35 l=47.5 $ string of 180 kohm, 10 uA
+xrd2   vbd  vb   vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ follower gates at 0.75 vdd
+xrd3   vb   vss  vss sky130_fd_pr__res_high_po w=0.35 l=122.9 $ pair gates at 0.64 vdd
+xcbd   vbd  vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF decoupling
+xcb    vb   vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF decoupling
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+xc1p   inp  g1p  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1500 fF against about 80 fF of input
+xc1n   inn  g1n  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ matched to xc1p
+xr1p   vb   g1p  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, corner far below the band
+xr1n   vb   g1n  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr1p
+xm1p   o1n  g1p  t1   vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 $ wide, since its gate sits on a 50 ohm node
+xm1n   o1p  g1n  t1   vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 $ matched to xm1p
+xt1    t1   ntail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 20 bias units, 1 mA
+xl1p   o1p  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
+xl1n   o1n  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+* AC coupling keeps the first stage's offset out of the detector
+xc2p   o1p  g2p  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1000 fF against about 40 fF of input
+xc2n   o1n  g2n  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ matched to xc2p
+xr2p   vb   g2p  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm
+xr2n   vb   g2n  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr2p
+xm2p   o2n  g2p  t2   vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ small, since it loads the first stage
+xm2n   o2p  g2n  t2   vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ matched to xm2p
+xt2    t2   ntail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 20 bias units, 1 mA
+xl2p   o2p  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
+xl2n   o2n  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
+
+* ------------------------------------------------------------------------------
+* Envelope detector
+* ------------------------------------------------------------------------------
+xc3p   o2p  gdp  sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10 $ 300 fF against a few fF of gate
+xc3n   o2n  gdn  sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10 $ matched to xc3p
+xr3p   vbd  gdp  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm
+xr3n   vbd  gdn  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr3p
+xmdp   vdd  gdp  hp   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at the sink current
+xmdn   vdd  gdn  hn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmdp
+xsdp   hp   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 3.6 uA, sets droop and speed
+xsdn   hn   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xsdp
+xchp   hp   o2n  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, 1.8 mV droop a cycle
+xchn   hn   o2p  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ matched to xchp
+xrap   hp   det  vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 10 kohm, light RF load on the hold node
+xran   hn   det  vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ matched to xrap
+xcd    det  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1000 fF, absorbs the comparator's kickback
+
+* ------------------------------------------------------------------------------
+* Replica detector
+* ------------------------------------------------------------------------------
+xr4p   vbd  grp  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ as xr3p
+xr4n   vbd  grn  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ as xr3n
+xmrp   vdd  grp  hrp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdp
+xmrn   vdd  grn  hrn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdn
+xsrp   hrp  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsdp
+xsrn   hrn  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsdn
+xcrp   hrp  grn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchp
+xcrn   hrn  grp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchn
+xrrp   hrp  detref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ as xrap
+xrrn   hrn  detref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ as xran
+xcr    detref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xcd
+
+* ------------------------------------------------------------------------------
+* Wiring estimate
+* ------------------------------------------------------------------------------
+cwg1p  g1p  vss 2f
+cwg1n  g1n  vss 2f
+cwo1p  o1p  vss 3f
+cwo1n  o1n  vss 3f
+cwo2p  o2p  vss 3f
+cwo2n  o2n  vss 3f
+cwhp   hp   vss 2f
+cwhn   hn   vss 2f
+cwhrp  hrp  vss 2f
+cwhrn  hrn  vss 2f
+
+.ends detector

@@ -1,0 +1,181 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=========================
+tsuru-tap design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed against the requirements before any circuit was drawn,
+and again after a second reading of the plan. The table below lists each
+failing case with its severity, the fix taken, the bench or run that covers it,
+and how far that run has gone. "tt only" means the bench exists and has run at
+the typical corner; the other corners stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Corners run
+   * - R1
+     - MIM moves by +15.8 % and -14.4 % at the extreme corners, so each line's
+       impedance moves by 5 to 7 % and the steps reach 14.4 to 20.3 ps with
+       poly terminations calibrated to 100 ohm alone.
+     - serious
+     - A second calibration, lq, measures the product of poly and MIM against
+       the clock; trim_ctrl derives separate far-end codes for each line from
+       zq and lq through a stated table.
+     - chain (delay_step, delay_ripple); trim prints zq and lq codes
+     - tt only
+   * - R2
+     - The inductor loss makes the line impedance about 100.7 - j5.1 ohm at
+       4 GHz; a plain 100 ohm far end gives steps of 16.7 to 18.7 ps.
+     - serious
+     - term_far is the poly array in series with MIM. The array's own
+       capacitance already gives about -j3 ohm, so the series MIM is 16 pF
+       rather than 8 pF.
+     - chain at tt (delay_step, delay_ripple)
+     - tt only
+   * - R3
+     - Raw poly in the preamp loads and balun drains moved the chain gain
+       against the trim target by -3.1 to +3.5 dB over corners.
+     - serious
+     - Every poly array that sets a gain or an impedance carries the zq code;
+       a search ending at either end code raises fault.
+     - trim code at every corner; model (gain_spread)
+     - tt only; model not built
+   * - R4
+     - Comparator noise at a third of a step leaves 10 to 19 % of trims above
+       0.5 dB of spread.
+     - serious
+     - Each bit is the majority of five strobes; noise is held to a sixth of
+       the smallest step (estimate from .noise).
+     - logic bench majority cases; strongarm block bench noise estimate;
+       model with noise
+     - logic done; model not built
+   * - R5
+     - Nothing told the controller that the bias was up; a fixed wait either
+       raced the bias or stretched the trim run past the time-out.
+     - serious
+     - bias has a bias-good output, the controller waits on it with a
+       64-cycle time-out that raises fault, and the bench holds rst_n until
+       the supply is up.
+     - startup (both ramps); logic bench bias time-out case; trim run time
+     - tt only
+   * - R6
+     - An on tap's output port shows C_x/(1+A0), 3.8 to 7.2 fF, over the 4 fF
+       row.
+     - serious
+     - Steering cascodes of 12 um keep C_x near 40 fF; cascode gates are
+       decoupled locally.
+     - ports (port_cap_change)
+     - tt only
+   * - R7
+     - An off cascode driven straight from logic leaks through its overlap,
+       -32 dB for all eight taps.
+     - serious
+     - Each cascode gate has 0.5 pF of local decoupling and is driven by an
+       inverter supplied from vcas.
+     - chain (isolation)
+     - tt only, schematic
+   * - R8
+     - The cascode-node delay C_x/gm changes with the DAC code and tilts the
+       steps.
+     - serious
+     - C_x is held near 40 fF; the chain bench runs every tap at its trimmed
+       code.
+     - chain at trimmed codes (delay_step); model (model_agreement)
+     - tt only; model not built
+   * - M1
+     - F0 and R0 carry the balun and output stage, far above 42.5 fF.
+     - minor
+     - Accepted; the near ends add a common pole and second-order echoes.
+     - chain at tt shows it in the group delay of tap 0
+     - tt only
+   * - M2
+     - rst_n released without synchronisation.
+     - minor
+     - Two-flop reset synchroniser.
+     - logic reset test
+     - done
+   * - M3
+     - sel has no all-off code.
+     - minor
+     - The en input turns every tap off once done is high.
+     - chain all-off case; logic bench
+     - tt only
+   * - M4
+     - A missing tone, an out-of-range reference or an open rext drives the
+       codes to an end with no warning.
+     - minor
+     - fault rises on an end code or on a bias time-out.
+     - logic bench cases
+     - done
+   * - M5
+     - A truncating 4-bit zq search leaves 2.6 % error.
+     - minor
+     - 5-bit zq and lq searches; the zq replica carries half an LSB so the
+       search rounds.
+     - trim prints both codes
+     - tt only
+   * - M6
+     - The DAC's largest step was 0.42 dB with gm growing as I^0.63.
+     - minor
+     - Full scale about twice the base with binary LSB units.
+     - model (gain_spread)
+     - model not built
+   * - S1
+     - One lq code drove both lines' far ends, although each line has its own
+       MIM share and the poly error must come out of the lq result.
+     - serious
+     - trim_ctrl computes lqf and lqr from zq and lq with the shares of each
+       line, in a table checked at all 1024 code pairs by the logic bench.
+     - logic bench table case; chain and trim at crossed corners
+     - logic done; crossed corners not run
+   * - S2
+     - The chain bench loads typical calibration codes, so no delay row sees
+       what cal_ref and the searches really find.
+     - serious
+     - None yet. The trim bench prints the codes it finds; the chain bench
+       still uses the typical result.
+     - chain with codes from the trim run
+     - open (pending list)
+   * - S3
+     - Rows required on extracted transistors can pass on the schematic
+       array.
+     - serious
+     - tap_array gets a layout and a configuration of kind analog, and the
+       chain and trim benches run on its extraction.
+     - layout, LVS, extracted chain and trim
+     - not built (pending list)
+   * - S4
+     - Detector and comparator offset can use up the DAC range, and the model
+       omits it.
+     - serious
+     - None yet; offset cancellation before the tap searches is planned.
+     - model with offset samples
+     - open (pending list)
+   * - S5
+     - Reading the comparator at the found code and the next cannot measure a
+       code error above one LSB, and a clamped threshold hides a fault.
+     - serious
+     - The bench's code probe steps the held code until the majority changes
+       and reports the full distance; a fault or a missing result fails the
+       run.
+     - probe bench in Icarus; trim (function)
+     - tt only
+   * - S6
+     - The effect of en low during start-up was undefined.
+     - minor
+     - en and sel are ignored until done; afterwards en low turns every tap
+       off.
+     - logic bench en-low case
+     - done

@@ -1,0 +1,165 @@
+// ------------------------------------------------------------------------------
+// tb_probe.sv    code_probe against a comparator of known threshold
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_probe;
+
+    localparam int MAX_CYCLES = 400;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       enable = 1'b0;
+    logic [2:0] ctrl_phase = 3'd0;
+    logic [2:0] ctrl_tap = 3'd7;
+    logic [3:0] ctrl_code = 4'd0;
+    logic       cmp_trim = 1'b0;
+
+    logic       hold;
+    logic [3:0] code;
+    logic       strobe;
+    logic       det_en;
+    logic [3:0] found;
+    logic [4:0] threshold;
+    logic       done;
+
+    int failures = 0;
+    int level = 0;              // comparator reads above at code >= level
+    int flip_pattern = 0;       // bit i flips the i-th strobe of each read
+    int strobe_count = 0;
+    int reads = 0;
+    int lost_override = 0;
+
+    always #10 clk = !clk;
+
+    code_probe dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .ctrl_phase (ctrl_phase),
+        .ctrl_tap   (ctrl_tap),
+        .ctrl_code  (ctrl_code),
+        .cmp_trim   (cmp_trim),
+        .hold       (hold),
+        .code       (code),
+        .strobe     (strobe),
+        .det_en     (det_en),
+        .found      (found),
+        .threshold  (threshold),
+        .done       (done)
+    );
+
+    // ------------------------------------------------------------------------
+    // Comparator stand-in
+    // ------------------------------------------------------------------------
+
+    // Decides on the strobe's rising edge and holds, as the latch does
+    always @(posedge strobe) begin
+        cmp_trim <= ((int'(code) >= level) ? 1'b1 : 1'b0) ^ flip_pattern[strobe_count % 5];
+        strobe_count <= strobe_count + 1;
+        if (strobe_count % 5 == 0)
+            reads <= reads + 1;
+    end
+
+    // Tap 7 stays overridden from the hand-over to the end
+    always @(posedge clk)
+        if (enable && ctrl_tap == 3'd6 && !hold)
+            lost_override <= lost_override + 1;
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    task automatic check(input string name, input string what, input int got, input int expected);
+        if (got != expected) begin
+            failures++;
+            $display("FAIL %s: %s = %0d, expected %0d", name, what, got, expected);
+        end
+    endtask
+
+    task automatic run_case(input string name, input int start_code, input int start_level,
+                            input int pattern, input int expected_threshold, input int expected_reads);
+        int cycles;
+
+        rst_n        = 1'b0;
+        enable       = 1'b1;
+        ctrl_phase   = 3'd4;
+        ctrl_tap     = 3'd7;
+        ctrl_code    = 4'(start_code);
+        level        = start_level;
+        flip_pattern = pattern;
+        strobe_count = 0;
+        reads        = 0;
+        lost_override = 0;
+        repeat (3) @(posedge clk);
+        #3 rst_n = 1'b1;
+        repeat (5) @(posedge clk);
+        check(name, "hold before hand-over", int'(hold), 0);
+
+        // controller moves on to tap 6
+        #3 ctrl_tap = 3'd6;
+        #1 check(name, "hold at hand-over", int'(hold), 1);
+        check(name, "code at hand-over", int'(code), start_code);
+
+        cycles = 0;
+        while (!done && cycles < MAX_CYCLES) begin
+            @(posedge clk);
+            cycles++;
+            if (!done && !det_en) begin
+                failures++;
+                $display("FAIL %s: det_en low while stepping", name);
+            end
+        end
+
+        check(name, "probe_done", int'(done), 1);
+        check(name, "found", int'(found), start_code);
+        check(name, "threshold", int'(threshold), expected_threshold);
+        check(name, "reads", reads, expected_reads);
+        check(name, "strobes", strobe_count, 5 * expected_reads);
+        check(name, "hold after done", int'(hold), 1);
+        check(name, "override lost", lost_override, 0);
+        repeat (2) @(posedge clk);
+        check(name, "code after done", int'(code), start_code);
+        check(name, "det_en after done", int'(det_en), 0);
+        check(name, "strobe after done", int'(strobe), 0);
+    endtask
+
+    initial begin
+        // found code one below the threshold
+        run_case("adjacent",          9, 10, 5'b00000, 10, 2);
+        // found code below the threshold, in both orders of the pair (4, 9)
+        run_case("below_by_five",     4,  9, 5'b00000,  9, 6);
+        run_case("above_by_five",     9,  4, 5'b00000,  4, 7);
+        // stepping down from a found code above the threshold
+        run_case("step_down",        11,  8, 5'b00000,  8, 5);
+        // nothing reads above up to 15
+        run_case("beyond_15",        12, 20, 5'b00000, 16, 4);
+        run_case("found_15",         15, 16, 5'b00000, 16, 1);
+        // everything reads above down to 0
+        run_case("all_above",         3,  0, 5'b00000,  0, 4);
+        // two flips in every read leave the majority alone
+        run_case("two_flips_up",      6,  8, 5'b10010,  8, 3);
+        run_case("two_flips_down",    8,  6, 5'b01100,  6, 4);
+
+        // disabled probe keeps out of the way
+        rst_n      = 1'b0;
+        enable     = 1'b0;
+        ctrl_tap   = 3'd7;
+        ctrl_code  = 4'd5;
+        repeat (3) @(posedge clk);
+        #3 rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        #3 ctrl_tap = 3'd6;
+        repeat (60) @(posedge clk);
+        check("disabled", "hold", int'(hold), 0);
+        check("disabled", "probe_done", int'(done), 0);
+        check("disabled", "code", int'(code), 5);
+
+        $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "tb_probe failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,311 @@
+// ------------------------------------------------------------------------------
+// trim_ctrl.sv    start-up calibration and tap trim controller
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module trim_ctrl #(
+    parameter int SHARE_FWD = 590,   // forward line MIM share of node capacitance, per mille
+    parameter int SHARE_RET = 850    // return line MIM share of node capacitance, per mille
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [2:0]  sel,
+    input  logic        bias_good,
+    input  logic        cmp_cal,
+    input  logic        cmp_trim,
+    output logic [4:0]  zq,
+    output logic [4:0]  lq,
+    output logic [4:0]  lqf,
+    output logic [4:0]  lqr,
+    output logic [7:0]  tap_en,
+    output logic [31:0] dac,
+    output logic        cal_mode,
+    output logic        cal_clk,
+    output logic        trim_clk,
+    output logic        det_en,
+    output logic        done,
+    output logic        fault,
+    output logic [2:0]  phase,
+    output logic [2:0]  tap
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [2:0] PH_RESET = 3'd0;
+    localparam logic [2:0] PH_BIAS  = 3'd1;
+    localparam logic [2:0] PH_ZQ    = 3'd2;
+    localparam logic [2:0] PH_LQ    = 3'd3;
+    localparam logic [2:0] PH_TRIM  = 3'd4;
+    localparam logic [2:0] PH_READY = 3'd5;
+
+    localparam logic [5:0] BIAS_TIMEOUT = 6'd63;  // last of 64 wait cycles
+    localparam logic [3:0] CAL_STROBE   = 4'd3;   // three settle cycles, then cal_clk
+    localparam logic [3:0] CAL_LOAD     = 4'd4;   // extra lq cycle that loads the far-end codes
+    localparam logic [3:0] TRIM_FIRST   = 4'd4;   // four detector cycles, then trim_clk
+    localparam logic [3:0] TRIM_LAST    = 4'd12;  // fifth strobe high
+    localparam logic [4:0] CODE_MID     = 5'd16;
+    localparam logic [3:0] DAC_MID      = 4'd8;
+
+    // ------------------------------------------------------------------------
+    // Far-end code table
+    // ------------------------------------------------------------------------
+
+    // Array conductance is (810 + 12*n)/1000 of nominal. The far-end code is the
+    // nearest n to sqrt(1 + s*(g(lq)*g(zq) - 1))/g(zq), found by counting the
+    // half-code boundaries (804 + 12*k)/1000 that lie at or below it. Squaring
+    // both sides keeps the test in exact integer arithmetic.
+    function automatic logic [4:0] far_code(input int zq_code, input int lq_code, input int share);
+        logic signed [63:0] g_zq, g_lq, bound, limit;
+        logic [4:0]         code;
+        g_zq  = 64'(810 + 12 * zq_code);
+        g_lq  = 64'(810 + 12 * lq_code);
+        limit = 64'sd1_000_000_000_000 + 64'(share) * 64'sd1000 * (g_lq * g_zq - 64'sd1_000_000);
+        code  = 5'd0;
+        for (int k = 1; k < 32; k++) begin
+            bound = 64'(804 + 12 * k) * g_zq;
+            if (bound * bound <= limit)
+                code = 5'(k);
+        end
+        return code;
+    endfunction
+
+    // Each entry is a constant, so synthesis sees two 1024-word ROMs
+    logic [4:0] far_fwd [1024];
+    logic [4:0] far_ret [1024];
+
+    for (genvar i = 0; i < 1024; i++) begin : g_far
+        localparam logic [4:0] FWD = far_code(i / 32, i % 32, SHARE_FWD);
+        localparam logic [4:0] RET = far_code(i / 32, i % 32, SHARE_RET);
+        assign far_fwd[i] = FWD;
+        assign far_ret[i] = RET;
+    end
+
+    // ------------------------------------------------------------------------
+    // Synchronisers
+    // ------------------------------------------------------------------------
+
+    logic [1:0] rst_sync;
+    logic       rst_core_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rst_sync <= 2'b00;
+        else
+            rst_sync <= {rst_sync[0], 1'b1};
+    end
+
+    assign rst_core_n = rst_sync[1];
+
+    // Each sel bit is synchronised on its own, so a change of sel can show a
+    // mixed code for one cycle. sel is meant to be set while en is low.
+    logic [1:0] bias_sync;
+    logic [1:0] en_sync;
+    logic [2:0] sel_meta;
+    logic [2:0] sel_sync;
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            bias_sync <= 2'b00;
+            en_sync   <= 2'b00;
+            sel_meta  <= 3'd0;
+            sel_sync  <= 3'd0;
+        end else begin
+            bias_sync <= {bias_sync[0], bias_good};
+            en_sync   <= {en_sync[0], en};
+            sel_meta  <= sel;
+            sel_sync  <= sel_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Search datapath
+    // ------------------------------------------------------------------------
+
+    logic [2:0] bit_index;
+    logic [3:0] step;
+    logic [2:0] ones;
+    logic [5:0] timer;
+
+    logic [4:0] cal_code;
+    logic [4:0] cal_result;
+    logic [3:0] tap_code;
+    logic [3:0] tap_result;
+    logic [2:0] strobe_ones;
+    logic       keep_tap_bit;
+
+    // cmp_cal and cmp_trim are read one cycle after this block strobes the
+    // comparator, whose latch then holds them, so they need no synchroniser.
+    assign cal_code = (phase == PH_LQ) ? lq : zq;
+
+    assign cal_result = (cal_code & ~(5'd1 << bit_index)) | (5'(cmp_cal) << bit_index);
+
+    // A bit is kept while at most two of its five strobes read above
+    assign tap_code     = dac[4 * tap +: 4];
+    assign strobe_ones  = ones + 3'(cmp_trim);
+    assign keep_tap_bit = (strobe_ones <= 3'd2);
+
+    assign tap_result = (tap_code & ~(4'd1 << bit_index[1:0])) | (4'(keep_tap_bit) << bit_index[1:0]);
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    // en and sel are ignored until done, so the trim runs even with en held low
+    // from power-up. After done, tap_en follows the synchronised en and sel.
+    // Codes leave reset at mid-scale, which keeps the zq-coded bias resistor
+    // nominal while the bias starts.
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            phase     <= PH_RESET;
+            tap       <= 3'd7;
+            bit_index <= 3'd0;
+            step      <= 4'd0;
+            ones      <= 3'd0;
+            timer     <= 6'd0;
+            zq        <= CODE_MID;
+            lq        <= CODE_MID;
+            lqf       <= CODE_MID;
+            lqr       <= CODE_MID;
+            dac       <= {8{DAC_MID}};
+            tap_en    <= 8'd0;
+            cal_mode  <= 1'b0;
+            cal_clk   <= 1'b0;
+            trim_clk  <= 1'b0;
+            det_en    <= 1'b0;
+            done      <= 1'b0;
+            fault     <= 1'b0;
+        end else begin
+            case (phase)
+
+                PH_RESET: begin
+                    phase <= PH_BIAS;
+                    timer <= 6'd0;
+                end
+
+                // bias-good wait
+                PH_BIAS: begin
+                    if (bias_sync[1]) begin
+                        phase     <= PH_ZQ;
+                        zq        <= 5'b10000;
+                        bit_index <= 3'd4;
+                        step      <= 4'd0;
+                    end else if (timer == BIAS_TIMEOUT) begin
+                        zq    <= CODE_MID;
+                        lq    <= CODE_MID;
+                        lqf   <= CODE_MID;
+                        lqr   <= CODE_MID;
+                        dac   <= {8{DAC_MID}};
+                        fault <= 1'b1;
+                        done  <= 1'b1;
+                        phase <= PH_READY;
+                    end else begin
+                        timer <= timer + 6'd1;
+                    end
+                end
+
+                // zq and lq searches
+                PH_ZQ, PH_LQ: begin
+                    step <= step + 4'd1;
+                    if (step == CAL_STROBE - 4'd1)
+                        cal_clk <= 1'b1;
+
+                    if (step == CAL_STROBE) begin
+                        cal_clk <= 1'b0;
+                        if (bit_index != 3'd0) begin
+                            if (phase == PH_ZQ)
+                                zq <= cal_result | (5'd1 << (bit_index - 3'd1));
+                            else
+                                lq <= cal_result | (5'd1 << (bit_index - 3'd1));
+                            bit_index <= bit_index - 3'd1;
+                            step      <= 4'd0;
+                        end else begin
+                            if (cal_result == 5'd0 || cal_result == 5'd31)
+                                fault <= 1'b1;
+                            if (phase == PH_ZQ) begin
+                                zq        <= cal_result;
+                                lq        <= 5'b10000;
+                                cal_mode  <= 1'b1;
+                                phase     <= PH_LQ;
+                                bit_index <= 3'd4;
+                                step      <= 4'd0;
+                            end else begin
+                                lq <= cal_result;
+                            end
+                        end
+                    end
+
+                    if (phase == PH_LQ && step == CAL_LOAD) begin
+                        lqf        <= far_fwd[{zq, lq}];
+                        lqr        <= far_ret[{zq, lq}];
+                        cal_mode   <= 1'b0;
+                        phase      <= PH_TRIM;
+                        tap        <= 3'd7;
+                        tap_en     <= 8'b1000_0000;
+                        dac[31:28] <= 4'b1000;
+                        det_en     <= 1'b1;
+                        bit_index  <= 3'd3;
+                        step       <= 4'd0;
+                        ones       <= 3'd0;
+                    end
+                end
+
+                // tap searches, tap 7 first
+                PH_TRIM: begin
+                    step <= step + 4'd1;
+
+                    // strobes high on even steps 4 to 12, each sampled as it ends
+                    if (step >= TRIM_FIRST - 4'd1 && step < TRIM_LAST && step[0])
+                        trim_clk <= 1'b1;
+                    if (step >= TRIM_FIRST && step < TRIM_LAST && !step[0]) begin
+                        trim_clk <= 1'b0;
+                        ones     <= strobe_ones;
+                    end
+
+                    if (step == TRIM_LAST) begin
+                        trim_clk <= 1'b0;
+                        ones     <= 3'd0;
+                        step     <= 4'd0;
+                        if (bit_index != 3'd0) begin
+                            dac[4 * tap +: 4] <= tap_result | (4'd1 << (bit_index[1:0] - 2'd1));
+                            bit_index <= bit_index - 3'd1;
+                        end else begin
+                            dac[4 * tap +: 4] <= tap_result;
+                            if (tap_result == 4'd0 || tap_result == 4'd15)
+                                fault <= 1'b1;
+                            if (tap != 3'd0) begin
+                                tap                     <= tap - 3'd1;
+                                tap_en                  <= 8'd1 << (tap - 3'd1);
+                                dac[4 * (tap - 1) +: 4] <= 4'b1000;
+                                bit_index               <= 3'd3;
+                            end else begin
+                                tap_en <= 8'd0;
+                                det_en <= 1'b0;
+                                done   <= 1'b1;
+                                phase  <= PH_READY;
+                            end
+                        end
+                    end
+                end
+
+                // ready
+                PH_READY: begin
+                    cal_clk  <= 1'b0;
+                    trim_clk <= 1'b0;
+                    det_en   <= 1'b0;
+                    done     <= 1'b1;
+                    tap_en   <= en_sync[1] ? (8'd1 << sel_sync) : 8'd0;
+                end
+
+                default: begin
+                    phase <= PH_RESET;
+                end
+
+            endcase
+        end
+    end
+
+endmodule

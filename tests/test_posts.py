@@ -1,0 +1,396 @@
+# ------------------------------------------------------------------------------
+# test_posts.py    known answers and bad inputs for the post scripts
+# ------------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOLS = ROOT / "tools"
+FREQ = np.linspace(3.0e9, 5.0e9, 201)
+CENTER = 3.95e9
+HALF = 0.85e9
+PORTS = ("inp", "inn", "outp", "outn")
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def write_complex(path, freq, h):
+    path.write_text("".join(f" {f:.8e} {z.real:.8e} {z.imag:.8e} \n" for f, z in zip(freq, h)))
+
+
+def write_real(path, t, *vectors):
+    rows = []
+    for index, time in enumerate(t):
+        rows.append("".join(f" {time:.8e} {vector[index]:.8e}" for vector in vectors) + " \n")
+    path.write_text("".join(rows))
+
+
+def run(script, folder, argument=True):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    command = [sys.executable, str(TOOLS / script)]
+    if argument:
+        command.append(str(folder))
+    else:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+MESSAGES = {"missing": "is missing", "empty": "no data", "garbled": "not a number", "truncated": "does not cover",
+            "nan": "not finite", "columns": "columns", "absurd": "not physical", "weak": "under", "cut": "cut",
+            "coarse": "time step", "short": "at least", "no_switch": "is missing", "bad_switch": "one number",
+            "late_switch": "too soon"}
+
+
+def assert_fails(result, damage):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert MESSAGES[damage] in result.stderr
+
+
+def garble(path, line=5, text="4.1e9 0.3 O.2"):
+    lines = path.read_text().splitlines()
+    lines[line] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# chain_post
+# ------------------------------------------------------------------------------
+
+DELAYS = [150e-12 + 17e-12 * tap for tap in range(8)]
+DELAYS[5] += 1.5e-12
+GAINS = [0.18 + 0.01 * tap for tap in range(8)]
+OFF_GAIN = 1e-3
+
+
+def delay_line(gain, delay, freq=FREQ):
+    return gain * np.exp(-2j * math.pi * freq * delay)
+
+
+@pytest.fixture
+def chain(tmp_path):
+    for tap in range(8):
+        write_complex(tmp_path / f"chain_{tap}.dat", FREQ, delay_line(GAINS[tap], DELAYS[tap]))
+    write_complex(tmp_path / "chain_off.dat", FREQ, delay_line(OFF_GAIN, 90e-12))
+    return tmp_path
+
+
+def test_chain_pure_delays(chain):
+    values = figures(run("chain_post.py", chain))
+    steps = [(DELAYS[tap + 1] - DELAYS[tap]) * 1e12 for tap in range(7)]
+    assert values["step_ps"] == pytest.approx(steps, abs=1e-3)
+    assert values["step_ps"][4] == pytest.approx(18.5, abs=1e-3)
+    assert values["step_ps"][5] == pytest.approx(15.5, abs=1e-3)
+    assert values["delay_ps"] == pytest.approx([d * 1e12 for d in DELAYS], abs=1e-3)
+    assert max(values["ripple_ps"]) < 1e-3
+    assert values["gain_db"] == pytest.approx([20 * math.log10(g) + 3 for g in GAINS], abs=1e-4)
+    assert values["isolation_db"] == pytest.approx([20 * math.log10(g / OFF_GAIN) for g in GAINS], abs=1e-4)
+    assert [len(values[name]) for name in ("step_ps", "ripple_ps", "isolation_db", "gain_db", "delay_ps")] \
+        == [7, 8, 8, 8, 8]
+
+    table = (chain / "chain_table.csv").read_text().splitlines()
+    assert table[0] == "tap,delay_ps,gain_db,ripple_ps,isolation_db"
+    assert len(table) == 9
+    row = table[3].split(",")
+    assert row[0] == "2"
+    assert float(row[1]) == pytest.approx(DELAYS[2] * 1e12, abs=1e-3)
+
+
+def test_chain_through_environment(chain):
+    assert figures(run("chain_post.py", chain, argument=False))["step_ps"][0] == pytest.approx(17, abs=1e-3)
+
+
+def ripple_phase(freq, delay, a, b):
+    # phase of tau = delay + a x^2 + b x, x = f - CENTER
+    x = freq - CENTER
+    return -2 * math.pi * (delay * freq + a * x ** 3 / 3 + b * x ** 2 / 2)
+
+
+def test_chain_worst_edges(chain):
+    # tap 1: deviation and isolation worst at the low edge, tap 6: at the high edge
+    a = 2e-12 / HALF ** 2
+    cases = {1: (-1e-12 / HALF, +4.0), 6: (+3e-12 / HALF, -2.0)}
+    for tap, (b, slope_db) in cases.items():
+        gain_db = 20 * math.log10(GAINS[tap]) + slope_db * (FREQ - 4e9) / HALF
+        # a deep dip outside the band must not count as isolation
+        gain_db = np.where((FREQ < 3.05e9) | (FREQ > 4.9e9), gain_db - 30, gain_db)
+        h = 10 ** (gain_db / 20) * np.exp(1j * ripple_phase(FREQ, DELAYS[tap], a, b))
+        write_complex(chain / f"chain_{tap}.dat", FREQ, h)
+    values = figures(run("chain_post.py", chain))
+
+    for tap, (b, slope_db) in cases.items():
+        assert values["ripple_ps"][tap] == pytest.approx((2 / 3 * a * HALF ** 2 + abs(b) * HALF) * 1e12, abs=0.01)
+        low_edge = slope_db * (3.1e9 - 4e9) / HALF
+        high_edge = slope_db * (4.8e9 - 4e9) / HALF
+        expected = 20 * math.log10(GAINS[tap] / OFF_GAIN) + min(low_edge, high_edge)
+        assert values["isolation_db"][tap] == pytest.approx(expected, abs=0.01)
+    assert values["ripple_ps"][1] == pytest.approx(2.333, abs=0.01)
+    assert values["ripple_ps"][6] == pytest.approx(4.333, abs=0.01)
+    assert values["isolation_db"][1] < values["isolation_db"][6]
+    assert values["ripple_ps"][0] < 1e-3
+
+
+def test_chain_off_varies(chain):
+    off_db = -60 + 6.0 * (FREQ - 4e9) / HALF
+    write_complex(chain / "chain_off.dat", FREQ, 10 ** (off_db / 20) * np.exp(-2j * math.pi * FREQ * 90e-12))
+    values = figures(run("chain_post.py", chain))
+    expected = [20 * math.log10(g) + 60 - 6.0 * 0.8 / 0.85 for g in GAINS]
+    assert values["isolation_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "truncated", "nan", "columns", "absurd"])
+def test_chain_bad_input(chain, damage):
+    target = chain / "chain_3.dat"
+    if damage == "missing":
+        target.unlink()
+    elif damage == "empty":
+        (chain / "chain_off.dat").write_text("")
+    elif damage == "garbled":
+        garble(target)
+    elif damage == "truncated":
+        short = FREQ[FREQ <= 4.5e9]
+        write_complex(target, short, delay_line(0.2, 200e-12, short))
+    elif damage == "nan":
+        garble(target, 40, " 3.4e9 nan 0.1")
+    elif damage == "columns":
+        garble(target, 40, " 3.4e9 0.1 0.1 0.2")
+    elif damage == "absurd":
+        write_complex(target, FREQ, delay_line(50.0, 200e-12))
+    result = run("chain_post.py", chain)
+    assert_fails(result, damage)
+    assert not (chain / "chain_table.csv").exists()
+
+
+def test_chain_no_folder():
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, str(TOOLS / "chain_post.py")], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no data folder" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# pulse_post
+# ------------------------------------------------------------------------------
+
+ARRIVALS = [1.5e-9 + 17e-12 * tap for tap in range(8)]
+ARRIVALS[2] -= 2e-12
+
+
+def pulse(t, centre, amplitude=0.05):
+    sigma = 1e-9 / 2.3548
+    return amplitude * np.exp(-0.5 * ((t - centre) / sigma) ** 2) * np.cos(2 * math.pi * 4e9 * (t - centre))
+
+
+def pulse_times(seed, stop=4e-9):
+    steps = np.random.default_rng(seed).uniform(0.5e-12, 2e-12, int(stop / 0.5e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+@pytest.fixture
+def pulses(tmp_path):
+    for tap in range(8):
+        t = pulse_times(tap)
+        write_real(tmp_path / f"pulse_{tap}.dat", t, pulse(t, ARRIVALS[tap]) + 0.003)
+    return tmp_path
+
+
+def test_pulse_arrivals(pulses):
+    values = figures(run("pulse_post.py", pulses))
+    assert values["arrival_ps"] == pytest.approx([a * 1e12 for a in ARRIVALS], abs=0.05)
+    assert values["step_ps"] == pytest.approx([(ARRIVALS[k + 1] - ARRIVALS[k]) * 1e12 for k in range(7)], abs=0.05)
+    assert values["step_ps"][1] == pytest.approx(15, abs=0.05)
+    assert values["step_ps"][2] == pytest.approx(19, abs=0.05)
+
+
+def test_pulse_through_environment(pulses):
+    assert len(figures(run("pulse_post.py", pulses, argument=False))["arrival_ps"]) == 8
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "columns", "weak", "cut", "coarse", "nan",
+                                    "short"])
+def test_pulse_bad_input(pulses, damage):
+    target = pulses / "pulse_4.dat"
+    t = pulse_times(4)
+    if damage == "missing":
+        target.unlink()
+    elif damage == "empty":
+        target.write_text("\n")
+    elif damage == "garbled":
+        garble(target, 100, " 1.0e-10 2.0e-3,")
+    elif damage == "columns":
+        garble(target, 100, " 1.0e-10 2.0e-3 3.0e-4")
+    elif damage == "weak":
+        write_real(target, t, pulse(t, ARRIVALS[4], amplitude=5e-5))
+    elif damage == "cut":
+        write_real(target, t, pulse(t, 3.6e-9))
+    elif damage == "coarse":
+        coarse = np.arange(0, 4e-9, 20e-12)
+        write_real(target, coarse, pulse(coarse, ARRIVALS[4]))
+    elif damage == "nan":
+        garble(target, 100, " 1.0e-10 -nan")
+    elif damage == "short":
+        write_real(target, t[:50], pulse(t[:50], ARRIVALS[4]))
+    assert_fails(run("pulse_post.py", pulses), damage)
+
+
+# ------------------------------------------------------------------------------
+# ports_post
+# ------------------------------------------------------------------------------
+
+def port_values(tap, index):
+    on = (20 + tap + 2 * index) * 1e-15
+    change = (0.3 + 0.4 * tap + 0.1 * index) * 1e-15
+    off = on - change if tap % 2 == 0 else on + change
+    resistance = (10 + tap + 0.5 * index) * 1e3
+    return on, off, change, resistance
+
+
+def admittance(capacitance, resistance, slope, freq=FREQ):
+    # conductance moves by slope across the half band; far outside the band it is much larger
+    conductance = (1 + slope * (freq - CENTER) / HALF) / resistance
+    conductance = np.where(freq < 3.05e9, 10 * conductance, conductance)
+    return conductance + 2j * math.pi * freq * capacitance
+
+
+@pytest.fixture
+def ports(tmp_path):
+    for tap in range(8):
+        for index, port in enumerate(PORTS):
+            on, off, _, resistance = port_values(tap, index)
+            write_complex(tmp_path / f"port_{tap}_{port}_on.dat", FREQ, admittance(on, resistance, +0.1))
+            write_complex(tmp_path / f"port_{tap}_{port}_off.dat", FREQ, admittance(off, resistance, -0.2))
+    return tmp_path
+
+
+def test_ports_known(ports):
+    values = figures(run("ports_post.py", ports))
+    assert len(values["dc_ff"]) == 32
+    assert len(values["rshunt_kohm"]) == 64
+    assert len(values["cport_ff"]) == 64
+    for tap in range(8):
+        for index in range(4):
+            on, off, change, resistance = port_values(tap, index)
+            row = 4 * tap + index
+            assert values["dc_ff"][row] == pytest.approx(change * 1e15, abs=1e-4)
+            # the on state is worst at the high edge, the off state at the low edge
+            assert values["rshunt_kohm"][2 * row] == pytest.approx(resistance / 1.1 / 1e3, rel=1e-5)
+            assert values["rshunt_kohm"][2 * row + 1] == pytest.approx(resistance / 1.2 / 1e3, rel=1e-5)
+            assert values["cport_ff"][2 * row] == pytest.approx(on * 1e15, abs=1e-4)
+            assert values["cport_ff"][2 * row + 1] == pytest.approx(off * 1e15, abs=1e-4)
+
+
+def test_ports_negative_conductance(ports):
+    freq = FREQ
+    conductance = np.where((freq > 3.9e9) & (freq < 4.2e9), -1 / 2000.0, 1 / 8000.0)
+    conductance = np.where((freq > 4.4e9) & (freq < 4.5e9), -1 / 5000.0, conductance)
+    write_complex(ports / "port_3_outn_off.dat", freq, conductance + 2j * math.pi * freq * 10e-15)
+    result = run("ports_post.py", ports)
+    values = figures(result)
+    assert values["rshunt_kohm"][2 * (4 * 3 + 3) + 1] == pytest.approx(-2.0, rel=1e-6)
+    assert "negative" in result.stderr
+    assert min(values["rshunt_kohm"]) == pytest.approx(-2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "columns", "truncated"])
+def test_ports_bad_input(ports, damage):
+    target = ports / "port_6_inn_on.dat"
+    if damage == "missing":
+        target.unlink()
+    elif damage == "empty":
+        target.write_text("")
+    elif damage == "garbled":
+        garble(target, 12, " 3.1e9 1e-4 2e-4j")
+    elif damage == "columns":
+        garble(target, 12, " 3.1e9 1e-4")
+    elif damage == "truncated":
+        short = FREQ[FREQ >= 3.3e9]
+        write_complex(target, short, admittance(20e-15, 1e4, 0.0, short))
+    assert_fails(run("ports_post.py", ports), damage)
+
+
+# ------------------------------------------------------------------------------
+# settle_post
+# ------------------------------------------------------------------------------
+
+SWITCH = 20e-9
+STEP = 2e-12
+
+
+def settle_record(folder, delay, stop=60e-9, switch=SWITCH):
+    t = np.arange(0, stop + STEP / 2, STEP)
+    tone = 0.1 * np.sin(2 * math.pi * 4e9 * t)
+    output = 0.3 * np.sin(2 * math.pi * 4e9 * (t - delay(t))) + 0.01
+    write_real(folder / "settle.dat", t, tone, output)
+    (folder / "settle_switch.txt").write_text(f"{switch:.6e}\n")
+
+
+def test_settle_late_step(tmp_path):
+    # the delay jumps by 17 ps 6 ns after the switch
+    settle_record(tmp_path, lambda t: np.where(t < SWITCH + 6e-9, 180e-12, 197e-12))
+    values = figures(run("settle_post.py", tmp_path))
+    assert values["time_ns"] == pytest.approx([6.0], abs=0.26)
+
+
+def test_settle_exponential(tmp_path):
+    tau = 2e-9
+    settle_record(tmp_path, lambda t: np.where(t < SWITCH, 180e-12,
+                                               197e-12 - 17e-12 * np.exp(-(t - SWITCH) / tau)))
+    values = figures(run("settle_post.py", tmp_path, argument=False))
+    assert values["time_ns"] == pytest.approx([tau * math.log(17) * 1e9], abs=0.26)
+
+
+def test_settle_across_period(tmp_path):
+    # a final delay near a whole period must not wrap
+    settle_record(tmp_path, lambda t: np.where(t < SWITCH + 3e-9, 240e-12, 257e-12))
+    assert figures(run("settle_post.py", tmp_path))["time_ns"] == pytest.approx([3.0], abs=0.26)
+
+
+def test_settle_never(tmp_path):
+    settle_record(tmp_path, lambda t: np.where(t < SWITCH, 180e-12, 180e-12 + 0.5e-12 * (t - SWITCH) / 1e-9))
+    result = run("settle_post.py", tmp_path)
+    assert figures(result)["time_ns"] == pytest.approx([40.0], abs=1e-6)
+    assert "never settles" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_switch", "bad_switch", "late_switch",
+                                    "columns"])
+def test_settle_bad_input(tmp_path, damage):
+    settle_record(tmp_path, lambda t: np.full_like(t, 180e-12))
+    target = tmp_path / "settle.dat"
+    if damage == "missing":
+        target.unlink()
+    elif damage == "empty":
+        target.write_text("")
+    elif damage == "garbled":
+        garble(target, 300, " 6.0e-10 1e-2 6.0e-10 x")
+    elif damage == "no_switch":
+        (tmp_path / "settle_switch.txt").unlink()
+    elif damage == "bad_switch":
+        (tmp_path / "settle_switch.txt").write_text("twenty\n")
+    elif damage == "late_switch":
+        (tmp_path / "settle_switch.txt").write_text("57e-9\n")
+    elif damage == "columns":
+        garble(target, 300, " 6.0e-10 1e-2 6.0e-10")
+    assert_fails(run("settle_post.py", tmp_path), damage)
