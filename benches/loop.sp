@@ -5,8 +5,8 @@ bias loop gain with the core opened at its gate net
 * The beta multiplier is a positive-feedback loop, so T is taken as
 * v(nb)/v(nloop) without a sign change and the loop is regenerative where the
 * phase of T is a multiple of 360 degrees. margin_db is -20 log10 |T| at DC
-* and at every later crossing of -360 degrees, whichever is worse; a loop
-* whose |T| stays under 1 at those points cannot hold a growing mode.
+* and at every later crossing of -360 degrees, whichever is worse, because a
+* loop whose |T| stays under 1 at those points cannot hold a growing mode.
 
 * ------------------------------------------------------------------------------
 * Supply and code

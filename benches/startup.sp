@@ -37,6 +37,9 @@ xln   bgl   bgood 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 set num_threads=1
 save v(vdd) v(bgood) i(vud)
 
+* Both figures count from the end of the ramp. On the slow ramp the loop is
+* up before the supply is, so they come out negative there.
+
 * ------------------------------------------------------------------------------
 * Fast ramp
 * ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 * trim.sp    power-up, calibration and tap 7 trim on transistors
 * ------------------------------------------------------------------------------
 * The supply ramps in 10 ns and the bench holds rst_n low until 100 ns. The
-* 4 GHz bench tone, 100 mV peak EMF behind 50 ohm (-16 dBm available), starts
+* 4 GHz bench tone, 170 mV peak EMF behind 50 ohm (-11.4 dBm available), starts
 * at 1.0 us, after the zq and lq searches. The bench reference level
 * ref_p - ref_n is the detector output for that tone at the trim target.
 * After the search on tap 7 the code probe steps the held code until the
@@ -15,7 +15,7 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 .include cells/tsuru_tap_core.spice
 .include cells/tsuru_tap.spice
 
-.param ref_mv = 52
+.param ref_mv = 33
 
 * ------------------------------------------------------------------------------
 * Supply, reset, clock and static inputs
@@ -36,7 +36,7 @@ rprb  en probe_en 100
 * Board
 * ------------------------------------------------------------------------------
 * bench tone generator, off until 1.0 us
-vsrc  src   0 sin(0 0.1 4e9 1u)
+vsrc  src   0 sin(0 0.17 4e9 1u)
 rsrc  src   rf_in 50
 rlp   out_p vdd 50
 rln   out_n vdd 50
@@ -52,11 +52,11 @@ xtop  rf_in out_p out_n ref_p ref_n rext clk rst_n en sel0 sel1 sel2
 set num_threads=1
 * the top cell reads the compiled controller from ./cosim
 shell ln -sfn $ROOT/build/cosim cosim
-shell date +%s > trim_start.txt
 
 tran 20p 3.2u 0 20p
 
-shell date +%s > trim_end.txt
+* run time of the whole transient, for the record
+rusage elapsed
 
 * ------------------------------------------------------------------------------
 * Controller results
@@ -102,7 +102,7 @@ echo code_error = $&code_error
 * ------------------------------------------------------------------------------
 let vod = v(out_p) - v(out_n)
 meas tran vod_pp pp vod from=3.16u to=3.2u
-let gain_db = 20*log10(vod_pp/2/0.05) - 3
+let gain_db = 20*log10(vod_pp/2/0.085) - 3
 echo gain_db = $&gain_db
 .endc
 

@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------
 * bias.spice    constant-gm bias with start-up and bias-good
 * ------------------------------------------------------------------------------
-* bias_split is the whole block with the gate net of the degenerated core
-* devices on its own port (nloop), so that the loop bench can open the loop
-* there for AC. bias ties nloop to nb and is the cell that the chain uses.
+* bias_split brings the gate net of the degenerated core devices out as nloop,
+* so that the loop bench can open the loop there for AC. bias ties it to nb.
 
 .subckt bias vdd vss nb vgp vcas bgood zq0 zq1 zq2 zq3 zq4
 xsplit vdd vss nb nb vgp vcas bgood zq0 zq1 zq2 zq3 zq4 bias_split
@@ -40,9 +39,10 @@ xp2d  nb   pg    vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 * ------------------------------------------------------------------------------
 * The kick goes straight into nb from vdd rather than through the PMOS diode,
 * so the bias-good copy sees only the loop's own current while it acts.
-xsup  su   vss   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 uA pull-up, off-state cost only
+xsup  su   vss   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, costs only while the loop is off
 xsdn  su   nb    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the pull-up from nb near 0.6 V
 xsin  vdd  su    nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA into nb while su is high
+xsuc  su   vdd   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, su follows a fast supply ramp
 
 * ------------------------------------------------------------------------------
 * Pair gate bias
@@ -56,7 +56,7 @@ xgc   vgp  vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against gate-resist
 * Cascode gate supply
 * ------------------------------------------------------------------------------
 xcp   vcas pg    vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161 $ 100 uA copy
-xca   vcas vcas  vx  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sets vcas-vx near 0.84 V
+xca   vcas vcas  vx  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets vcas-vx near 1.0 V, leaving the tap pair drains 0.4 V above their tail
 xcb   vx   vx    vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=81.2 ps=81.2 $ wide diode, vx near 0.65 V
 xcc   vcas vss   sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF holds vcas while driver outputs swing
 
@@ -77,6 +77,10 @@ xi1p  bn   bs    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xi1n  bn   bs    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 xi2p  bgood bn   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the controller input
 xi2n  bgood bn   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the controller input
+* the caps keep bs and bgood low and bn high while the supply is below 2 Vt
+xcbs  bs   vss   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
+xcbn  bn   vdd   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
+xcbg  bgood vss  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 
 * ------------------------------------------------------------------------------
 * Wiring estimate

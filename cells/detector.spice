@@ -36,7 +36,7 @@ xr1p   vb   g1p  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, corner f
 xr1n   vb   g1n  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr1p
 xm1p   o1n  g1p  t1   vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 $ wide, since its gate sits on a 50 ohm node
 xm1n   o1p  g1n  t1   vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 $ matched to xm1p
-xt1    t1   ntail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 20 bias units, 1 mA
+xt1    t1   ntail vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.8 as=12.8 pd=94.4 ps=94.4 $ 21 bias units, 1.05 mA
 xl1p   o1p  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
 xl1n   o1n  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
 
@@ -50,7 +50,7 @@ xr2p   vb   g2p  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm
 xr2n   vb   g2n  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr2p
 xm2p   o2n  g2p  t2   vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ small, since it loads the first stage
 xm2n   o2p  g2n  t2   vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ matched to xm2p
-xt2    t2   ntail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 20 bias units, 1 mA
+xt2    t2   ntail vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.8 as=12.8 pd=94.4 ps=94.4 $ 21 bias units, 1.05 mA
 xl2p   o2p  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
 xl2n   o2n  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
 
@@ -63,9 +63,9 @@ xr3p   vbd  gdp  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm
 xr3n   vbd  gdn  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr3p
 xmdp   vdd  gdp  hp   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at the sink current
 xmdn   vdd  gdn  hn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmdp
-xsdp   hp   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 3.6 uA, sets droop and speed
-xsdn   hn   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xsdp
-xchp   hp   o2n  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, 1.8 mV droop a cycle
+xsdp   hp   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1.8 uA, sets droop and speed
+xsdn   hn   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to xsdp
+xchp   hp   o2n  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, 0.9 mV droop a cycle
 xchn   hn   o2p  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ matched to xchp
 xrap   hp   det  vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 10 kohm, light RF load on the hold node
 xran   hn   det  vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ matched to xrap
@@ -78,10 +78,13 @@ xr4p   vbd  grp  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ as xr3p
 xr4n   vbd  grn  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ as xr3n
 xmrp   vdd  grp  hrp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdp
 xmrn   vdd  grn  hrn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdn
-xsrp   hrp  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsdp
-xsrn   hrn  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsdn
-xcrp   hrp  grn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchp
-xcrn   hrn  grp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchn
+xsrp   hrp  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xsdp
+xsrn   hrn  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xsdn
+* The replica's hold capacitors return to vdd, where the preamp outputs sit at
+* the kickback's frequencies. Returned to the replica gates, they left 1.6 mV
+* of offset.
+xcrp   hrp  vdd  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchp
+xcrn   hrn  vdd  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchn
 xrrp   hrp  detref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ as xrap
 xrrn   hrn  detref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ as xran
 xcr    detref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xcd

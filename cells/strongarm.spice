@@ -10,12 +10,17 @@
 * ------------------------------------------------------------------------------
 * Input pairs
 * ------------------------------------------------------------------------------
-xin1  xn  inp  ts  vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ 8/0.3 for about 3 mV offset sigma
-xin2  xp  inn  ts  vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ matched to xin1
-xrf1  xn  refn tr  vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ same as the signal pair
-xrf2  xp  refp tr  vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ matched to xrf1
-xts   ts  clk  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ tail switch, under 60 mV drop
-xtr   tr  clk  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ tail switch, under 60 mV drop
+xin1  xn  inp  ts  vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1 $ 32/0.3 for noise near 0.2 mV and offset near 1 mV
+xin2  xp  inn  ts  vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1 $ matched to xin1
+xrf1  xn  refn tr  vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1 $ same as the signal pair
+xrf2  xp  refp tr  vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1 $ matched to xrf1
+xts   ts  clk  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, lifts the tail for higher gm/I
+xtr   tr  clk  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xts
+
+* 100 fF on each integration node stretches integration to about 0.5 ns,
+* which sets the noise. Below 0.75 V common mode it is too slow at slow_cold.
+xci1  xn  vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF integration
+xci2  xp  vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xci1
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs

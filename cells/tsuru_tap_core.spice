@@ -50,8 +50,10 @@ xcmpt trim_clk det detref ref_p ref_n cmp_trim cmp_trim_b vdd vss strongarm
 * Calibration
 * ------------------------------------------------------------------------------
 xcal  vdd vss rext clk nb cal_mode calp caln zq0 zq1 zq2 zq3 zq4 lq0 lq1 lq2 lq3 lq4 cal_ref
-* the calibration comparator decides calp against caln alone
-xcmpc cal_clk calp caln vmid vmid cmp_cal cmp_cal_b vdd vss strongarm
+* the calibration comparator decides calp against caln alone, fired after the
+* falling clk edge inside the controller's cal_clk window
+xstb  clk cal_clk cal_stb vdd vss cal_strobe
+xcmpc cal_stb calp caln vmid vmid cmp_cal cmp_cal_b vdd vss strongarm
 xrm1  vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrm2  vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 

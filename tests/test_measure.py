@@ -191,10 +191,11 @@ def gaussian_pulse(t, centre, sigma=0.425e-9, amplitude=0.05, carrier=4e9):
     return amplitude * np.exp(-0.5 * ((t - centre) / sigma) ** 2) * np.cos(2 * math.pi * carrier * (t - centre))
 
 
-@pytest.mark.parametrize("centre", [2.0e-9, 2.1234e-9, 3.7e-9])
-def test_gaussian_arrival(centre):
+@pytest.mark.parametrize("centre, sigma", [(2.0e-9, 0.425e-9), (2.1234e-9, 0.425e-9), (3.7e-9, 0.425e-9),
+                                           (1.4567e-9, 0.25e-9)])
+def test_gaussian_arrival(centre, sigma):
     grid = np.arange(0, 6e-9, 0.5e-12)
-    env = measure.envelope(gaussian_pulse(grid, centre), 0.5e-12)
+    env = measure.envelope(gaussian_pulse(grid, centre, sigma), 0.5e-12)
     assert env.max() == pytest.approx(0.05, rel=1e-3)
     found, peak, window = measure.arrival(grid, env)
     assert found == pytest.approx(centre, abs=0.05e-12)

@@ -17,6 +17,7 @@ MAX_STEP = 12.5e-12
 def compute(folder):
     path = folder / "settle.dat"
     t, (tone, output) = measure.read_wrdata(path, vectors=2, min_points=100)
+    # The deck states the switch time in seconds, e.g. echo $&t_switch > settle_switch.txt
     switch = measure.read_number(folder / "settle_switch.txt")
     if not t[0] < switch < t[-1]:
         raise MeasureError(f"switch time {switch:g} s lies outside the record")

@@ -14,7 +14,7 @@ detector block bench
 * amp is the peak of each side, half the differential peak. The step adds 3.5%
 * from step_at, which lies on a whole carrier period so the two tones add in phase.
 .param amp      = 8m
-.param step_at  = 125n
+.param step_at  = 175n
 .param enable   = {vdd}
 
 vdd    vdd   0     {vdd}
@@ -64,8 +64,9 @@ alterparam amp=0
 reset
 tran 2p 41n 0 2p
 let diff = v(det) - v(detref)
-meas tran quiet_offset avg diff from=21n to=41n
-let offset_mv = quiet_offset * 1e3
+meas tran quiet20 find diff at=20n
+meas tran quiet40 find diff at=40n
+let offset_mv = (quiet20 + quiet40) / 2 * 1e3
 echo "offset_mv = $&offset_mv"
 
 * ------------------------------------------------------------------------------
@@ -73,15 +74,14 @@ echo "offset_mv = $&offset_mv"
 * ------------------------------------------------------------------------------
 alterparam amp=8m
 reset
-tran 2p 262n 0 2p
+tran 2p 302n 0 2p
 let diff = v(det) - v(detref)
-meas tran tone_level avg diff from=101n to=121n
-meas tran tone_supply avg i(vmeas) from=101n to=121n
-meas tran tone_ripple pp v(det) from=257n to=260.5n
+meas tran tone_supply avg i(vmeas) from=141n to=161n
+* four carrier periods, once the comparator's kickback has decayed
+meas tran tone_ripple pp v(det) from=299n to=300n
 
-* decision instants, 1 ns before each strobe edge
-meas tran s100 find diff at=100n
-meas tran s120 find diff at=120n
+* Levels are read at the decision instants, 1 ns before each strobe edge, as
+* the comparator sees them. settle_ns resolves to one strobe period.
 meas tran s140 find diff at=140n
 meas tran s160 find diff at=160n
 meas tran s180 find diff at=180n
@@ -89,17 +89,13 @@ meas tran s200 find diff at=200n
 meas tran s220 find diff at=220n
 meas tran s240 find diff at=240n
 meas tran s260 find diff at=260n
-let tone_final = (s220 + s240 + s260) / 3
-let pre_step = (s100 + s120) / 2
+meas tran s280 find diff at=280n
+meas tran s300 find diff at=300n
+let pre_step = (s140 + s160) / 2
+let tone_final = (s260 + s280 + s300) / 3
 
-* settled from the sample after the last one off by more than 0.5 mV
-let settled_at = 140n
-if abs(s140 - tone_final) > 0.5m
-  let settled_at = 160n
-end
-if abs(s160 - tone_final) > 0.5m
-  let settled_at = 180n
-end
+* settled from the sample after the last one more than 0.5 mV off
+let settled_at = 180n
 if abs(s180 - tone_final) > 0.5m
   let settled_at = 200n
 end
@@ -113,12 +109,18 @@ if abs(s240 - tone_final) > 0.5m
   let settled_at = 260n
 end
 if abs(s260 - tone_final) > 0.5m
-  let settled_at = 262n
+  let settled_at = 280n
+end
+if abs(s280 - tone_final) > 0.5m
+  let settled_at = 300n
+end
+if abs(s300 - tone_final) > 0.5m
+  let settled_at = 302n
 end
 
-let det_mv = tone_level * 1e3
+let det_mv = pre_step * 1e3
 let step_mv = (tone_final - pre_step) * 1e3
-let settle_ns = (settled_at - 125n) * 1e9
+let settle_ns = (settled_at - 175n) * 1e9
 let ripple_mv = tone_ripple * 1e3
 let current_ma = tone_supply * 1e3
 echo "det_mv = $&det_mv"

@@ -15,7 +15,7 @@ rclk  clks  clk   50
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* One case a cycle, changed at the falling clock edge; the cycles alternate in
+* One case a cycle, changed at the falling clock edge. The cycles alternate in
 * sign so that every decision moves the outputs. Cycle 0 is a warm-up at -10 mV.
 *             cycle     0       1        2        3        4       5
 *             in-ref  -10m    +1m      -1m      +10m     +4m-5m  +6m-5m
@@ -49,12 +49,12 @@ xlnn  ln    outn  0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * (half way through integration) by inductors that are open for AC.
 vnp   np    0     dc 0.9 ac 1
 vnn   nn    0     0.9
-xnin1 nxn   np    nts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xnin2 nxp   nn    nts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xnrf1 nxn   nn    ntr 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xnrf2 nxp   nn    ntr 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xnts  nts   vdd   0   0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xntr  ntr   vdd   0   0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xnin1 nxn   np    nts 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1
+xnin2 nxp   nn    nts 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1
+xnrf1 nxn   nn    ntr 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1
+xnrf2 nxp   nn    ntr 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=11.3 ps=14.1
+xnts  nts   vdd   0   0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntr  ntr   vdd   0   0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vnd   nd    0     1.55
 lnxn  nd    nxn   1e3
 lnxp  nd    nxp   1e3

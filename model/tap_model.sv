@@ -1,0 +1,229 @@
+// ------------------------------------------------------------------------------
+// tap_model.sv    real-number model of the analog core for the trim
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tap_model #(
+    parameter real BIAS_GOOD_NS = 300.0,  // bias start-up, well inside the controller's 64-cycle wait
+    parameter real CMP_DELAY_NS = 1.0     // strobe to latched output, slowest corner
+) (
+    input  logic [4:0]  zq,
+    input  logic [4:0]  lq,
+    input  logic [4:0]  lqf,
+    input  logic [4:0]  lqr,
+    input  logic [7:0]  tap_en,
+    input  logic [31:0] dac,
+    input  logic        cal_mode,
+    input  logic        cal_clk,
+    input  logic        trim_clk,
+    input  logic        det_en,
+    input  real         tone_mv,
+    input  real         ref_mv,
+    output logic        bgood,
+    output logic        cmp_cal,
+    output logic        cmp_trim
+);
+
+    localparam int TAPS       = 8;
+    localparam int CODES      = 16;
+    localparam int MAX_POINTS = 16;
+    localparam int FORMAT     = 1;
+
+    // The calibration searches are not modelled. The comparator answers as the
+    // nominal replica does, which finds code 16 for zq and for lq.
+    localparam int CAL_CODE = 16;
+
+    // ------------------------------------------------------------------------
+    // Parameters from the block simulations
+    // ------------------------------------------------------------------------
+
+    real gain_table  [TAPS][CODES];   // transducer gain at 4 GHz, dB
+    real delay_table [TAPS][CODES];   // tap's own group delay, ps
+    real common_ps;
+    real section_ps;
+    real det_vod_mv  [MAX_POINTS];    // differential output, peak
+    real det_out_mv  [MAX_POINTS];    // det - detref at the strobe
+    int  det_points;
+    real noise_uv;                    // comparator noise, an estimate from .noise
+
+    bit  loaded = 1'b0;
+    int  noise_seed;
+    int  strobes = 0;
+    int  unmodelled_strobes = 0;
+
+    // ------------------------------------------------------------------------
+    // Transfer functions
+    // ------------------------------------------------------------------------
+
+    function automatic real gain_db(input int k, input int code);
+        return gain_table[k][code];
+    endfunction
+
+    function automatic real delay_ps(input int k, input int code);
+        return common_ps + 2.0 * k * section_ps + delay_table[k][code];
+    endfunction
+
+    // gain is 20 log|Vod/EMF| + 3, from a matched source into 100 ohm
+    function automatic real output_mv(input real emf_mv, input real gain);
+        return emf_mv * $pow(10.0, (gain - 3.0) / 20.0);
+    endfunction
+
+    // Piecewise linear between the points; the end segments are extended
+    function automatic real detector_mv(input real vod_mv);
+        int i;
+        i = 0;
+        while (i < det_points - 2 && vod_mv > det_vod_mv[i + 1])
+            i++;
+        return det_out_mv[i] + (vod_mv - det_vod_mv[i]) * (det_out_mv[i + 1] - det_out_mv[i])
+                               / (det_vod_mv[i + 1] - det_vod_mv[i]);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+
+    task automatic expect_word(input int fd, input string word);
+        string found;
+        if ($fscanf(fd, "%s", found) != 1 || found != word)
+            $fatal(1, "tap_model: parameter file has '%s' where '%s' belongs", found, word);
+    endtask
+
+    task automatic read_real(input int fd, input string what, output real value);
+        if ($fscanf(fd, "%f", value) != 1)
+            $fatal(1, "tap_model: parameter file has no number for %s", what);
+    endtask
+
+    task automatic read_int(input int fd, input string what, output int value);
+        if ($fscanf(fd, "%d", value) != 1)
+            $fatal(1, "tap_model: parameter file has no integer for %s", what);
+    endtask
+
+    // Icarus crashes on an indexed array element as a task output, so every
+    // value goes through a local first.
+    task automatic read_params(input string path);
+        int  fd;
+        int  number;
+        real value;
+
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "tap_model: cannot open %s", path);
+
+        expect_word(fd, "tap_model_params");
+        read_int(fd, "format", number);
+        if (number != FORMAT)
+            $fatal(1, "tap_model: parameter format %0d, expected %0d", number, FORMAT);
+
+        expect_word(fd, "noise_estimate_uv");
+        read_real(fd, "noise_estimate_uv", noise_uv);
+        expect_word(fd, "common_ps");
+        read_real(fd, "common_ps", common_ps);
+        expect_word(fd, "section_ps");
+        read_real(fd, "section_ps", section_ps);
+
+        for (int k = 0; k < TAPS; k++) begin
+            expect_word(fd, "gain");
+            read_int(fd, "gain tap", number);
+            if (number != k)
+                $fatal(1, "tap_model: gain row for tap %0d where tap %0d belongs", number, k);
+            for (int code = 0; code < CODES; code++) begin
+                read_real(fd, "gain", value);
+                gain_table[k][code] = value;
+            end
+        end
+
+        for (int k = 0; k < TAPS; k++) begin
+            expect_word(fd, "tap_delay");
+            read_int(fd, "tap_delay tap", number);
+            if (number != k)
+                $fatal(1, "tap_model: tap_delay row for tap %0d where tap %0d belongs", number, k);
+            for (int code = 0; code < CODES; code++) begin
+                read_real(fd, "tap_delay", value);
+                delay_table[k][code] = value;
+            end
+        end
+
+        expect_word(fd, "detector");
+        read_int(fd, "detector points", det_points);
+        if (det_points < 2 || det_points > MAX_POINTS)
+            $fatal(1, "tap_model: %0d detector points, 2 to %0d allowed", det_points, MAX_POINTS);
+        for (int i = 0; i < det_points; i++) begin
+            read_real(fd, "detector amplitude", value);
+            det_vod_mv[i] = value;
+            read_real(fd, "detector output", value);
+            det_out_mv[i] = value;
+            if (i > 0 && (det_vod_mv[i] <= det_vod_mv[i - 1] || det_out_mv[i] <= det_out_mv[i - 1]))
+                $fatal(1, "tap_model: detector point %0d does not rise", i);
+        end
+
+        expect_word(fd, "end");
+        $fclose(fd);
+    endtask
+
+    initial begin
+        string path;
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "tap_model: give the parameter file as +model_params=PATH");
+        if (!$value$plusargs("noise_seed=%d", noise_seed))
+            $fatal(1, "tap_model: give the noise seed as +noise_seed=N");
+        read_params(path);
+        loaded = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Bias-good
+    // ------------------------------------------------------------------------
+
+    initial begin
+        bgood = 1'b0;
+        #(BIAS_GOOD_NS) bgood = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Calibration comparator
+    // ------------------------------------------------------------------------
+
+    // 1 while the code under test is at or below the nominal code
+    initial cmp_cal = 1'b0;
+
+    always @(posedge cal_clk)
+        cmp_cal <= #(CMP_DELAY_NS) (int'(cal_mode ? lq : zq) <= CAL_CODE);
+
+    // ------------------------------------------------------------------------
+    // Detector and trim comparator
+    // ------------------------------------------------------------------------
+
+    // The detector output is its settled value; the controller waits four
+    // cycles after each code change before it strobes.
+    function automatic int enabled_tap();
+        int on_tap;
+        on_tap = -1;
+        for (int k = 0; k < TAPS; k++)
+            if (tap_en == 8'd1 << k)
+                on_tap = k;
+        return on_tap;
+    endfunction
+
+    initial cmp_trim = 1'b0;
+
+    always @(posedge trim_clk) begin
+        int  k;
+        real level;
+        real noise_mv;
+
+        strobes++;
+        level = 0.0;
+        if (det_en) begin
+            k = enabled_tap();
+            // tap states other than one tap on have no gain in the table
+            if (k < 0)
+                unmodelled_strobes++;
+            else
+                level = detector_mv(output_mv(tone_mv, gain_db(k, int'(dac[4 * k +: 4]))));
+        end
+        noise_mv = noise_uv * 1.0e-3 * real'($dist_normal(noise_seed, 0, 1_000_000)) / 1.0e6;
+        cmp_trim <= #(CMP_DELAY_NS) (level - ref_mv + noise_mv > 0.0);
+    end
+
+endmodule

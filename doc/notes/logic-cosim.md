@@ -10,7 +10,7 @@ The Icarus shim holds each port in one 32-bit word. A test module with a 40-bit 
 
 ## 3. Path of the compiled model
 
-ngspice lowers the case of the sim_args path before the shim opens it, and a plain deck does not expand $ROOT. Under signoff, $ROOT is replaced before ngspice reads the deck, so benches use `sim_args=["$ROOT/build/cosim/trim_cosim.vvp"]` after `dv/build_cosim.sh build/cosim`. The project root must not contain capitals. The smoke deck runs from the root and uses the relative path.
+ngspice lowers the case of the sim_args path before the shim opens it, and a plain deck does not expand $ROOT. The top cell therefore reads cosim/trim_cosim.vvp relative to the simulator's working folder, and the trim bench links that folder to the project's build/cosim with a shell command in .control before its first analysis, which is early enough because d_cosim opens the file when the analysis starts. The path then holds no capitals whatever the clone's location. The smoke deck runs from the root and uses the relative path build/cosim/trim_cosim.vvp.
 
 ## 4. Missing model file
 

@@ -1,0 +1,100 @@
+# tsuru-tap
+
+tsuru-tap is a true-time-delay cell for one antenna element of a 3.1 to 4.8 GHz
+pulse presence-detection radar on SKY130. It gives 119 ps of steerable delay in
+eight taps of 17 ps and trims itself to equal tap gain at start-up.
+
+A common-gate/common-source balun takes the 50 ohm input and drives a
+differential forward line of seven constant-k LC sections of 8.5 ps. Each of
+eight path-select amplifiers samples one node of the forward line and, when
+selected, injects its current into the same node of the return line, which
+carries the signal back to a cascoded open-drain output. Every tap stays biased
+at all times; only its cascode gates move, so the line sees the same load in
+either state. A constant-gm bias feeds each tap through a 4-bit DAC, and a
+SystemVerilog controller calibrates the poly and MIM terminations and trims the
+tap gains against a bench tone and reference level.
+
+```
+ rf_in -> balun -> F0 --L-- F1 --L-- ... --L-- F7 -> term_far (poly + MIM, lqf)
+                    |        |                 |
+                  tap0     tap1      ...     tap7      <- tap_dac[k] <- bias (zq)
+                    |        |                 |
+ out_p/n <- out_stage <- R0 --L-- R1 --L-- ... --L-- R7 -> term_far (poly + MIM, lqr)
+            |      term_near (zq) at R0
+            +-> detector -> strongarm (trim) ------------+
+ rext, clk -> cal_ref -> strongarm (cal) -> trim_ctrl <--+ -> tap_en, dac, zq, lqf, lqr
+```
+
+## 1. Results
+
+RESULTS_TABLE
+
+## 2. Ports
+
+The IP has the ports below. Digital ports are 1.8 V CMOS.
+
+| Port | Direction | Function |
+|---|---|---|
+| rf_in | input | 50 ohm single-ended RF input, AC-coupled inside |
+| out_p, out_n | output | open drains into a 100 ohm differential load returned to vdd |
+| ref_p, ref_n | input | bench reference level, a differential DC voltage stated with its tone level |
+| rext | analog | external 1.00 kohm reference resistor to vss |
+| clk | input | controller clock and calibration time base, 50 MHz |
+| rst_n | input | reset, low active; its synchronised release starts the calibration |
+| en | input | low turns every tap off once done is high; ignored before |
+| sel0 to sel2 | input | selected tap after calibration |
+| done | output | high once calibration and trim have ended |
+| fault | output | high if the bias never became good or a search ended at either end of its code range |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+The top netlist also carries the test pins of the code probe (probe_en and its
+results), which hold the controller after the search on tap 7 and step that
+tap's code until the comparator's majority changes. With probe_en low the probe
+is transparent.
+
+Bad inputs have a defined outcome. With the tone missing every tap search ends
+at code 15, with the reference out of range at code 0, and with rext open the zq
+search ends at an end code; each of these raises fault while done still rises.
+A bias that never signals bias-good raises fault after 64 cycles and loads mid
+codes.
+
+## 3. Blocks
+
+Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
+
+| Block | File | Content |
+|---|---|---|
+| balun | cells/balun.spice | cascoded CG/CS balun, 2 mA a side, zq-coded back terminations |
+| line | cells/line.spice | seven 0.85 nH sections with 2.14 ohm in series, one side of one line |
+| tap | cells/tap.spice | always-biased pair, four steering cascodes, vcas-supplied gate drivers with 0.5 pF decoupling, node MIMs |
+| tap_dac | cells/tap_dac.spice | graded base and fifteen 50 uA LSB units as separate instances |
+| bias | cells/bias.spice | constant-gm core with a zq-coded resistor, start-up, vgp and vcas, bias-good |
+| parray_up, parray_dn | cells/parray_*.spice | 5-bit poly arrays, conductance 0.81 + 0.012 code of nominal |
+| term_far | cells/term_far.spice | far-end poly array in series with 16 pF of MIM |
+| term_near | cells/term_near.spice | return-line near end, 100 ohm to vdd |
+| out_stage | cells/out_stage.spice | cascoded open-drain pair, 2 mA a side |
+| detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector and replica |
+| strongarm | cells/strongarm.spice | StrongARM latch with two input pairs and an SR latch |
+| cal_ref | cells/cal_ref.spice | zq replica against rext and the RC timing replica for lq |
+| tap_array | cells/tap_array.spice | eight tap slices, their DACs and the bias |
+| tsuru_tap_core | cells/tsuru_tap_core.spice | the analog core |
+| tsuru_tap | cells/tsuru_tap.spice | core and controller, the controller through d_cosim |
+| trim_ctrl | rtl/trim_ctrl.sv | reset synchroniser, bias wait, zq and lq searches, far-end code table, tap searches, decode |
+
+## 4. Use
+
+The project needs ngspice 45 with XSPICE, Icarus Verilog, Python 3 with venv,
+the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff` that the
+machine provides (`signoff help`). `signoff` is the project's sign-off: its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in signoff/pending.
+
+Two commands do all the set-up on a fresh machine:
+
+    make        # the whole chain at tt: pulse through every tap and the start-up trim,
+                # the delay and gain table, and the plots in doc/plots/
+    make test   # what CI runs: unit tests, controller benches and signoff run
+
+`make blocks` runs the block benches in benches/blocks at the typical corner.
+Design failures met on the way are kept in doc/notes/, and the review of the
+plan in doc/design_review.rst.
