@@ -14,7 +14,7 @@ vsrc  src   0 dc 0 ac 1
 
 .control
 set num_threads=1
-let target_db = -16.5
+let target_db = -15.5
 op
 let supply = v(vdd)
 set hi = $&supply

@@ -4,18 +4,21 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 * ------------------------------------------------------------------------------
 * The supply ramps in 10 ns and the bench holds rst_n low until 100 ns. The
 * 4 GHz bench tone, 170 mV peak EMF behind 50 ohm (-11.4 dBm available), starts
-* at 1.0 us, after the zq and lq searches. The bench reference level
+* at 0.97 us, as the lq search ends. The bench reference level
 * ref_p - ref_n is the detector output for that tone at the trim target.
 * After the search on tap 7 the code probe steps the held code until the
 * comparator's majority changes; code_error is |F - (T - 1)|, and a run that
 * ends with fault high or without a probe result fails with code_error = 99.
 * gain_db is the transducer gain on tap 7 at code F over the last 40 ns.
+* The reference, 36 mV, is the detector output for about 19 mV peak at the
+* output, a transducer gain near -16 dB at this tone, which tap 7 reaches
+* near mid code at tt.
 
 .include cells/tap_array.spice
 .include cells/tsuru_tap_core.spice
 .include cells/tsuru_tap.spice
 
-.param ref_mv = 33
+.param ref_mv = 36
 
 * ------------------------------------------------------------------------------
 * Supply, reset, clock and static inputs
@@ -35,8 +38,14 @@ rprb  en probe_en 100
 * ------------------------------------------------------------------------------
 * Board
 * ------------------------------------------------------------------------------
-* bench tone generator, off until 1.0 us
-vsrc  src   0 sin(0 0.17 4e9 1u)
+* bench tone generator, off until 0.97 us
+vsrc  src   0 sin(0 0.17 4e9 0.97u)
+
+* Step pacer: its corners every 20 ps hold the time step to 20 ps while the
+* tone runs, so the maximum step can stay long through the calibrations. It
+* drives only its own resistor.
+vpace pace  0 pulse(0 1 0.96u 20p 20p 0 40p)
+rpace pace  0 1k
 rsrc  src   rf_in 50
 rlp   out_p vdd 50
 rln   out_n vdd 50
@@ -50,10 +59,12 @@ xtop  rf_in out_p out_n ref_p ref_n rext clk rst_n en sel0 sel1 sel2
 
 .control
 set num_threads=1
+* static blocks skip their device evaluation while their terminals stand still
+option bypass=1
 * the top cell reads the compiled controller from ./cosim
 shell ln -sfn $ROOT/build/cosim cosim
 
-tran 20p 3.2u 0 20p
+tran 20p 2.85u 0 1n
 
 * run time of the whole transient, for the record
 rusage elapsed
@@ -62,26 +73,26 @@ rusage elapsed
 * Controller results
 * ------------------------------------------------------------------------------
 let half = 0.9
-meas tran v_done     find v(done)       at=3.15u
-meas tran v_fault    find v(fault)      at=3.15u
-meas tran v_pdone    find v(probe_done) at=3.15u
+meas tran v_done     find v(done)       at=2.84u
+meas tran v_fault    find v(fault)      at=2.84u
+meas tran v_pdone    find v(probe_done) at=2.84u
 let found = 0
 let threshold = 0
 foreach i 0 1 2 3
-  meas tran v_bit find v(found$i) at=3.15u
-  let found = found + (v_bit > half)*2^$i
+  meas tran v_bit find v(found$i) at=2.84u
+  let found = found + (v_bit gt half)*2^$i
 end
 foreach i 0 1 2 3 4
-  meas tran v_bit find v(threshold$i) at=3.15u
-  let threshold = threshold + (v_bit > half)*2^$i
+  meas tran v_bit find v(threshold$i) at=2.84u
+  let threshold = threshold + (v_bit gt half)*2^$i
 end
 let zq = 0
 let lq = 0
 foreach i 0 1 2 3 4
-  meas tran v_bit find v(xtop.zq$i) at=3.15u
-  let zq = zq + (v_bit > half)*2^$i
-  meas tran v_bit find v(xtop.lq$i) at=3.15u
-  let lq = lq + (v_bit > half)*2^$i
+  meas tran v_bit find v(xtop.zq$i) at=2.84u
+  let zq = zq + (v_bit gt half)*2^$i
+  meas tran v_bit find v(xtop.lq$i) at=2.84u
+  let lq = lq + (v_bit gt half)*2^$i
 end
 echo calibration codes zq $&zq lq $&lq, tap 7 found $&found threshold $&threshold
 echo done $&v_done fault $&v_fault probe_done $&v_pdone
@@ -90,7 +101,7 @@ echo done $&v_done fault $&v_fault probe_done $&v_pdone
 meas tran t_trim when v(xtop.phase2)=0.9 rise=1
 echo trim phase starts at $&t_trim
 
-if (v_pdone > half) & (v_fault < half) & (t_trim > 1.0u)
+if (v_pdone gt half) & (v_fault lt half) & (t_trim gt 0.97u)
   let code_error = abs(found - (threshold - 1))
 else
   let code_error = 99
@@ -101,7 +112,7 @@ echo code_error = $&code_error
 * Gain at the trimmed code
 * ------------------------------------------------------------------------------
 let vod = v(out_p) - v(out_n)
-meas tran vod_pp pp vod from=3.16u to=3.2u
+meas tran vod_pp pp vod from=2.81u to=2.85u
 let gain_db = 20*log10(vod_pp/2/0.085) - 3
 echo gain_db = $&gain_db
 .endc

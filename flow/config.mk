@@ -39,8 +39,12 @@ export FAST_LIB_FILES = $(TSURU_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# The ROM logic packs small gates tightly, and without padding the router
+# spent two thirds of the run clearing met1 shorts at their pins.
+export CORE_UTILIZATION                   = 35
+export PLACE_DENSITY                      = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ------------------------------------------------------------------------------
 # Timing repair

@@ -40,6 +40,8 @@ set_load 0.010 [all_outputs]
 # Port budgets
 # ------------------------------------------------------------------------------
 
+# Before the tree this is the ideal edge. Once ::clock_tree_built is set, the
+# delays count from the register clock pin nearest the mean arrival.
 set outside [at_mean_arrival clk]
 
 set_input_delay  {*}$outside -max $io_budget $data_inputs

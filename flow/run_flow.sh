@@ -27,7 +27,9 @@ done
 [ -d "${PDK_ROOT:-}/sky130A" ] || fail "PDK_ROOT does not hold sky130A"
 
 cores=$(nproc)
-[ "$cores" -gt 4 ] && cores=4
+if [ "$cores" -gt 4 ]; then
+    cores=4
+fi
 
 # ------------------------------------------------------------------------------
 # Flow

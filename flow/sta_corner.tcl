@@ -18,6 +18,8 @@ foreach {layer ohms} {mcon 9.3 via 4.5 via2 3.41 via3 3.41 via4 0.38} {
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(TSURU_RULES)
 write_spef $::env(TSURU_SPEF)
+
+# The clock arrivals that the SDC asks for need the parasitics in place
 read_spef $::env(TSURU_SPEF)
 
 # ------------------------------------------------------------------------------
@@ -42,5 +44,11 @@ report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
   -fields {slew cap fanout} -digits 3 > $::env(TSURU_REPORT).hold.rpt
 
-puts "SLACK setup [format %.3f [sta::worst_slack -max]]"
-puts "SLACK hold [format %.3f [sta::worst_slack -min]]"
+# An infinite slack means that no path was timed, which must not pass as met
+foreach {check side} {setup -max hold -min} {
+  set slack [sta::worst_slack $side]
+  if { abs($slack) > 1e6 } {
+    error "no constrained $check path"
+  }
+  puts "SLACK $check [format %.3f $slack]"
+}

@@ -2,9 +2,9 @@ model core gain: tap gain table and line node transfers
 * ------------------------------------------------------------------------------
 * core_gain.sp    tap gains per DAC code and line node transfers
 * ------------------------------------------------------------------------------
-* run_model.py fills in the @NAME@ fields and runs the deck from the project
-* root. The circuit lines match core_chain.sp, so that a mismatch sample draws
-* the same devices in both decks.
+* run_model.py fills in the fields between at signs and runs the deck from the
+* project root. The circuit lines match core_chain.sp, so that a mismatch
+* sample draws the same devices in both decks.
 
 .include @HEADER@
 .include @NETLIST@
@@ -14,6 +14,14 @@ model core gain: tap gain table and line node transfers
 * Go straight to gmin stepping. With det_en high, plain Newton uses up its 100
 * iterations at every operating point before it falls back to the same steps.
 .options noopiter
+
+* Save only the nets that the control block reads. A full AC plot of the core
+* costs more than its analysis.
+.save v(vdd) v(out_p) v(out_n)
++ v(xcore.fp0) v(xcore.fp1) v(xcore.fp2) v(xcore.fp3) v(xcore.fp4) v(xcore.fp5) v(xcore.fp6) v(xcore.fp7)
++ v(xcore.fn0) v(xcore.fn1) v(xcore.fn2) v(xcore.fn3) v(xcore.fn4) v(xcore.fn5) v(xcore.fn6) v(xcore.fn7)
++ v(xcore.rp0) v(xcore.rp1) v(xcore.rp2) v(xcore.rp3) v(xcore.rp4) v(xcore.rp5) v(xcore.rp6) v(xcore.rp7)
++ v(xcore.rn0) v(xcore.rn1) v(xcore.rn2) v(xcore.rn3) v(xcore.rn4) v(xcore.rn5) v(xcore.rn6) v(xcore.rn7)
 
 vdd   vdd   0 {vdd}
 vsrc  src   0 dc 0 ac 1
@@ -33,7 +41,8 @@ end
 * ------------------------------------------------------------------------------
 * Line nodes
 * ------------------------------------------------------------------------------
-* tap 7 drives the return line from its far end; detector off as after the trim
+* tap 7 drives the return line from its far end, with the detector off as after
+* the trim
 alter ven7 dc = $hi
 ac lin 41 3.8e9 4.2e9
 let f0 = v(xcore.fp0) - v(xcore.fn0)
@@ -74,6 +83,7 @@ foreach k 0 1 2 3 4 5 6 7
     ac lin 1 4e9 4e9
     let gain = db(v(out_p) - v(out_n)) + 3
     echo gain $k $code $&gain
+    destroy all
   end
   foreach i 0 1 2 3
     let idx = 4*$k + $i

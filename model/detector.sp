@@ -2,11 +2,9 @@ model detector: detector output against output amplitude at 4 GHz
 * ------------------------------------------------------------------------------
 * detector.sp    detector transfer in its core surroundings
 * ------------------------------------------------------------------------------
-* run_model.py fills in the @NAME@ fields and runs the deck from the project
-* root. The output stage and the 50 ohm loads drive the detector as in the
-* core, the trim comparator loads det and detref and strobes them as during a
-* tap search, and the bias block supplies nb and vgp. The tone at the output
-* stage input steps up at whole carrier periods, so each step adds in phase.
+* run_model.py fills in the fields between at signs and runs the deck from the
+* project root. The tone steps up at whole carrier periods, so that each step
+* adds in phase to the tone already running.
 
 .include @HEADER@
 .include @NETLIST@
@@ -50,7 +48,7 @@ xcmp   trim_clk det detref ref_p ref_n cmp_trim cmp_trim_b vdd 0 strongarm
 
 .control
 set num_threads=1
-* 10 ps is 25 points a carrier period; 2 ps moves det by under 1.5%
+* 10 ps gives 25 points a carrier period, and det moves by under 1.5% at 2 ps
 tran 10p @STOP@ 0 10p
 let level = v(det) - v(detref)
 let vod = v(out_p) - v(out_n)

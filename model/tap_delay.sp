@@ -2,12 +2,11 @@ model tap delay: transconductance delay of each tap slice per DAC code
 * ------------------------------------------------------------------------------
 * tap_delay.sp    own delay of every tap slice per DAC code
 * ------------------------------------------------------------------------------
-* run_model.py fills in the @NAME@ fields and runs the deck from the project
-* root. Each forward node pair is driven by an ideal differential source and
-* each return node pair is held at vdd through zero-volt sources. The node
-* capacitance then belongs to the lines, and the transfer from forward voltage
-* to return current is the tap's own. All eight taps are on at the same code,
-* which is possible only because no node is shared.
+* run_model.py fills in the fields between at signs and runs the deck from the
+* project root. Ideal sources drive the forward nodes and hold the return nodes
+* at vdd, so the node capacitance drops out and the transfer from forward
+* voltage to return current is the tap's own. Every node has its own source,
+* which lets all eight taps run at once.
 
 .include @HEADER@
 .include @NETLIST@
@@ -74,6 +73,10 @@ xarray fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rp0 rp1 r
 + en en en en en en en en
 + d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3
 + zq0 zq1 zq2 zq3 zq4 nb vgp vcas bgood vdd 0 tap_array
+
+.save v(vdd)
++ i(vrp0) i(vrp1) i(vrp2) i(vrp3) i(vrp4) i(vrp5) i(vrp6) i(vrp7)
++ i(vrn0) i(vrn1) i(vrn2) i(vrn3) i(vrn4) i(vrn5) i(vrn6) i(vrn7)
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module tap_model #(
-    parameter real BIAS_GOOD_NS = 300.0,  // bias start-up, well inside the controller's 64-cycle wait
+    parameter real BIAS_GOOD_NS = 300.0,  // well inside the controller's 64-cycle wait
     parameter real CMP_DELAY_NS = 1.0     // strobe to latched output, slowest corner
 ) (
     input  logic [4:0]  zq,
@@ -18,8 +18,8 @@ module tap_model #(
     input  logic        cal_clk,
     input  logic        trim_clk,
     input  logic        det_en,
-    input  real         tone_mv,
-    input  real         ref_mv,
+    input  real         tone_mv,   // bench tone at 4 GHz, peak EMF
+    input  real         ref_mv,    // ref_p - ref_n
     output logic        bgood,
     output logic        cmp_cal,
     output logic        cmp_trim
@@ -28,7 +28,7 @@ module tap_model #(
     localparam int TAPS       = 8;
     localparam int CODES      = 16;
     localparam int MAX_POINTS = 16;
-    localparam int FORMAT     = 1;
+    localparam int FORMAT     = 2;
 
     // The calibration searches are not modelled. The comparator answers as the
     // nominal replica does, which finds code 16 for zq and for lq.
@@ -40,8 +40,8 @@ module tap_model #(
 
     real gain_table  [TAPS][CODES];   // transducer gain at 4 GHz, dB
     real delay_table [TAPS][CODES];   // tap's own group delay, ps
-    real common_ps;
-    real section_ps;
+    real common_ps;                   // balun and output stage, ps
+    real line_ps     [TAPS];          // both lines to tap k and back, with echoes, ps
     real det_vod_mv  [MAX_POINTS];    // differential output, peak
     real det_out_mv  [MAX_POINTS];    // det - detref at the strobe
     int  det_points;
@@ -61,7 +61,7 @@ module tap_model #(
     endfunction
 
     function automatic real delay_ps(input int k, input int code);
-        return common_ps + 2.0 * k * section_ps + delay_table[k][code];
+        return common_ps + line_ps[k] + delay_table[k][code];
     endfunction
 
     // gain is 20 log|Vod/EMF| + 3, from a matched source into 100 ohm
@@ -119,8 +119,11 @@ module tap_model #(
         read_real(fd, "noise_estimate_uv", noise_uv);
         expect_word(fd, "common_ps");
         read_real(fd, "common_ps", common_ps);
-        expect_word(fd, "section_ps");
-        read_real(fd, "section_ps", section_ps);
+        expect_word(fd, "line_delay");
+        for (int k = 0; k < TAPS; k++) begin
+            read_real(fd, "line_delay", value);
+            line_ps[k] = value;
+        end
 
         for (int k = 0; k < TAPS; k++) begin
             expect_word(fd, "gain");

@@ -79,9 +79,9 @@ module tb_model;
     initial begin
         int          cycles;
         logic [31:0] trimmed;
-        logic [31:0] reset;
+        logic [31:0] untrimmed;
         real         target_db;
-        real spread_db;
+        real         spread_db;
 
         wait (core.loaded);
 
@@ -100,8 +100,8 @@ module tb_model;
         end
         repeat (2) @(posedge clk);
 
-        trimmed = dac;
-        reset   = {TAPS{4'(RESET_CODE)}};
+        trimmed   = dac;
+        untrimmed = {TAPS{4'(RESET_CODE)}};
         for (int k = 0; k < TAPS; k++)
             $display("tap %0d code %0d gain_db %.4f delay_ps %.4f", k, code_of(trimmed, k),
                      core.gain_db(k, code_of(trimmed, k)), core.delay_ps(k, code_of(trimmed, k)));
@@ -121,7 +121,7 @@ module tb_model;
         $display("unmodelled_strobes = %0d", core.unmodelled_strobes);
         $display("done = %0d", done === 1'b1);
         $display("fault = %0d", fault !== 1'b0);
-        $display("spread_untrimmed_db = %.4f", spread_at(reset));
+        $display("spread_untrimmed_db = %.4f", spread_at(untrimmed));
         $display("spread_db = %.4f", spread_db);
         $finish;
     end

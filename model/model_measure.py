@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------------------
+# model_measure.py    measurements and files of the model bench
+# ------------------------------------------------------------------------------
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TAPS = 8
+CODES = 16
+LINE_NODES = 8
+PARAMS_FORMAT = 2
+
+# plausibility bounds, well outside anything the circuit can give
+GAIN_RANGE_DB = (-60.0, 20.0)
+TAP_DELAY_RANGE_PS = (0.0, 60.0)
+SECTION_RANGE_PS = (4.0, 20.0)
+
+
+# ------------------------------------------------------------------------------
+# Decks and logs
+# ------------------------------------------------------------------------------
+
+def render(template, fields):
+    """Fill every @NAME@ field of a deck template; each must be used and none left."""
+    text = template
+    for name, value in fields.items():
+        marker = f"@{name}@"
+        if marker not in text:
+            raise MeasureError(f"template has no field {marker}")
+        text = text.replace(marker, str(value))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise MeasureError(f"template fields not filled: {', '.join(left)}")
+    return text
+
+
+def check_log(out, err, name):
+    """ngspice must report no error and must finish its control block."""
+    errors = [line.strip() for line in (out + "\n" + err).splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line)]
+    if errors:
+        raise MeasureError(f"{name}: ngspice reported: {errors[0]}")
+    if not re.search(rf"^{re.escape(name)} finished\s*$", out, re.MULTILINE):
+        raise MeasureError(f"{name}: the control block did not finish")
+
+
+def _number(field, what):
+    try:
+        value = float(field)
+    except ValueError:
+        raise MeasureError(f"{what}: {field!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what}: {field!r} is not finite")
+    return value
+
+
+def parse_gain_log(text):
+    """The table G[k][code] in dB from the 'gain k code value' lines."""
+    table = np.full((TAPS, CODES), np.nan)
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "gain":
+            continue
+        if len(fields) != 4 or not fields[1].isdigit() or not fields[2].isdigit():
+            raise MeasureError(f"gain line {line.strip()!r} is garbled")
+        k, code = int(fields[1]), int(fields[2])
+        if k >= TAPS or code >= CODES:
+            raise MeasureError(f"gain line {line.strip()!r} is out of range")
+        if not math.isnan(table[k, code]):
+            raise MeasureError(f"gain of tap {k} code {code} appears twice")
+        value = _number(fields[3], f"gain of tap {k} code {code}")
+        if not GAIN_RANGE_DB[0] < value < GAIN_RANGE_DB[1]:
+            raise MeasureError(f"gain of tap {k} code {code} is {value:g} dB, not physical")
+        table[k, code] = value
+    missing = np.argwhere(np.isnan(table))
+    if len(missing):
+        k, code = missing[0]
+        raise MeasureError(f"gain of tap {k} code {code} is missing ({len(missing)} entries in all)")
+    return table
+
+
+def parse_check(text):
+    """The one repeated gain table point: tap, code and gain in dB."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == ["check"]]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} check lines, expected exactly one")
+    fields = found[0]
+    if len(fields) != 4 or not fields[1].isdigit() or not fields[2].isdigit():
+        raise MeasureError(f"check line {' '.join(fields)!r} is garbled")
+    return int(fields[1]), int(fields[2]), _number(fields[3], "check gain")
+
+
+# ------------------------------------------------------------------------------
+# Delays
+# ------------------------------------------------------------------------------
+
+def delay_at(freq, h, at=measure.CENTER):
+    return measure.value_at(freq, measure.group_delay(freq, h), at)
+
+
+def section_delays(freq, nodes, at=measure.CENTER):
+    """Group delay of one section from each interior node of a uniform ladder.
+
+    Node voltages of a uniform ladder obey V[n-1] + V[n+1] = 2 cosh(gamma) V[n]
+    whatever mix of forward and reflected waves they carry, so the phase
+    constant per section, and its slope, come out free of echoes.
+    """
+    if len(nodes) < 3:
+        raise MeasureError("a section needs three nodes")
+    delays = []
+    for n in range(1, len(nodes) - 1):
+        if np.any(np.abs(nodes[n]) == 0):
+            raise MeasureError(f"node {n} is exactly zero")
+        ratio = (nodes[n - 1] + nodes[n + 1]) / (2 * nodes[n])
+        beta = np.abs(np.arccosh(ratio.astype(complex)).imag)
+        if np.any(beta <= 0) or np.any(beta >= math.pi / 2):
+            raise MeasureError(f"node {n}: phase per section leaves 0 to 90 degrees")
+        delays.append(measure.value_at(freq, np.gradient(beta, 2 * math.pi * freq), at))
+    return np.array(delays)
+
+
+def line_delays(freq, vectors):
+    """Section and common delays from the line node run.
+
+    vectors holds forward nodes 0 to 7, return nodes 0 to 7 and the output,
+    with the source at unit amplitude and zero phase.
+    """
+    if len(vectors) != 2 * LINE_NODES + 1:
+        raise MeasureError(f"{len(vectors)} line vectors, expected {2 * LINE_NODES + 1}")
+    forward = vectors[:LINE_NODES]
+    back = vectors[LINE_NODES:2 * LINE_NODES]
+    out = vectors[-1]
+    forward_ps = section_delays(freq, forward) * 1e12
+    return_ps = section_delays(freq, back) * 1e12
+    for name, values in (("forward", forward_ps), ("return", return_ps)):
+        if not np.all((values > SECTION_RANGE_PS[0]) & (values < SECTION_RANGE_PS[1])):
+            raise MeasureError(f"{name} section delays {np.round(values, 2).tolist()} ps are not physical")
+    centre = int(np.argmin(np.abs(freq - measure.CENTER)))
+    result = {
+        "forward_ps": float(np.mean(forward_ps)),
+        "return_ps": float(np.mean(return_ps)),
+        "balun_ps": delay_at(freq, forward[0]) * 1e12,
+        "output_ps": (delay_at(freq, out) - delay_at(freq, back[0])) * 1e12,
+        "output_gain": float(np.abs(out[centre] / back[0][centre])),
+    }
+    result["section_ps"] = (result["forward_ps"] + result["return_ps"]) / 2
+    result["common_ps"] = result["balun_ps"] + result["output_ps"]
+    return result
+
+
+def tap_delay_table(paths):
+    """Own delay of each tap in ps, one file per code with one vector per tap."""
+    if len(paths) != CODES:
+        raise MeasureError(f"{len(paths)} tap delay files, expected {CODES}")
+    table = np.empty((TAPS, CODES))
+    for code, path in enumerate(paths):
+        freq, vectors = measure.read_wrdata(path, vectors=TAPS, complex_values=True, min_points=3)
+        for k, y in enumerate(vectors):
+            value = delay_at(freq, y) * 1e12
+            if not TAP_DELAY_RANGE_PS[0] < value < TAP_DELAY_RANGE_PS[1]:
+                raise MeasureError(f"{Path(path).name}: tap {k} delay of {value:g} ps is not physical")
+            table[k, code] = value
+    return table
+
+
+def steps(delays):
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) != TAPS:
+        raise MeasureError(f"{delays.size} tap delays, expected {TAPS}")
+    return np.diff(delays)
+
+
+def step_errors(model_delays, chain_delays):
+    """|model step - chain step| for each pair of adjacent taps."""
+    return np.abs(steps(model_delays) - steps(chain_delays))
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+def tone_amplitude(t, v, freq):
+    """Peak of the tone at freq in v, by a least-squares fit with an offset."""
+    phase = 2 * math.pi * freq * t
+    basis = np.stack([np.sin(phase), np.cos(phase), np.ones_like(t)], axis=1)
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return float(math.hypot(sine, cosine))
+
+
+def detector_points(t, level, vod, samples, window, freq=measure.CENTER):
+    """(output amplitude, det - detref) pairs in mV, led by the no-tone point.
+
+    level is read at each sample time, and the tone's amplitude in vod is
+    fitted over the window that ends there. The first point is the operating
+    point at t = 0, before the tone reaches the detector.
+    """
+    if t[0] != 0:
+        raise MeasureError("the detector record does not start at t = 0")
+    points = [(0.0, float(level[0]) * 1e3)]
+    for sample in samples:
+        if sample - window < t[0] or sample > t[-1]:
+            raise MeasureError(f"sample at {sample * 1e9:g} ns lies outside the record")
+        inside = (t >= sample - window) & (t <= sample)
+        if np.count_nonzero(inside) < 20:
+            raise MeasureError(f"too few points in the window before {sample * 1e9:g} ns")
+        amplitude = tone_amplitude(t[inside], vod[inside], freq)
+        points.append((amplitude * 1e3, float(np.interp(sample, t, level)) * 1e3))
+    for (vod0, det0), (vod1, det1) in zip(points, points[1:]):
+        if vod1 <= vod0 or det1 <= det0:
+            raise MeasureError(f"detector transfer does not rise from ({vod0:.3f}, {det0:.3f}) "
+                               f"to ({vod1:.3f}, {det1:.3f}) mV")
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Spread
+# ------------------------------------------------------------------------------
+
+def worst(values):
+    """Largest value and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return measure.largest(values)
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a spread needs at least two finite values")
+    return float(np.max(values) - np.min(values))
+
+
+def gains_at(table, codes):
+    if len(codes) != TAPS or any(not 0 <= code < CODES for code in codes):
+        raise MeasureError(f"codes {list(codes)} are not {TAPS} codes from 0 to {CODES - 1}")
+    return np.array([table[k, code] for k, code in enumerate(codes)])
+
+
+# ------------------------------------------------------------------------------
+# Model parameter file
+# ------------------------------------------------------------------------------
+
+def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector):
+    line_ps = np.asarray(line_ps, dtype=float)
+    if line_ps.shape != (TAPS,) or not np.all(np.isfinite(line_ps)):
+        raise MeasureError(f"line delays {line_ps.tolist()} are not {TAPS} finite values")
+    lines = [f"tap_model_params {PARAMS_FORMAT}",
+             f"noise_estimate_uv {noise_uv:.6g}",
+             f"common_ps {common_ps:.6f}",
+             "line_delay " + " ".join(f"{value:.6f}" for value in line_ps)]
+    for k in range(TAPS):
+        lines.append(f"gain {k} " + " ".join(f"{value:.6f}" for value in gain[k]))
+    for k in range(TAPS):
+        lines.append(f"tap_delay {k} " + " ".join(f"{value:.6f}" for value in tap_delay[k]))
+    lines.append(f"detector {len(detector)}")
+    lines += [f"{vod:.6f} {det:.6f}" for vod, det in detector]
+    lines.append("end")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Model bench output
+# ------------------------------------------------------------------------------
+
+BENCH_VALUES = ("target_db", "ref_mv", "zq", "lq", "lqf", "lqr", "cycles", "strobes",
+                "unmodelled_strobes", "done", "fault", "spread_untrimmed_db", "spread_db")
+TAP_LINE = re.compile(r"^tap (\d) code (\d+) gain_db (\S+) delay_ps (\S+)$")
+
+
+def parse_bench(text):
+    """Values and per-tap lines that tb_model prints; each exactly once."""
+    values = {}
+    taps = {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = TAP_LINE.match(line)
+        if match:
+            k = int(match.group(1))
+            if k in taps:
+                raise MeasureError(f"model bench printed tap {k} twice")
+            taps[k] = (int(match.group(2)),
+                       _number(match.group(3), f"tap {k} gain"),
+                       _number(match.group(4), f"tap {k} delay"))
+            continue
+        name, separator, value = line.partition(" = ")
+        if separator and name in BENCH_VALUES:
+            if name in values:
+                raise MeasureError(f"model bench printed {name} twice")
+            values[name] = _number(value, name)
+    missing = [name for name in BENCH_VALUES if name not in values]
+    if missing:
+        raise MeasureError(f"model bench printed no {', '.join(missing)}")
+    if sorted(taps) != list(range(TAPS)):
+        raise MeasureError(f"model bench printed taps {sorted(taps)}, expected 0 to {TAPS - 1}")
+    values["codes"] = [taps[k][0] for k in range(TAPS)]
+    values["gains"] = [taps[k][1] for k in range(TAPS)]
+    values["delays"] = [taps[k][2] for k in range(TAPS)]
+    return values

@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run_model.py    block simulations, model trim and delay comparison
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import line_echo
+import model_measure as mm
+from model_measure import MeasureError, measure
+
+ROOT = mm.ROOT
+MODEL = ROOT / "model"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+TONE_MV            = 170.0    # bench tone, peak EMF at 4 GHz, as in the trim bench
+RESET_CODE         = 8
+CAL_CODE           = 16       # zq, lq, lqf and lqr in benches/controls.spice
+NOISE_ESTIMATE_UV  = 200.0    # strongarm input noise, an estimate from .noise
+NOISE_SEED_BASE    = 1000
+GAIN_CHECK_DB      = 0.002
+TRIM_STROBES       = 8 * 4 * 5
+
+# detector run: tone steps around the target, each level read 0.5 ns before a
+# rising trim_clk edge of detector.sp
+DETECTOR_STEPS_DB  = (-2.0, 0.0, 2.0)
+LEVEL_STARTS_NS    = (0.0, 140.0, 260.0)
+SAMPLES_NS         = (139.0, 259.0, 379.0)
+STOP_NS            = 380.0
+CARRIER_HZ         = 4e9
+AMPLITUDE_WINDOW_S = 10e-9
+
+NGSPICE_TIMEOUT_S  = 1200
+ICARUS_TIMEOUT_S   = 300
+
+
+def note(message):
+    print(f"run_model: {message}", file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set")
+        values[name] = Path(value).resolve()
+    if not values["SIGNOFF_DIR"].is_dir():
+        raise MeasureError(f"run folder {values['SIGNOFF_DIR']} does not exist")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not values[name].is_file():
+            raise MeasureError(f"{name} file {values[name]} does not exist")
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if seed and not seed.isdigit():
+        raise MeasureError(f"SIGNOFF_SEED {seed!r} is not a whole number")
+    values["seed"] = int(seed) if seed else 0
+    values["corner"] = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Simulators
+# ------------------------------------------------------------------------------
+
+def run_ngspice(env, name, fields):
+    """Run model/NAME.sp, filled in, from the project root; the log stays in the run folder."""
+    folder = env["SIGNOFF_DIR"]
+    fields = dict(fields, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], DIR=folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(mm.render((MODEL / f"{name}.sp").read_text(), fields))
+    log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
+    start = time.time()
+    # the project's .spiceinit is read from the working directory, and the
+    # levels above the cells include their children by paths from the root
+    with log.open("w") as out, errors.open("w") as err:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=out, stderr=err,
+                                    timeout=NGSPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exit status {result.returncode}, see {log}")
+    mm.check_log(text, errors.read_text(errors="replace"), name)
+    note(f"{name} took {time.time() - start:.0f} s")
+    return text
+
+
+def run_icarus(env, params, noise_seed):
+    folder = env["SIGNOFF_DIR"]
+    binary = folder / "tb_model.vvp"
+    sources = [ROOT / "rtl" / "trim_ctrl.sv", MODEL / "tap_model.sv", MODEL / "tb_model.sv"]
+    compile_log = folder / "tb_model.compile.log"
+    with compile_log.open("w") as handle:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_model"]
+                                + [str(source) for source in sources],
+                                stdout=handle, stderr=subprocess.STDOUT, timeout=ICARUS_TIMEOUT_S)
+    if result.returncode != 0:
+        raise MeasureError(f"model bench does not compile, see {compile_log}")
+    try:
+        result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}",
+                                 f"+noise_seed={noise_seed}"],
+                                capture_output=True, text=True, timeout=ICARUS_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"model bench ran past {ICARUS_TIMEOUT_S} s") from None
+    (folder / "tb_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"model bench exit status {result.returncode}: {result.stdout + result.stderr}")
+    return mm.parse_bench(result.stdout)
+
+
+# ------------------------------------------------------------------------------
+# Deck fields
+# ------------------------------------------------------------------------------
+
+def dac_setup(codes):
+    """alter lines that put each tap's DAC at its code."""
+    lines = []
+    for k, code in enumerate(codes):
+        for bit in range(4):
+            level = "$hi" if (code >> bit) & 1 else "0"
+            lines.append(f"alter vd{4 * k + bit} dc = {level}")
+    return "\n".join(lines)
+
+
+def far_code_sources(code):
+    """Static lqf and lqr sources at one code, as benches/controls.spice holds them."""
+    if not 0 <= code < 32:
+        raise MeasureError(f"far-end code {code} is not a 5-bit code")
+    lines = []
+    for name in ("lqf", "lqr"):
+        for bit in range(5):
+            level = "hi" if (code >> bit) & 1 else "0"
+            lines.append(f"v{name}{bit}  {name}{bit}  {level}  0")
+    return "\n".join(lines)
+
+
+def drive_sources(levels_v):
+    """Series sine sources at the output stage inputs, one step per level.
+
+    Each step starts on a whole carrier period, so it adds in phase with the
+    tone already running. levels_v are differential peaks.
+    """
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        previous = 0.0
+        for j, (start, level) in enumerate(zip(LEVEL_STARTS_NS, levels_v)):
+            periods = start * 1e-9 * CARRIER_HZ
+            if abs(periods - round(periods)) > 1e-6:
+                raise MeasureError(f"tone step at {start} ns is not on a carrier period")
+            node = f"r{side}" if j == 0 else f"s{side}{j}"
+            below = "vdd" if j == len(levels_v) - 1 else f"s{side}{j + 1}"
+            step = sign * (level - previous) / 2
+            lines.append(f"vs{side}{j}   {node} {below} dc 0 sin(0 {step:.6e} {CARRIER_HZ:g} {start:g}n 0 0)")
+            previous = level
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
+def model_run(env):
+    folder = env["SIGNOFF_DIR"]
+
+    # gain table and line nodes
+    gain_log = run_ngspice(env, "core_gain", {})
+    gain = mm.parse_gain_log(gain_log)
+    freq, vectors = measure.read_wrdata(folder / "line_nodes.dat", vectors=2 * mm.LINE_NODES + 1,
+                                        complex_values=True, min_points=3)
+    line = mm.line_delays(freq, vectors)
+
+    # line constants and far ends
+    run_ngspice(env, "line_load", {"FAR_CODES": far_code_sources(CAL_CODE)})
+    load_freq, load_vectors = line_echo.read_load(folder / "line_load.dat")
+    echo = line_echo.echo_model(freq, vectors, load_freq, load_vectors)
+    # the balun's delay to node 0 holds that node's echo, which the line part carries
+    common_ps = line["common_ps"] - echo["node0_echo_ps"]
+
+    # own delay of each tap
+    run_ngspice(env, "tap_delay", {})
+    tap_delay = mm.tap_delay_table([folder / f"tap_delay_{code}.dat" for code in range(mm.CODES)])
+
+    # detector around the target
+    target_db = float(np.mean(gain[:, RESET_CODE]))
+    target_mv = TONE_MV * 10 ** ((target_db - 3) / 20)
+    levels = [target_mv * 1e-3 * 10 ** (step / 20) / line["output_gain"] for step in DETECTOR_STEPS_DB]
+    run_ngspice(env, "detector", {"DRIVE": drive_sources(levels), "STOP": f"{STOP_NS:g}n"})
+    t, (level, vod) = measure.read_wrdata(folder / "detector.dat", vectors=2, min_points=100)
+    detector = mm.detector_points(t, level, vod, [sample * 1e-9 for sample in SAMPLES_NS],
+                                  AMPLITUDE_WINDOW_S)
+
+    # model trim
+    params = folder / "model_params.txt"
+    mm.write_params(params, NOISE_ESTIMATE_UV, common_ps, echo["line_ps"], gain, tap_delay, detector)
+    bench = run_icarus(env, params, NOISE_SEED_BASE + env["seed"])
+    codes = bench["codes"]
+    for name in ("zq", "lq", "lqf", "lqr"):
+        if bench[name] != CAL_CODE:
+            raise MeasureError(f"controller loaded {name} = {bench[name]:g}; the block decks hold {CAL_CODE}")
+    if bench["unmodelled_strobes"] != 0 or bench["strobes"] != TRIM_STROBES:
+        raise MeasureError(f"model bench strobed {bench['strobes']:g} times, {bench['unmodelled_strobes']:g} "
+                           f"outside a single-tap state; expected {TRIM_STROBES} and none")
+    trimmed = mm.spread(mm.gains_at(gain, codes))
+    if bench["done"] != 1 or bench["fault"] != 0:
+        note(f"controller ended with done {bench['done']:g} and fault {bench['fault']:g}")
+        trimmed = 99.0
+    untrimmed = mm.spread(gain[:, RESET_CODE])
+    for name, value in (("spread_db", trimmed), ("spread_untrimmed_db", untrimmed),
+                        ("target_db", target_db)):
+        if abs(bench[name] - value) > 1e-3:
+            raise MeasureError(f"model bench gives {name} = {bench[name]:g}, the gain table {value:g}")
+
+    # chain at the trimmed codes
+    check_codes = [RESET_CODE] * 7 + [codes[7]]
+    chain_log = run_ngspice(env, "core_chain", {"CHECK_SETUP": dac_setup(check_codes),
+                                                "CHECK_CODE": codes[7],
+                                                "TRIM_SETUP": dac_setup(codes)})
+    tap, code, check_db = mm.parse_check(chain_log)
+    if (tap, code) != (7, codes[7]) or abs(check_db - gain[7, codes[7]]) > GAIN_CHECK_DB:
+        raise MeasureError(f"chain run gives {check_db:g} dB for tap {tap} code {code}, "
+                           f"the gain table {gain[7, codes[7]]:g} dB")
+    chain = []
+    for k in range(mm.TAPS):
+        path = folder / f"chain_{k}.dat"
+        chain_freq, (h,) = measure.read_wrdata(path, vectors=1, complex_values=True, min_points=3)
+        chain.append(mm.delay_at(chain_freq, h) * 1e12)
+    errors = mm.step_errors(bench["delays"], chain)
+
+    return {"spread_db": trimmed, "spread_untrimmed_db": untrimmed, "step_error_ps": errors,
+            "target_db": target_db, "ref_mv": bench["ref_mv"], "codes": codes, "line": line, "echo": echo,
+            "model_delays": bench["delays"], "chain_delays": chain, "detector": detector}
+
+
+def main():
+    start = time.time()
+    try:
+        env = environment()
+        result = model_run(env)
+    except (MeasureError, OSError, subprocess.SubprocessError) as error:
+        note(error)
+        return 1
+
+    line = result["line"]
+    echo = result["echo"]
+    worst, index = mm.worst(result["step_error_ps"])
+    note(f"corner {env['corner']}, seed {env['seed']}: worst step error {worst:.3f} ps on step {index}, "
+         f"{time.time() - start:.0f} s in all")
+    for k in range(mm.TAPS):
+        print(f"tap {k}: code {result['codes'][k]}, model delay {result['model_delays'][k]:.3f} ps, "
+              f"chain delay {result['chain_delays'][k]:.3f} ps")
+    print("detector points (mV): " + ", ".join(f"{vod:.3f} -> {det:.3f}" for vod, det in result["detector"]))
+
+    print(f"spread_db = {result['spread_db']:.4f}")
+    print(f"spread_untrimmed_db = {result['spread_untrimmed_db']:.4f}")
+    for error in result["step_error_ps"]:
+        print(f"step_error_ps = {error:.4f}")
+    print(f"target_db = {result['target_db']:.4f}")
+    print(f"ref_mv = {result['ref_mv']:.4f}")
+    for code in result["codes"]:
+        print(f"code = {code}")
+    print(f"section_ps = {line['section_ps']:.4f}")
+    for name in ("forward", "return"):
+        reflection = echo[f"reflection_{name}"]
+        print(f"far_reflection_{name} = {abs(reflection):.5f}")
+        print(f"far_reflection_{name}_deg = {np.degrees(np.angle(reflection)):.2f}")
+        print(f"z0_{name}_ohm = {echo[f'z0_{name}'].real:.3f}")
+    for step in mm.steps(result["model_delays"]):
+        print(f"model_step_ps = {step:.4f}")
+    for step in mm.steps(result["chain_delays"]):
+        print(f"chain_step_ps = {step:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

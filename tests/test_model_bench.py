@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py    known answers for the model bench in Icarus
+# ------------------------------------------------------------------------------
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_measure as mm  # noqa: E402
+from model_measure import MeasureError  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / "trim_ctrl.sv", ROOT / "model" / "tap_model.sv", ROOT / "model" / "tb_model.sv"]
+OFFSETS_DB = [0.0, 0.3, -0.2, 0.1, -0.4, 0.25, -0.1, 0.05]
+SLOPE_DB = 0.25
+DETECTOR = [(0.0, 0.0), (8.0, 14.0), (10.0, 21.0), (12.5, 32.0)]
+# 17 ps a tap, with a 0.6 ps echo on tap 4
+LINE_PS = [17.0 * k for k in range(8)]
+LINE_PS[4] += 0.6
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "tb_model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), "-s", "tb_model"] + [str(s) for s in SOURCES],
+                   check=True, capture_output=True)
+    return path
+
+
+def linear_table(offsets=OFFSETS_DB):
+    code = np.arange(mm.CODES)
+    return np.array([-20.0 + SLOPE_DB * code + offset for offset in offsets])
+
+
+def write(folder, gain, noise_uv=0.0, detector=DETECTOR):
+    k, code = np.meshgrid(np.arange(mm.TAPS), np.arange(mm.CODES), indexing="ij")
+    delays = 14.0 - 0.2 * code - 0.1 * k
+    path = folder / "params.txt"
+    mm.write_params(path, noise_uv, 30.0, LINE_PS, gain, delays, detector)
+    return path
+
+
+def run(binary, params, seed=7):
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}", f"+noise_seed={seed}"],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def expected_codes(gain):
+    """Successive approximation ends at the largest code whose gain is at or below the target."""
+    target = np.mean(gain[:, 8])
+    return [int(np.max(np.nonzero(row <= target + 1e-9)[0])) for row in gain], target
+
+
+def test_trim_finds_the_codes(binary, tmp_path):
+    gain = linear_table()
+    status, output = run(binary, write(tmp_path, gain))
+    assert status == 0, output
+    bench = mm.parse_bench(output)
+    codes, target = expected_codes(gain)
+    assert codes == [8, 6, 8, 7, 9, 7, 8, 7]
+    assert bench["codes"] == codes
+    assert bench["target_db"] == pytest.approx(target, abs=1e-4)
+    assert bench["spread_db"] == pytest.approx(mm.spread(mm.gains_at(gain, codes)), abs=1e-4)
+    assert bench["spread_db"] == pytest.approx(0.2, abs=1e-4)
+    assert bench["spread_untrimmed_db"] == pytest.approx(0.7, abs=1e-4)
+    assert (bench["done"], bench["fault"]) == (1, 0)
+    assert (bench["zq"], bench["lq"], bench["lqf"], bench["lqr"]) == (16, 16, 16, 16)
+    assert (bench["strobes"], bench["unmodelled_strobes"]) == (160, 0)
+    # common + line + own delay: tap 4 at code 9
+    assert bench["delays"][4] == pytest.approx(30.0 + 68.6 + 14.0 - 1.8 - 0.4, abs=1e-4)
+    assert bench["delays"][5] == pytest.approx(30.0 + 85.0 + 14.0 - 1.4 - 0.5, abs=1e-4)
+
+
+def test_reference_is_the_detector_at_the_target(binary, tmp_path):
+    gain = linear_table()
+    status, output = run(binary, write(tmp_path, gain))
+    assert status == 0, output
+    # -18 dB: 100 mV * 10^(-21/20) = 8.9125 mV, between the 8 and 10 mV points
+    expected = 14.0 + (100 * 10 ** (-21 / 20) - 8.0) * (21.0 - 14.0) / 2.0
+    assert mm.parse_bench(output)["ref_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_unreachable_target_raises_fault(binary, tmp_path):
+    offsets = list(OFFSETS_DB)
+    offsets[3] = -4.5
+    gain = linear_table(offsets)
+    status, output = run(binary, write(tmp_path, gain))
+    assert status == 0, output
+    bench = mm.parse_bench(output)
+    assert bench["codes"][3] == 15
+    assert (bench["done"], bench["fault"]) == (1, 1)
+    assert bench["spread_db"] == 99.0
+
+
+def test_noise_is_seeded(binary, tmp_path):
+    # 3 mV rms against 1.75 mV per 0.25 dB step moves some decisions
+    params = write(tmp_path, linear_table(), noise_uv=3000.0)
+    first = run(binary, params, seed=11)
+    again = run(binary, params, seed=11)
+    assert first == again
+    codes = {tuple(mm.parse_bench(run(binary, params, seed=seed)[1])["codes"]) for seed in range(11, 17)}
+    assert len(codes) > 1
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("line_delay 0.000000", "line_delay zero"), "no number for line_delay"),
+    (lambda text: text.replace(" 119.000000\n", "\n"), "no number for line_delay"),
+    (lambda text: text.replace("line_delay", "section_ps"), "'section_ps' where 'line_delay' belongs"),
+    (lambda text: text.replace("gain 5 ", "gian 5 "), "'gian' where 'gain' belongs"),
+    (lambda text: text.replace("tap_delay 2 ", "tap_delay 3 "), "tap_delay row for tap 3"),
+    (lambda text: text.replace("10.000000 21.000000", "10.000000 12.000000"), "does not rise"),
+    (lambda text: text.replace("\nend\n", "\n"), "'end' belongs"),
+    (lambda text: text.split("tap_delay 4")[0], "tap_delay"),
+    (lambda text: text.replace("tap_model_params 2", "tap_model_params 1"), "format 1"),
+])
+def test_garbled_parameters_fail(binary, tmp_path, edit, message):
+    params = write(tmp_path, linear_table())
+    params.write_text(edit(params.read_text()))
+    status, output = run(binary, params)
+    assert status != 0
+    assert message in output
+    with pytest.raises(MeasureError):
+        mm.parse_bench(output)
+
+
+def test_missing_parameters_fail(binary, tmp_path):
+    status, output = run(binary, tmp_path / "absent.txt")
+    assert status != 0
+    assert "cannot open" in output
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={write(tmp_path, linear_table())}"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "noise_seed" in result.stdout + result.stderr

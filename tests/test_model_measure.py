@@ -1,0 +1,413 @@
+# ------------------------------------------------------------------------------
+# test_model_measure.py    known answers for the model bench measurements
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_measure as mm  # noqa: E402
+import run_model  # noqa: E402
+from model_measure import MeasureError  # noqa: E402
+
+FREQ = np.linspace(3.8e9, 4.2e9, 41)
+OMEGA = 2 * math.pi * FREQ
+
+
+def write_complex(path, vectors, freq=FREQ):
+    """A complex wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
+    names = " ".join(f"y{i} y{i}" for i in range(len(vectors)))
+    lines = [f" frequency {names}"]
+    for row, f in enumerate(freq):
+        values = " ".join(f"{v[row].real:.10e} {v[row].imag:.10e}" for v in vectors)
+        lines.append(f" {f:.10e} {values}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def delayed(tau, gain=1.0):
+    return gain * np.exp(-1j * OMEGA * tau)
+
+
+# ------------------------------------------------------------------------------
+# Templates and logs
+# ------------------------------------------------------------------------------
+
+def test_render_fills_every_field():
+    text = mm.render(".include @HEADER@\nwrdata @DIR@/a.dat @DIR@/b.dat", {"HEADER": "h.spice", "DIR": "/run"})
+    assert text == ".include h.spice\nwrdata /run/a.dat /run/b.dat"
+
+
+def test_render_rejects_unknown_and_unfilled_fields():
+    with pytest.raises(MeasureError, match="no field @STOP@"):
+        mm.render("tran 10p @END@", {"STOP": "1n", "END": "2n"})
+    with pytest.raises(MeasureError, match="not filled: @DRIVE@"):
+        mm.render("@DRIVE@\ntran 10p @STOP@", {"STOP": "1n"})
+
+
+def test_templates_hold_their_fields():
+    for name, fields in (("core_gain", ()), ("tap_delay", ()), ("detector", ("DRIVE", "STOP")),
+                         ("core_chain", ("CHECK_SETUP", "CHECK_CODE", "TRIM_SETUP")),
+                         ("line_load", ("FAR_CODES",))):
+        values = {key: "x" for key in ("HEADER", "NETLIST", "DIR") + tuple(fields)}
+        mm.render((ROOT / "model" / f"{name}.sp").read_text(), values)
+
+
+def test_check_log():
+    mm.check_log("gain 0 0 -1\ncore_gain finished\n", "Warning: redefinition\n", "core_gain")
+    with pytest.raises(MeasureError, match="did not finish"):
+        mm.check_log("gain 0 0 -1\n", "", "core_gain")
+    with pytest.raises(MeasureError, match="no such vector"):
+        mm.check_log("core_gain finished\n", "Error: no such vector v(vdd)\n", "core_gain")
+    with pytest.raises(MeasureError, match="fatal"):
+        mm.check_log("ERROR: fatal error in ngspice\ndetector finished\n", "", "detector")
+
+
+# ------------------------------------------------------------------------------
+# Gain table
+# ------------------------------------------------------------------------------
+
+def gain_lines(table, order=None):
+    pairs = [(k, code) for k in range(mm.TAPS) for code in range(mm.CODES)]
+    if order is not None:
+        pairs = [pairs[i] for i in order]
+    return "\n".join(f"gain {k} {code} {table[k, code]:.4f}" for k, code in pairs) + "\n"
+
+
+def known_table():
+    k, code = np.meshgrid(np.arange(mm.TAPS), np.arange(mm.CODES), indexing="ij")
+    return -20.0 + 0.25 * code - 0.1 * k
+
+
+def test_gain_table_any_order():
+    table = known_table()
+    order = np.random.default_rng(3).permutation(mm.TAPS * mm.CODES)
+    text = "Doing analysis at TEMP = 27\n" + gain_lines(table, order) + "core_gain finished\n"
+    assert np.allclose(mm.parse_gain_log(text), table, atol=1e-9)
+
+
+def test_gain_table_from_a_real_log():
+    table = mm.parse_gain_log((CASES / "model_core_gain.log").read_text())
+    assert table[0, 0] == -18.7224
+    assert table[3, 8] == -16.5939
+    assert table[7, 15] == -15.9006
+    assert np.all(np.diff(table, axis=1) > 0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("gain 3 7 -18.5500\n", ""), "tap 3 code 7 is missing"),
+    (lambda text: text + "gain 3 7 -18.5500\n", "appears twice"),
+    (lambda text: text.replace("gain 3 7 -18.5500", "gain 3 7 Note:"), "not a number"),
+    (lambda text: text.replace("gain 3 7 -18.5500", "gain 3 7 nan"), "not finite"),
+    (lambda text: text.replace("gain 3 7 -18.5500", "gain 3 7 -101.0"), "not physical"),
+    (lambda text: text.replace("gain 3 7 -18.5500", "gain 3 7 -18.55 1"), "garbled"),
+    (lambda text: text.replace("gain 3 7 -18.5500", "gain 9 7 -18.55"), "out of range"),
+    (lambda text: "", "missing"),
+])
+def test_gain_table_rejects(edit, message):
+    text = gain_lines(known_table())
+    assert "gain 3 7 -18.5500\n" in text
+    with pytest.raises(MeasureError, match=message):
+        mm.parse_gain_log(edit(text))
+
+
+def test_check_line():
+    assert mm.parse_check((CASES / "model_core_chain.log").read_text()) == (7, 9, -16.6933)
+    with pytest.raises(MeasureError, match="0 check lines"):
+        mm.parse_check("core_chain finished\n")
+    with pytest.raises(MeasureError, match="2 check lines"):
+        mm.parse_check("check 7 9 -16.6\ncheck 7 9 -16.6\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        mm.parse_check("check 7 9 abc\n")
+
+
+# ------------------------------------------------------------------------------
+# Delays
+# ------------------------------------------------------------------------------
+
+def ladder(section_l, section_c, reflection, nodes=8, backward=False):
+    """Node voltages of a lossless LC ladder carrying a wave and its echo."""
+    gamma = np.arccosh(1 - OMEGA ** 2 * section_l * section_c / 2 + 0j)
+    gamma = np.where(gamma.imag < 0, -gamma, gamma)
+    n = np.arange(nodes)[:, None]
+    if backward:
+        n = nodes - 1 - n
+    return list(np.exp(-gamma * n) + reflection * np.exp(gamma * (n - 2 * (nodes - 1))))
+
+
+def ladder_delay(section_l, section_c):
+    """d(beta)/d(omega) at 4 GHz, from beta = 2 asin(omega sqrt(LC) / 2)."""
+    root = math.sqrt(section_l * section_c)
+    return root / math.sqrt(1 - (2 * math.pi * 4e9 * root / 2) ** 2)
+
+
+@pytest.mark.parametrize("reflection", [0.0, 0.3, -0.2j])
+def test_section_delay_ignores_echoes(reflection):
+    expected = ladder_delay(0.85e-9, 85e-15)
+    assert expected == pytest.approx(8.549e-12, abs=1e-15)
+    delays = mm.section_delays(FREQ, ladder(0.85e-9, 85e-15, reflection))
+    assert len(delays) == 6
+    assert np.allclose(delays, expected, rtol=1e-4)
+
+
+def test_section_delay_differs_from_node_to_node_delay():
+    nodes = ladder(0.85e-9, 85e-15, 0.3)
+    naive = mm.delay_at(FREQ, nodes[4]) - mm.delay_at(FREQ, nodes[3])
+    assert abs(naive - ladder_delay(0.85e-9, 85e-15)) > 1e-12
+
+
+def test_section_delay_needs_three_nodes_and_a_sane_phase():
+    with pytest.raises(MeasureError, match="three nodes"):
+        mm.section_delays(FREQ, ladder(0.85e-9, 85e-15, 0.0, nodes=2))
+    with pytest.raises(MeasureError, match="0 to 90 degrees"):
+        mm.section_delays(FREQ, ladder(8e-9, 850e-15, 0.0))
+
+
+def test_line_delays():
+    forward = [v * np.exp(-1j * OMEGA * 12e-12) for v in ladder(0.85e-9, 85e-15, 0.1)]
+    back = ladder(0.81e-9, 85e-15, 0.05, backward=True)
+    out = back[0] * 0.8 * np.exp(-1j * OMEGA * 9e-12)
+    line = mm.line_delays(FREQ, forward + back + [out])
+    forward_ps = ladder_delay(0.85e-9, 85e-15) * 1e12
+    return_ps = ladder_delay(0.81e-9, 85e-15) * 1e12
+    assert line["forward_ps"] == pytest.approx(forward_ps, abs=1e-3)
+    assert line["return_ps"] == pytest.approx(return_ps, abs=1e-3)
+    assert line["section_ps"] == pytest.approx((forward_ps + return_ps) / 2, abs=1e-3)
+    assert line["output_ps"] == pytest.approx(9.0, abs=1e-3)
+    assert line["output_gain"] == pytest.approx(0.8, rel=1e-9)
+    assert line["common_ps"] == pytest.approx(line["balun_ps"] + 9.0, abs=1e-3)
+
+
+def test_line_delays_reject_wrong_count_and_implausible_sections():
+    nodes = ladder(0.85e-9, 85e-15, 0.0)
+    with pytest.raises(MeasureError, match="16 line vectors"):
+        mm.line_delays(FREQ, nodes + nodes)
+    fast = ladder(0.1e-9, 10e-15, 0.0)
+    with pytest.raises(MeasureError, match="not physical"):
+        mm.line_delays(FREQ, fast + fast + [fast[0]])
+
+
+def tap_files(folder, delays_ps):
+    paths = []
+    for code in range(mm.CODES):
+        path = folder / f"tap_delay_{code}.dat"
+        write_complex(path, [delayed(delays_ps[k, code] * 1e-12, -3e-3) for k in range(mm.TAPS)])
+        paths.append(path)
+    return paths
+
+
+def test_tap_delay_table(tmp_path):
+    k, code = np.meshgrid(np.arange(mm.TAPS), np.arange(mm.CODES), indexing="ij")
+    expected = 15.0 - 0.25 * code - 0.3 * k
+    table = mm.tap_delay_table(tap_files(tmp_path, expected))
+    assert np.allclose(table, expected, atol=1e-4)
+
+
+def test_tap_delay_table_rejects(tmp_path):
+    expected = np.full((mm.TAPS, mm.CODES), 12.0)
+    paths = tap_files(tmp_path, expected)
+    with pytest.raises(MeasureError, match="15 tap delay files"):
+        mm.tap_delay_table(paths[:-1])
+    paths[4].unlink()
+    with pytest.raises(MeasureError, match="tap_delay_4.dat is missing"):
+        mm.tap_delay_table(paths)
+    expected[2, 4] = -3.0
+    paths = tap_files(tmp_path, expected)
+    with pytest.raises(MeasureError, match="tap 2 delay of -3 ps is not physical"):
+        mm.tap_delay_table(paths)
+    expected[2, 4] = 12.0
+    paths = tap_files(tmp_path, expected)
+    paths[6].write_text(paths[6].read_text().replace("e-03", "e-O3", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        mm.tap_delay_table(paths)
+
+
+def test_step_errors_either_sign():
+    model = [40.0 + 17.0 * k for k in range(8)]
+    chain = [40.0 + 17.0 * k for k in range(8)]
+    chain[3] += 1.5
+    assert mm.step_errors(model, chain).tolist() == pytest.approx([0, 0, 1.5, 1.5, 0, 0, 0])
+    chain[3] -= 3.0
+    assert mm.step_errors(model, chain).tolist() == pytest.approx([0, 0, 1.5, 1.5, 0, 0, 0])
+    with pytest.raises(MeasureError, match="7 tap delays"):
+        mm.step_errors(model[:7], chain[:7])
+
+
+def test_steps_scale():
+    assert mm.steps([10 + 34 * k for k in range(8)]).tolist() == [34.0] * 7
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.0, 1.1, 2.9])
+def test_tone_amplitude(phase):
+    step = 10e-12
+    t = np.arange(0, 2e-9 + step / 2, step)
+    t[1:-1] += np.random.default_rng(2).uniform(-0.3, 0.3, len(t) - 2) * step
+    v = 0.0123 * np.sin(2 * math.pi * 4e9 * t + phase) - 0.4 + 0.001 * np.sin(2 * math.pi * 12e9 * t)
+    assert mm.tone_amplitude(t, v, 4e9) == pytest.approx(0.0123, rel=2e-3)
+    assert mm.tone_amplitude(t, 2 * v, 4e9) == pytest.approx(0.0246, rel=2e-3)
+
+
+def detector_record(levels_mv, outputs_mv, starts, stop, step=10e-12):
+    t = np.arange(0, stop + step / 2, step)
+    # an uneven grid, as ngspice's breakpoints leave it
+    t[1:-1] += np.random.default_rng(5).uniform(-0.3, 0.3, len(t) - 2) * step
+    amplitude = np.zeros_like(t)
+    output = np.zeros_like(t)
+    for start, level, value in zip(starts, levels_mv, outputs_mv):
+        amplitude[t >= start] = level * 1e-3
+        output[t >= start] = value * 1e-3
+    return t, output, amplitude * np.sin(2 * math.pi * 4e9 * t + 0.7) + 0.02
+
+
+def test_detector_points():
+    t, level, vod = detector_record([8.0, 10.0, 12.5], [14.0, 21.0, 32.0], [0, 140e-9, 260e-9], 380e-9)
+    level[0] = 0.4e-3
+    points = mm.detector_points(t, level, vod, [139e-9, 259e-9, 379e-9], 10e-9)
+    assert np.allclose(points, [(0.0, 0.4), (8.0, 14.0), (10.0, 21.0), (12.5, 32.0)], atol=1e-6)
+
+
+def test_detector_points_reject():
+    t, level, vod = detector_record([8.0, 10.0, 12.5], [14.0, 21.0, 32.0], [0, 140e-9, 260e-9], 380e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        mm.detector_points(t, level, vod, [139e-9, 259e-9, 381e-9], 10e-9)
+    with pytest.raises(MeasureError, match="does not start at t = 0"):
+        mm.detector_points(t[1:], level[1:], vod[1:], [139e-9], 10e-9)
+    with pytest.raises(MeasureError, match="too few points"):
+        mm.detector_points(t[::200], level[::200], vod[::200], [139e-9], 10e-9)
+    t, level, vod = detector_record([8.0, 10.0, 12.5], [14.0, 13.0, 32.0], [0, 140e-9, 260e-9], 380e-9)
+    with pytest.raises(MeasureError, match="does not rise"):
+        mm.detector_points(t, level, vod, [139e-9, 259e-9, 379e-9], 10e-9)
+
+
+def test_drive_sources_add_up_to_each_level():
+    lines = run_model.drive_sources([0.010, 0.013, 0.016]).splitlines()
+    assert len(lines) == 6
+    halves = {side: sum(float(line.split("sin(0 ")[1].split()[0]) for line in lines if line.startswith(f"vs{side}"))
+              for side in "pn"}
+    assert halves["p"] == pytest.approx(0.008)
+    assert halves["n"] == pytest.approx(-0.008)
+    assert lines[0].split()[1:3] == ["rp", "sp1"]
+    assert lines[2].split()[1:3] == ["sp2", "vdd"]
+    assert "140n" in lines[1] and "260n" in lines[2]
+
+
+def test_drive_sources_need_whole_periods(monkeypatch):
+    monkeypatch.setattr(run_model, "LEVEL_STARTS_NS", (0.0, 140.1, 260.0))
+    with pytest.raises(MeasureError, match="carrier period"):
+        run_model.drive_sources([0.010, 0.013, 0.016])
+
+
+def test_dac_setup_bits():
+    lines = run_model.dac_setup([0, 0, 0, 0, 0, 0, 15, 9]).splitlines()
+    assert len(lines) == 32
+    assert lines[24:] == ["alter vd24 dc = $hi", "alter vd25 dc = $hi", "alter vd26 dc = $hi",
+                          "alter vd27 dc = $hi", "alter vd28 dc = $hi", "alter vd29 dc = 0",
+                          "alter vd30 dc = 0", "alter vd31 dc = $hi"]
+
+
+# ------------------------------------------------------------------------------
+# Spread and worst
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[-16.5, -16.9, -16.2, -16.6], [-16.2, -16.6, -16.9, -16.5]])
+def test_spread_either_order(values):
+    assert mm.spread(values) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("values, index", [([0.2, 1.3, 0.4], 1), ([1.3, 0.4, 0.2], 0), ([0.2, 0.4, 1.3], 2)])
+def test_worst_either_order(values, index):
+    assert mm.worst(values) == (1.3, index)
+
+
+def test_spread_rejects():
+    with pytest.raises(MeasureError):
+        mm.spread([1.0])
+    with pytest.raises(MeasureError):
+        mm.spread([1.0, float("nan")])
+    with pytest.raises(MeasureError):
+        mm.worst([])
+
+
+def test_gains_at_trimmed_codes():
+    table = known_table()
+    codes = [8, 9, 8, 7, 10, 8, 8, 15]
+    gains = mm.gains_at(table, codes)
+    assert gains[1] == pytest.approx(-20 + 0.25 * 9 - 0.1)
+    assert gains[7] == pytest.approx(-20 + 0.25 * 15 - 0.7)
+    with pytest.raises(MeasureError):
+        mm.gains_at(table, codes[:7])
+    with pytest.raises(MeasureError):
+        mm.gains_at(table, codes[:7] + [16])
+
+
+# ------------------------------------------------------------------------------
+# Model bench output
+# ------------------------------------------------------------------------------
+
+def test_bench_output():
+    bench = mm.parse_bench((CASES / "model_bench.log").read_text())
+    assert bench["codes"] == [6, 6, 7, 8, 8, 8, 9, 9]
+    assert bench["delays"][0] == 39.2073
+    assert bench["gains"][7] == -16.6933
+    assert bench["spread_db"] == 0.1729
+    assert bench["spread_untrimmed_db"] == 0.6343
+    assert bench["strobes"] == 160
+    assert (bench["done"], bench["fault"]) == (1, 0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("spread_db = 0.1729\n", ""), "printed no spread_db"),
+    (lambda text: text + "spread_db = 0.1729\n", "spread_db twice"),
+    (lambda text: text.replace("ref_mv = 22.7461", "ref_mv = x"), "not a number"),
+    (lambda text: text.replace("tap 4 code 8", "tap 3 code 8"), "tap 3 twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("tap 5")),
+     "taps \\[0, 1, 2, 3, 4, 6, 7\\]"),
+    (lambda text: "", "printed no target_db"),
+])
+def test_bench_output_rejects(edit, message):
+    text = (CASES / "model_bench.log").read_text()
+    with pytest.raises(MeasureError, match=message):
+        mm.parse_bench(edit(text))
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_command_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    assert run_model.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_command_rejects_a_bad_seed(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SEED", "two")
+    assert run_model.main() == 1
+    assert "not a whole number" in capsys.readouterr().err
+
+
+def test_command_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        # no models and no cells, so ngspice cannot build the core
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert run_model.main() == 1
+    output = capsys.readouterr()
+    assert "core_gain" in output.err
+    assert "spread_db" not in output.out
