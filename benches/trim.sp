@@ -20,6 +20,11 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 
 .param ref_mv = 36
 
+* ngspice cuts trtol to 1 for XSPICE devices unless told otherwise; the
+* controller's events are breakpoints anyway, so the analog step keeps the
+* default truncation tolerance
+.options xtrtol=7
+
 * ------------------------------------------------------------------------------
 * Supply, reset, clock and static inputs
 * ------------------------------------------------------------------------------

@@ -12,8 +12,10 @@ tsuru-tap design review
 The plan was reviewed against the requirements before any circuit was drawn,
 and again after a second reading of the plan. The table below lists each
 failing case with its severity, the fix taken, the bench or run that covers it,
-and how far that run has gone. "tt only" means the bench exists and has run at
-the typical corner; the other corners stand on the pending list.
+and how far that run has gone. R and M cases come from the first review, S
+cases from the second. "every corner in CI" means that the bench runs at all
+five locked corners in every CI run; where a row still misses there, it stands
+on the pending list with its figures. Crossed corners have not been run.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +36,9 @@ the typical corner; the other corners stand on the pending list.
        the clock; trim_ctrl derives separate far-end codes for each line from
        zq and lq through a stated table.
      - chain (delay_step, delay_ripple); trim prints zq and lq codes
-     - tt only
+     - every corner in CI; the chain still loads typical codes and misses
+       beyond tt, and the lq search reaches its end codes at the slow and
+       fast corners (pending list)
    * - R2
      - The inductor loss makes the line impedance about 100.7 - j5.1 ohm at
        4 GHz; a plain 100 ohm far end gives steps of 16.7 to 18.7 ps.
@@ -43,7 +47,7 @@ the typical corner; the other corners stand on the pending list.
        capacitance already gives about -j3 ohm, so the series MIM is 16 pF
        rather than 8 pF.
      - chain at tt (delay_step, delay_ripple)
-     - tt only
+     - every corner in CI; met at tt, pending beyond it
    * - R3
      - Raw poly in the preamp loads and balun drains moved the chain gain
        against the trim target by -3.1 to +3.5 dB over corners.
@@ -51,7 +55,7 @@ the typical corner; the other corners stand on the pending list.
      - Every poly array that sets a gain or an impedance carries the zq code;
        a search ending at either end code raises fault.
      - trim code at every corner; model (gain_spread)
-     - tt only; model not built
+     - every corner in CI; the trim faults beyond tt (pending list)
    * - R4
      - Comparator noise at a third of a step leaves 10 to 19 % of trims above
        0.5 dB of spread.
@@ -59,8 +63,8 @@ the typical corner; the other corners stand on the pending list.
      - Each bit is the majority of five strobes; noise is held to a sixth of
        the smallest step (estimate from .noise).
      - logic bench majority cases; strongarm block bench noise estimate;
-       model with noise
-     - logic done; model not built
+       model with seeded noise
+     - every corner and ten mismatch samples in CI
    * - R5
      - Nothing told the controller that the bias was up; a fixed wait either
        raced the bias or stretched the trim run past the time-out.
@@ -69,7 +73,7 @@ the typical corner; the other corners stand on the pending list.
        64-cycle time-out that raises fault, and the bench holds rst_n until
        the supply is up.
      - startup (both ramps); logic bench bias time-out case; trim run time
-     - tt only
+     - every corner in CI; met
    * - R6
      - An on tap's output port shows C_x/(1+A0), 3.8 to 7.2 fF, over the 4 fF
        row.
@@ -77,7 +81,7 @@ the typical corner; the other corners stand on the pending list.
      - Steering cascodes of 12 um keep C_x near 40 fF; cascode gates are
        decoupled locally.
      - ports (port_cap_change)
-     - tt only
+     - every corner in CI; met
    * - R7
      - An off cascode driven straight from logic leaks through its overlap,
        -32 dB for all eight taps.
@@ -85,21 +89,23 @@ the typical corner; the other corners stand on the pending list.
      - Each cascode gate has 0.5 pF of local decoupling and is driven by an
        inverter supplied from vcas.
      - chain (isolation)
-     - tt only, schematic
+     - every corner in CI, schematic; met
    * - R8
      - The cascode-node delay C_x/gm changes with the DAC code and tilts the
        steps.
      - serious
      - C_x is held near 40 fF; the chain bench runs every tap at its trimmed
-       code.
+       code, and the model carries each tap's own delay against its code.
+       The model's block runs show the tap's own delay moving by about 4 ps
+       over the DAC range, above the 0.5 ps the plan allows; this stays open.
      - chain at trimmed codes (delay_step); model (model_agreement)
-     - tt only; model not built
+     - every corner in CI; the 0.5 ps budget is not met
    * - M1
      - F0 and R0 carry the balun and output stage, far above 42.5 fF.
      - minor
      - Accepted; the near ends add a common pole and second-order echoes.
      - chain at tt shows it in the group delay of tap 0
-     - tt only
+     - every corner in CI; met at tt, pending beyond it
    * - M2
      - rst_n released without synchronisation.
      - minor
@@ -111,7 +117,7 @@ the typical corner; the other corners stand on the pending list.
      - minor
      - The en input turns every tap off once done is high.
      - chain all-off case; logic bench
-     - tt only
+     - every corner in CI; met
    * - M4
      - A missing tone, an out-of-range reference or an open rext drives the
        codes to an end with no warning.
@@ -125,13 +131,13 @@ the typical corner; the other corners stand on the pending list.
      - 5-bit zq and lq searches; the zq replica carries half an LSB so the
        search rounds.
      - trim prints both codes
-     - tt only
+     - every corner in CI; met at tt, pending beyond it
    * - M6
      - The DAC's largest step was 0.42 dB with gm growing as I^0.63.
      - minor
      - Full scale about twice the base with binary LSB units.
      - model (gain_spread)
-     - model not built
+     - every corner in CI
    * - S1
      - One lq code drove both lines' far ends, although each line has its own
        MIM share and the poly error must come out of the lq result.
@@ -171,7 +177,7 @@ the typical corner; the other corners stand on the pending list.
        and reports the full distance; a fault or a missing result fails the
        run.
      - probe bench in Icarus; trim (function)
-     - tt only
+     - every corner in CI; met at tt, pending beyond it
    * - S6
      - The effect of en low during start-up was undefined.
      - minor

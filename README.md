@@ -81,7 +81,32 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 | tsuru_tap | cells/tsuru_tap.spice | core and controller, the controller through d_cosim |
 | trim_ctrl | rtl/trim_ctrl.sv | reset synchroniser, bias wait, zq and lq searches, far-end code table, tap searches, decode |
 
-## 4. Use
+## 4. Verification
+
+Every locked row is judged by `signoff run signoff/tsuru_tap.toml`, which runs
+the benches below at the five locked corners (tt, slow and fast at both ends of
+the temperature range) and the model with ten fixed-seed mismatch samples. All
+circuits are simulated from their SPICE netlists with estimated wire loads; no
+block is drawn yet, so no figure comes from an extracted layout.
+
+| Bench | Rows | Content |
+|---|---|---|
+| chain | delay_step, delay_ripple, isolation | AC of the whole core per tap, each at the DAC code that brings it to the trim target, and with every tap off |
+| ports | port_cap_change, port_shunt_resistance | admittance of every tap port in the line, on and off |
+| pulse | function_typical | a 1 ns Gaussian pulse at 4 GHz through each tap |
+| trim | function, insertion_gain | power-up, zq and lq calibration and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
+| power, settle, startup, loop | power, settling, startup, stability | supply current after start-up, a tap change under a tone, two supply ramps on the bias, the bias loop gain |
+| model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | block simulations at the corner, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
+| logic, flow | logic_bench, logic_reset, flow_routing, flow_slack | self-checking controller benches and reset test in Icarus; the stock OpenROAD flow on sky130hd with slack at the slow and fast corners |
+
+The trim bench is the longest run, because the whole core runs with a 4 GHz
+tone for 1.9 us; it is allowed 60 minutes at each corner. The planted faults in
+tests/faults are a tap with its steering cascodes swapped, which the isolation
+row must catch, and a controller that keeps a bit one strobe past the majority,
+which the logic bench must catch. The measurement scripts in tools/ and model/
+have unit tests in tests/.
+
+## 5. Use
 
 The project needs ngspice 45 with XSPICE, Icarus Verilog, Python 3 with venv,
 the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff` that the
