@@ -55,7 +55,7 @@ on the pending list with its figures. Crossed corners have not been run.
      - Every poly array that sets a gain or an impedance carries the zq code;
        a search ending at either end code raises fault.
      - trim code at every corner; model (gain_spread)
-     - every corner in CI; the trim faults beyond tt (pending list)
+     - every corner in CI; the model's trim faults at three corners and the transistor trim has no figure yet (pending list)
    * - R4
      - Comparator noise at a third of a step leaves 10 to 19 % of trims above
        0.5 dB of spread.
@@ -131,7 +131,7 @@ on the pending list with its figures. Crossed corners have not been run.
      - 5-bit zq and lq searches; the zq replica carries half an LSB so the
        search rounds.
      - trim prints both codes
-     - every corner in CI; met at tt, pending beyond it
+     - every corner in CI; no figure from a whole run yet (pending list)
    * - M6
      - The DAC's largest step was 0.42 dB with gm growing as I^0.63.
      - minor
@@ -177,7 +177,7 @@ on the pending list with its figures. Crossed corners have not been run.
        and reports the full distance; a fault or a missing result fails the
        run.
      - probe bench in Icarus; trim (function)
-     - every corner in CI; met at tt, pending beyond it
+     - every corner in CI; no figure from a whole run yet (pending list)
    * - S6
      - The effect of en low during start-up was undefined.
      - minor

@@ -63,7 +63,7 @@ def main(argv):
             values.setdefault(record["row"], {}).setdefault(record["where"], []).append(float(record["value"]))
             sources.setdefault(record["row"], set()).add(record["netlist"])
 
-    print("| Row | Limit | Unit | tt | Other corners | From | Status |")
+    print("| Row | Limit | Unit | tt | Other corners and samples | From | Status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows:
         name = row["name"]
@@ -72,7 +72,7 @@ def main(argv):
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row["figure"].split(".")[0]
         source = SOURCE.get(bench) or ", ".join(sorted(sources.get(name, []))) or "-"
-        verdict = status.get(name, "not run")
+        verdict = status.get(name, "printed" if row.get("stretch") else "not run")
         if verdict != "pass" and name in waiting:
             verdict = "pending"
         print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {span(found.get('tt', []))} | "

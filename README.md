@@ -27,7 +27,43 @@ tap gains against a bench tone and reference level.
 
 ## 1. Results
 
-RESULTS_TABLE
+The table below holds the figures of the last whole sign-off run, `make test`
+in a clean clone of commit 4eb39c9 on 2026-12-20 (signoff 1.6c, verdict SIGNOFF
+OPEN). Every circuit figure comes from the schematic netlists with estimated
+wire loads; none comes from an extracted layout, because no block is drawn yet.
+Rows marked model come from the real-number model, whose parameters come from
+block simulations at the same corner. The table was written by
+tools/results_table.py from that run's spec/values.csv and report.json.
+
+| Row | Limit | Unit | tt | Other corners and samples | From | Status |
+|---|---|---|---|---|---|---|
+| delay_step | >= 15 and <= 19 | ps | 15.87 to 18.12 | 9.642 to 26.47 | schematic | pending |
+| delay_ripple | <= 5 | ps | 0.4091 to 1.792 | 0.3739 to 9.838 | schematic | pending |
+| isolation | >= 35 | dB | 83.84 to 84.05 | 79.41 to 88.86 | schematic | pass |
+| insertion_gain | >= -18 | dB | not measured | - | - | pending |
+| port_cap_change | <= 4 | fF | 0.04133 to 2.712 | 0.02152 to 3.82 | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 15.42 to 2847 | -8071 to 3634 | schematic | pending |
+| gain_spread | <= 0.5 | dB | 0.1584 | 0.2763 to 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1125 to 0.264 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.5693 | 2.026 to 4.028 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.008 to 0.0522 | 0.0034 to 0.1243 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 16.11 to 18.06 | - | schematic | pass |
+| function | <= 1 | LSB | not measured | - | - | pending |
+| power | <= 60 | mW | 46.48 | - | schematic | pass |
+| settling | <= 20 | ns | 11.82 | 8.549 to 18.09 | schematic | printed (stretch) |
+| startup | <= 10 | us | -2.052 to 0.04335 | -2.267 to 0.07362 | schematic | pass |
+| stability | >= 3 | dB | 5.556 | 5.082 to 5.959 | schematic | pass |
+| logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
+| logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
+| flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
+| flow_slack | >= 0 | ns | 0.146 to 14.32 | - | OpenROAD flow | pass |
+
+Rows marked pending stand in signoff/pending with their reasons. In that run
+the trim bench had not finished at any corner after 100 minutes, because
+ngspice cuts trtol to 1 whenever XSPICE devices are present; the bench has since
+set xtrtol=7, and function and insertion_gain have no figure from a whole run
+yet. The startup figures for the 100 us ramp are negative because the bias has
+settled before the supply ramp ends.
 
 ## 2. Ports
 
