@@ -62,7 +62,11 @@ Rows marked pending stand in signoff/pending with their reasons. In that run
 the trim bench had not finished at any corner after 100 minutes, because
 ngspice cuts trtol to 1 whenever XSPICE devices are present; the bench has since
 set xtrtol=7, and function and insertion_gain have no figure from a whole run
-yet. The startup figures for the 100 us ramp are negative because the bias has
+yet. A later run of the trim bench alone at tt (`signoff sim`, 29 minutes)
+calibrated to zq 15 and lq 14 and ended tap 7 at code 15 with fault high, so
+function is missed there (code error 99), while the gain at that code was
+-14.9 dB. The bench reference of 36 mV lies above the detector's level inside
+the core. The startup figures for the 100 us ramp are negative because the bias has
 settled before the supply ramp ends.
 
 ## 2. Ports
