@@ -10,9 +10,9 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 * comparator's majority changes; code_error is |F - (T - 1)|, and a run that
 * ends with fault high or without a probe result fails with code_error = 99.
 * gain_db is the transducer gain on tap 7 at code F over the last 40 ns.
-* The reference, 36 mV, is the detector output for about 19 mV peak at the
-* output, a transducer gain near -16 dB at this tone, which tap 7 reaches
-* near mid code at tt.
+* The reference, 36 mV, was taken from the detector's block bench for about
+* 19 mV peak at the output. Inside the core the detector gives less, and at tt
+* tap 7 runs to code 15 below it; the level still has to come from the core.
 
 .include cells/tap_array.spice
 .include cells/tsuru_tap_core.spice
