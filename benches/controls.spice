@@ -70,3 +70,9 @@ vcalm cal_mode 0 0
 vcalc cal_clk 0 0
 vtrmc trim_clk 0 0
 vclk  clk 0 0
+
+* reference scale at its nominal code 6
+vsc0  sc0   0  0
+vsc1  sc1   hi 0
+vsc2  sc2   hi 0
+vsc3  sc3   0  0

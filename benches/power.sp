@@ -37,6 +37,10 @@ vlqr1   lqr1   0  0
 vlqr2   lqr2   0  0
 vlqr3   lqr3   0  0
 vlqr4   lqr4   hi 0
+vsc0  sc0   0  0
+vsc1  sc1   hi 0
+vsc2  sc2   hi 0
+vsc3  sc3   0  0
 ven0  en0   0 0
 ven1  en1   0 0
 ven2  en2   0 0

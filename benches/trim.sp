@@ -4,26 +4,23 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 * ------------------------------------------------------------------------------
 * The supply ramps in 10 ns and the bench holds rst_n low until 100 ns. The
 * 4 GHz bench tone, 170 mV peak EMF behind 50 ohm (-11.4 dBm available), starts
-* at 0.97 us, as the lq search ends. The bench reference level
-* ref_p - ref_n is the detector output for that tone at the trim target.
+* at 0.9 us, before the reference-scale search. The bench reference is 200 mV
+* between ref_p and ref_n at a common mode of 1.0 V, the datasheet's level.
 * After the search on tap 7 the code probe steps the held code until the
 * comparator's majority changes; code_error is |F - (T - 1)|, and a run that
 * ends with fault high or without a probe result fails with code_error = 99.
 * gain_db is the transducer gain on tap 7 at code F over the last 40 ns.
-* The reference, 36 mV, was taken from the detector's block bench for about
-* 19 mV peak at the output. Inside the core the detector gives less, and at tt
-* tap 7 runs to code 15 below it; the level still has to come from the core.
 
 .include cells/tap_array.spice
 .include cells/tsuru_tap_core.spice
 .include cells/tsuru_tap.spice
 
-.param ref_mv = 36
+.param ref_mv = 200
 
 * ngspice cuts trtol to 1 for XSPICE devices unless told otherwise; the
 * controller's events are breakpoints anyway, so the analog step keeps the
 * default truncation tolerance
-.options xtrtol=7
+.options xtrtol=7 klu
 
 * ------------------------------------------------------------------------------
 * Supply, reset, clock and static inputs
@@ -43,20 +40,20 @@ rprb  en probe_en 100
 * ------------------------------------------------------------------------------
 * Board
 * ------------------------------------------------------------------------------
-* bench tone generator, off until 0.97 us
-vsrc  src   0 sin(0 0.17 4e9 0.97u)
+* bench tone generator, off until 0.9 us
+vsrc  src   0 sin(0 0.17 4e9 0.9u)
 
 * Step pacer: its corners every 20 ps hold the time step to 20 ps while the
 * tone runs, so the maximum step can stay long through the calibrations. It
 * drives only its own resistor.
-vpace pace  0 pulse(0 1 0.96u 20p 20p 0 40p)
+vpace pace  0 pulse(0 1 0.89u 20p 20p 0 40p)
 rpace pace  0 1k
 rsrc  src   rf_in 50
 rlp   out_p vdd 50
 rln   out_n vdd 50
 rext  rext  0 1k
-vrefn ref_n 0 0.8
-vrefp ref_p 0 {0.8 + ref_mv/1000}
+vrefn ref_n 0 {1.0 - ref_mv/2000}
+vrefp ref_p 0 {1.0 + ref_mv/2000}
 
 xtop  rf_in out_p out_n ref_p ref_n rext clk rst_n en sel0 sel1 sel2
 +     done fault probe_en probe_done found0 found1 found2 found3
@@ -69,7 +66,7 @@ option bypass=1
 * the top cell reads the compiled controller from ./cosim
 shell ln -sfn $ROOT/build/cosim cosim
 
-tran 20p 2.85u 0 1n
+tran 20p 3.1u 0 1n
 
 * run time of the whole transient, for the record
 rusage elapsed
@@ -78,35 +75,41 @@ rusage elapsed
 * Controller results
 * ------------------------------------------------------------------------------
 let half = 0.9
-meas tran v_done     find v(done)       at=2.84u
-meas tran v_fault    find v(fault)      at=2.84u
-meas tran v_pdone    find v(probe_done) at=2.84u
+meas tran v_done     find v(done)       at=3.09u
+meas tran v_fault    find v(fault)      at=3.09u
+meas tran v_pdone    find v(probe_done) at=3.09u
 let found = 0
 let threshold = 0
 foreach i 0 1 2 3
-  meas tran v_bit find v(found$i) at=2.84u
+  meas tran v_bit find v(found$i) at=3.09u
   let found = found + (v_bit gt half)*2^$i
 end
 foreach i 0 1 2 3 4
-  meas tran v_bit find v(threshold$i) at=2.84u
+  meas tran v_bit find v(threshold$i) at=3.09u
   let threshold = threshold + (v_bit gt half)*2^$i
 end
 let zq = 0
 let lq = 0
 foreach i 0 1 2 3 4
-  meas tran v_bit find v(xtop.zq$i) at=2.84u
+  meas tran v_bit find v(xtop.zq$i) at=3.09u
   let zq = zq + (v_bit gt half)*2^$i
-  meas tran v_bit find v(xtop.lq$i) at=2.84u
+  meas tran v_bit find v(xtop.lq$i) at=3.09u
   let lq = lq + (v_bit gt half)*2^$i
 end
-echo calibration codes zq $&zq lq $&lq, tap 7 found $&found threshold $&threshold
+let scale = 0
+foreach i 0 1 2 3
+  meas tran v_bit find v(xtop.sc$i) at=3.09u
+  let scale = scale + (v_bit gt half)*2^$i
+end
+echo calibration codes zq $&zq lq $&lq, reference scale $&scale, tap 7 found $&found threshold $&threshold
+echo scale_code = $&scale
 echo done $&v_done fault $&v_fault probe_done $&v_pdone
 
-* the trim phase must not start before the tone
+* the scale and trim phases must not start before the tone
 meas tran t_trim when v(xtop.phase2)=0.9 rise=1
-echo trim phase starts at $&t_trim
+echo scale phase starts at $&t_trim
 
-if (v_pdone gt half) & (v_fault lt half) & (t_trim gt 0.97u)
+if (v_pdone gt half) & (v_fault lt half) & (t_trim gt 0.9u)
   let code_error = abs(found - (threshold - 1))
 else
   let code_error = 99
@@ -117,9 +120,19 @@ echo code_error = $&code_error
 * Gain at the trimmed code
 * ------------------------------------------------------------------------------
 let vod = v(out_p) - v(out_n)
-meas tran vod_pp pp vod from=2.81u to=2.85u
+meas tran vod_pp pp vod from=3.06u to=3.1u
 let gain_db = 20*log10(vod_pp/2/0.085) - 3
 echo gain_db = $&gain_db
+
+* detector against the scaled reference during the probe's first reading, at
+* the found code, from the end of its four settle cycles
+meas tran t_probe when v(xtop.tap0)=0.9 fall=1
+let read_from = t_probe + 80n
+let read_to = t_probe + 180n
+meas tran det_avg avg v(xtop.xcore.det) from=$&read_from to=$&read_to
+meas tran ref_avg avg v(xtop.xcore.detref) from=$&read_from to=$&read_to
+let det_minus_ref_mv = (det_avg - ref_avg)*1000
+echo det_minus_ref_mv = $&det_minus_ref_mv
 .endc
 
 .end

@@ -1,11 +1,18 @@
 * ------------------------------------------------------------------------------
-* detector.spice    preamp, doubling envelope detector and replica
+* detector.spice    preamp, envelope detector, replica and reference
 * ------------------------------------------------------------------------------
 * Each follower's hold capacitor returns to the opposite preamp output, so the
 * follower rectifies the whole differential swing. The two hold nodes carry
 * opposite RF, which cancels where they are averaged into det.
+*
+* The reference is a current. ref_p - ref_n drives a source-degenerated pair
+* whose drains load the follower gate resistors, ref_p's side those of the
+* detector and ref_n's side those of the replica. The replica gates then sit
+* (ref_p - ref_n) * 20k / (r + 1/gm) above the detector's, and one comparator
+* pair decides det against detref at one common mode. r is the scale array.
 
-.subckt detector vdd vss inp inn en nb det detref zq0 zq1 zq2 zq3 zq4
+.subckt detector vdd vss inp inn en nb det detref ref_p ref_n sc0 sc1 sc2 sc3
++ zq0 zq1 zq2 zq3 zq4
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -21,9 +28,9 @@ xoff   ntail enb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
-xrd1   vdd  vbd  vss sky130_fd_pr__res_high_po w=0.35 l=47.5 $ string of 180 kohm, 10 uA
-xrd2   vbd  vb   vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ follower gates at 0.75 vdd
-xrd3   vb   vss  vss sky130_fd_pr__res_high_po w=0.35 l=122.9 $ pair gates at 0.64 vdd
+xrd1   vdd  vbd  vss sky130_fd_pr__res_high_po w=0.35 l=3.15 $ string of 45 kohm, 40 uA, stiff against the reference pair's 10 uA
+xrd2   vbd  vb   vss sky130_fd_pr__res_high_po w=0.35 l=13.05 $ 0.93 vdd unloaded, about 0.88 vdd with the pair's load
+xrd3   vb   vss  vss sky130_fd_pr__res_high_po w=0.35 l=28.8 $ pair gates at 0.64 vdd
 xcbd   vbd  vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF decoupling
 xcb    vb   vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF decoupling
 
@@ -59,8 +66,8 @@ xl2n   o2n  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_up rnom=1400
 * ------------------------------------------------------------------------------
 xc3p   o2p  gdp  sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10 $ 300 fF against a few fF of gate
 xc3n   o2n  gdn  sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10 $ matched to xc3p
-xr3p   vbd  gdp  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm
-xr3n   vbd  gdn  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ matched to xr3p
+xr3p   vbd  gdp  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ 40 kohm, turns the reference current into the shift
+xr3n   vbd  gdn  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ matched to xr3p
 xmdp   vdd  gdp  hp   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at the sink current
 xmdn   vdd  gdn  hn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmdp
 xsdp   hp   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1.8 uA, sets droop and speed
@@ -74,8 +81,8 @@ xcd    det  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1000 fF, absorbs t
 * ------------------------------------------------------------------------------
 * Replica detector
 * ------------------------------------------------------------------------------
-xr4p   vbd  grp  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ as xr3p
-xr4n   vbd  grn  vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ as xr3n
+xr4p   vbd  grp  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ as xr3p
+xr4n   vbd  grn  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ as xr3n
 xmrp   vdd  grp  hrp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdp
 xmrn   vdd  grn  hrn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdn
 xsrp   hrp  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xsdp
@@ -88,6 +95,19 @@ xcrn   hrn  vdd  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xchn
 xrrp   hrp  detref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ as xrap
 xrrn   hrn  detref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ as xran
 xcr    detref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xcd
+
+* ------------------------------------------------------------------------------
+* Reference current
+* ------------------------------------------------------------------------------
+* Each side of the pair is split over the two gates of its detector, so the
+* RF that its drains see cancels at the common source.
+xvap   gdp  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, weak inversion at 2.5 uA
+xvan   gdn  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
+xvbp   grp  ref_n sb  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
+xvbn   grn  ref_n sb  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
+xvt    st   ntail vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.3 ps=2.3 $ 0.2 bias unit, 10 uA, off with the preamp
+xsca   sa   st   vss sc0 sc1 sc2 sc3 ref_scale
+xscb   sb   st   vss sc0 sc1 sc2 sc3 ref_scale
 
 * ------------------------------------------------------------------------------
 * Wiring estimate
@@ -104,3 +124,19 @@ cwhrp  hrp  vss 2f
 cwhrn  hrn  vss 2f
 
 .ends detector
+
+* ------------------------------------------------------------------------------
+* Reference scale
+* ------------------------------------------------------------------------------
+* Conductance of (4 + code) units of 1/330k: 0.4 to 1.9 of the nominal at code 6
+.subckt ref_scale a b vss sc0 sc1 sc2 sc3
+xrb    a    b    vss sky130_fd_pr__res_high_po w=0.35 l=82 $ base, four units
+xs0    a    sc0  n0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 330k
+xr0    n0   b    vss sky130_fd_pr__res_high_po w=0.35 l=330 $ one unit
+xs1    a    sc1  n1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 165k
+xr1    n1   b    vss sky130_fd_pr__res_high_po w=0.35 l=165 $ two units
+xs2    a    sc2  n2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the branch
+xr2    n2   b    vss sky130_fd_pr__res_high_po w=0.35 l=82 $ four units
+xs3    a    sc3  n3  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the branch
+xr3    n3   b    vss sky130_fd_pr__res_high_po w=0.35 l=41 $ eight units
+.ends ref_scale

@@ -6,7 +6,7 @@
 + zq0 zq1 zq2 zq3 zq4 lq0 lq1 lq2 lq3 lq4 lqf0 lqf1 lqf2 lqf3 lqf4 lqr0 lqr1 lqr2 lqr3 lqr4
 + en0 en1 en2 en3 en4 en5 en6 en7
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
-+ cal_mode cal_clk trim_clk det_en bgood cmp_cal cmp_trim vdd vss
++ cal_mode cal_clk trim_clk det_en bgood cmp_cal cmp_trim sc0 sc1 sc2 sc3 vdd vss
 
 * ------------------------------------------------------------------------------
 * Balun and lines
@@ -43,8 +43,19 @@ xout  rp0 rn0 out_p out_n nb vgp vdd vss out_stage
 * ------------------------------------------------------------------------------
 * Trim sensing
 * ------------------------------------------------------------------------------
-xdet  vdd vss out_p out_n det_en nb det detref zq0 zq1 zq2 zq3 zq4 detector
-xcmpt trim_clk det detref ref_p ref_n cmp_trim cmp_trim_b vdd vss strongarm
+xdet  vdd vss out_p out_n det_en nb det detref ref_p ref_n sc0 sc1 sc2 sc3
++     zq0 zq1 zq2 zq3 zq4 detector
+
+* The reference already sits in detref, so the second pair takes det and
+* detref crossed and adds to the first. Each node then carries two gates and
+* the kickback stays balanced. trim_clk is a window in which the strobe fires
+* once a cycle after the falling clk edge.
+xstbt clk trim_clk trim_stb vdd vss cal_strobe
+xcmpt trim_stb det detref detref det cmp_trim cmp_trim_b vdd vss strongarm
+
+* an open reference input pulls both pins to vmid, a zero reference
+xrpp  ref_p vmid vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrpn  ref_n vmid vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * ------------------------------------------------------------------------------
 * Calibration

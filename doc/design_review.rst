@@ -166,7 +166,9 @@ on the pending list with its figures. Crossed corners have not been run.
      - Detector and comparator offset can use up the DAC range, and the model
        omits it.
      - serious
-     - None yet; offset cancellation before the tap searches is planned.
+     - None yet. The reference scale makes every tap trim to tap 7's level,
+       so the offset only moves that level; the followers are to be enlarged
+       to hold it within 3 mV (C6).
      - model with offset samples
      - open (pending list)
    * - S5
@@ -185,3 +187,148 @@ on the pending list with its figures. Crossed corners have not been run.
        off.
      - logic bench en-low case
      - done
+
+2. Review of the first cut
+==========================
+
+The first transistor cut was reviewed against the plan after its runs at tt,
+slow_hot and fast_cold, and the revised plan was read again. C cases come from
+the first of these reviews, D cases from the second, and T cases were found
+while the trim path was rebuilt. The table gives the state after that rebuild.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Corners run
+   * - C1
+     - The far-end table is right only at the nominal poly code; at
+       slow_hot its codes gave steps of 15.3 to 27.6 ps.
+     - serious
+     - None yet. It needs lq to measure the MIM alone (C3).
+     - logic bench table cases; chain with the codes found at each corner
+     - open
+   * - C2
+     - The chain gain at a fixed DAC code moves by about 9 dB over the
+       corners, because the bias devices are longer than the RF devices.
+     - serious
+     - None yet in the bias. The reference scale (D2) absorbs part of the
+       drift.
+     - chain at a fixed code at every corner
+     - open
+   * - C3
+     - The lq replica measures poly times MIM, and its search saturates at
+       the slow and fast corners.
+     - serious
+     - None yet.
+     - cal_ref at the five and the crossed corners
+     - open
+   * - C4
+     - The series MIM of term_far puts about 100 fF of plate parasitic on the
+       array side.
+     - serious
+     - None yet.
+     - chain with the estimate in place
+     - open
+   * - C5
+     - The trim comparator's two input pairs sat at different common modes,
+       so a 36 mV reference tripped at 98 mV and tap 7 ran to code 15.
+     - serious
+     - The reference enters the detector as a current. A degenerated pair
+       driven by ref_p and ref_n loads the follower gate resistors, which
+       raises the replica by the scaled reference, and both comparator pairs
+       decide det against detref at one common mode.
+     - detector block bench (shift at codes 0, 6 and 15); trim (function)
+     - trim at every corner in CI; the comparator's own bench at in-core
+       levels not yet
+   * - C6
+     - The detector followers give about 9 mV of offset at one sigma, and the
+       model carries none.
+     - serious
+     - None yet.
+     - detector and comparator mismatch run; model mismatch samples
+     - open (pending list)
+   * - C7
+     - The DAC units sit in triode at the hot corners and tap 7's DAC spans
+       1.6 dB.
+     - serious
+     - None yet.
+     - tap and tap_dac block benches at every corner
+     - open
+   * - C8
+     - The startup and loop benches load nb with one unit instead of the
+       array's 4 pF.
+     - minor
+     - None yet.
+     - startup and loop
+     - open
+   * - C9
+     - The model sets its reference from its own gain and holds every
+       calibration code at 16.
+     - serious
+     - None yet, apart from the scale search, which the model now runs with
+       the controller.
+     - model at every corner
+     - open
+   * - C10
+     - The chain bench loads typical calibration codes at every corner.
+     - serious
+     - None yet.
+     - chain at every corner
+     - open (pending list)
+   * - D1
+     - A fixed trim target sits at tap 7's code 0 at tt.
+     - serious
+     - The target is tap 7's own level, found by the reference scale.
+     - trim (scale code and tap 7's code)
+     - every corner in CI
+   * - D2
+     - No 4-bit DAC with 0.4 dB steps spans the 7 dB of drift at a fixed
+       code.
+     - serious
+     - A 4-bit reference scale, 0.4 to 1.9 of nominal, searched with tap 7
+       alone before the tap searches, each bit the majority of five strobes;
+       an end code raises fault.
+     - logic bench scale cases; trim prints the scale code
+     - every corner in CI
+   * - D3
+     - With the pair gates at a fixed 1.0 V the tail falls to 0.10 to 0.15 V.
+     - serious
+     - None yet.
+     - tap operating points at the five corners
+     - open
+   * - D4
+     - The step budget sums to 2.4 ps against 2 ps.
+     - serious
+     - None yet.
+     - chain at every corner
+     - open
+   * - D5
+     - A 12-minute trim run is not reachable at the first cut's cost per
+       time point.
+     - minor
+     - Strobes now fire once a cycle inside a five-cycle window, 7 cycles a
+       bit instead of 13, and the bench uses KLU.
+     - trim run time per corner
+     - every corner in CI
+   * - T1
+     - Enabling the detector at the start of the scale search upset nb for
+       about 300 ns, the scale search read the detector 15 mV low, and tap 7
+       then ran to code 0.
+     - serious
+     - det_en rises with the bias wait, before bias-good.
+     - trim (function)
+     - every corner in CI
+   * - T2
+     - The scale search stops up to one scale step below tap 7's level, so
+       tap 7 ended up to four codes below 8 and the model's taps at codes 2
+       and 3.
+     - serious
+     - Tap 7 sits at code 10 during the scale search, half a step high.
+     - logic bench scale cases; trim; model
+     - every corner in CI

@@ -21,9 +21,10 @@ module code_probe (
     output logic       done
 );
 
-    localparam logic [2:0] PH_TRIM      = 3'd4;
-    localparam logic [3:0] STROBE_FIRST = 4'd4;
-    localparam logic [3:0] STROBE_LAST  = 4'd12;
+    localparam logic [2:0] PH_TRIM     = 3'd4;
+    localparam logic [3:0] READ_SETTLE = 4'd4;   // quiet cycles after a code change
+    localparam logic [3:0] READ_WINDOW = 4'd5;   // strobe cycles, one strobe each
+    localparam logic [3:0] READ_LAST   = READ_SETTLE + READ_WINDOW - 4'd1;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -63,7 +64,8 @@ module code_probe (
 
     // The controller has just moved from tap 7 to tap 6. hold also selects the
     // override, which starts in that same cycle, so tap 7 never drops out
-    // before the clock gate closes.
+    // before the clock gate closes. The scale search runs on tap 7 in its own
+    // phase, so it cannot start the probe.
     assign start  = enable && state == IDLE && ctrl_phase == PH_TRIM && ctrl_tap == 3'd6;
     assign hold   = enable && (state != IDLE || start);
     assign code   = (state == IDLE) ? ctrl_code : held_code;
@@ -103,17 +105,15 @@ module code_probe (
                     end
                 end
 
-                // four settle cycles, then five strobes sampled one cycle after each rise
+                // each strobe is counted at the rising edge that ends its cycle
                 READ: begin
                     step <= step + 4'd1;
-                    if (step >= STROBE_FIRST - 4'd1 && step < STROBE_LAST && step[0])
+                    if (step == READ_SETTLE - 4'd1)
                         strobe <= 1'b1;
-                    if (step >= STROBE_FIRST && step < STROBE_LAST && !step[0]) begin
-                        strobe <= 1'b0;
-                        ones   <= ones_next;
-                    end
+                    if (step >= READ_SETTLE && step < READ_LAST)
+                        ones <= ones_next;
 
-                    if (step == STROBE_LAST) begin
+                    if (step == READ_LAST) begin
                         strobe     <= 1'b0;
                         ones       <= 3'd0;
                         step       <= 4'd0;

@@ -6,7 +6,10 @@
 
 module tb_probe;
 
-    localparam int MAX_CYCLES = 400;
+    localparam int  MAX_CYCLES = 400;
+    localparam int  SETTLE     = 4;
+    localparam int  WINDOW     = 5;
+    localparam real STROBE_NS  = 2.0;   // falling clk edge to latched cmp_trim
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -30,6 +33,7 @@ module tb_probe;
     int strobe_count = 0;
     int reads = 0;
     int lost_override = 0;
+    int window_breaks = 0;
 
     always #10 clk = !clk;
 
@@ -54,12 +58,52 @@ module tb_probe;
     // Comparator stand-in
     // ------------------------------------------------------------------------
 
-    // Decides on the strobe's rising edge and holds, as the latch does
-    always @(posedge strobe) begin
-        cmp_trim <= ((int'(code) >= level) ? 1'b1 : 1'b0) ^ flip_pattern[strobe_count % 5];
-        strobe_count <= strobe_count + 1;
-        if (strobe_count % 5 == 0)
-            reads <= reads + 1;
+    // Fires after each falling clk edge inside a strobe window and holds
+    always @(negedge clk) begin
+        if (strobe) begin
+            cmp_trim <= #(STROBE_NS) ((int'(code) >= level) ? 1'b1 : 1'b0) ^ flip_pattern[strobe_count % WINDOW];
+            if (strobe_count % WINDOW == 0)
+                reads = reads + 1;
+            strobe_count = strobe_count + 1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Window monitor
+    // ------------------------------------------------------------------------
+
+    // Sampled mid-cycle. The hand-over counts as a code change because the
+    // controller has just set tap 7's last bit.
+    int         window_cycles = 0;
+    int         quiet_cycles = 0;
+    logic [3:0] last_code = 4'd0;
+    logic       last_hold = 1'b0;
+
+    task automatic window_rule(input bit ok, input string what);
+        if (!ok) begin
+            window_breaks++;
+            if (window_breaks <= 5)
+                $display("FAIL window at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    always @(negedge clk) begin
+        if (code != last_code || (hold && !last_hold))
+            quiet_cycles = 1;
+        else
+            quiet_cycles++;
+        last_code = code;
+        last_hold = hold;
+
+        if (strobe) begin
+            window_cycles++;
+            window_rule(quiet_cycles >= window_cycles + SETTLE, "strobe window less than four cycles after a code change");
+            window_rule(window_cycles <= WINDOW, "strobe window longer than five cycles");
+        end else begin
+            if (window_cycles != 0)
+                window_rule(window_cycles == WINDOW, "strobe window shorter than five cycles");
+            window_cycles = 0;
+        end
     end
 
     // Tap 7 stays overridden from the hand-over to the end
@@ -89,9 +133,10 @@ module tb_probe;
         ctrl_code    = 4'(start_code);
         level        = start_level;
         flip_pattern = pattern;
-        strobe_count = 0;
-        reads        = 0;
+        strobe_count  = 0;
+        reads         = 0;
         lost_override = 0;
+        window_breaks = 0;
         repeat (3) @(posedge clk);
         #3 rst_n = 1'b1;
         repeat (5) @(posedge clk);
@@ -113,10 +158,13 @@ module tb_probe;
         end
 
         check(name, "probe_done", int'(done), 1);
+        // one edge to start the probe, one more before the loop sees done
+        check(name, "cycles", cycles, 2 + (SETTLE + WINDOW) * expected_reads);
         check(name, "found", int'(found), start_code);
         check(name, "threshold", int'(threshold), expected_threshold);
         check(name, "reads", reads, expected_reads);
-        check(name, "strobes", strobe_count, 5 * expected_reads);
+        check(name, "strobes", strobe_count, WINDOW * expected_reads);
+        check(name, "window rule breaks", window_breaks, 0);
         check(name, "hold after done", int'(hold), 1);
         check(name, "override lost", lost_override, 0);
         repeat (2) @(posedge clk);
@@ -141,6 +189,30 @@ module tb_probe;
         // two flips in every read leave the majority alone
         run_case("two_flips_up",      6,  8, 5'b10010,  8, 3);
         run_case("two_flips_down",    8,  6, 5'b01100,  6, 4);
+
+        // scale search on tap 7, then the tap 7 search, hands over only at tap 6
+        rst_n      = 1'b0;
+        enable     = 1'b1;
+        ctrl_phase = 3'd3;
+        ctrl_tap   = 3'd7;
+        ctrl_code  = 4'd8;
+        repeat (3) @(posedge clk);
+        #3 rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        #3 ctrl_phase = 3'd6;
+        repeat (40) @(posedge clk);
+        check("scale_phase", "hold in the scale search", int'(hold), 0);
+        #3 ctrl_tap = 3'd6;
+        repeat (20) @(posedge clk);
+        check("scale_phase", "hold with tap 6 outside the tap searches", int'(hold), 0);
+        #3;
+        ctrl_tap   = 3'd7;
+        ctrl_phase = 3'd4;
+        repeat (30) @(posedge clk);
+        check("scale_phase", "hold in the tap 7 search", int'(hold), 0);
+        check("scale_phase", "probe_done", int'(done), 0);
+        #3 ctrl_tap = 3'd6;
+        #1 check("scale_phase", "hold at hand-over", int'(hold), 1);
 
         // disabled probe keeps out of the way
         rst_n      = 1'b0;

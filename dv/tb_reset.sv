@@ -7,7 +7,7 @@
 module tb_reset;
 
     localparam int RESETS     = 200;
-    localparam int RUN_LIMIT  = 700;    // a full trim takes about 480 cycles
+    localparam int RUN_LIMIT  = 700;    // a full trim takes about 300 cycles
     localparam int HOLD_LIMIT = 6;
 
     logic        clk = 1'b0;
@@ -22,6 +22,7 @@ module tb_reset;
     logic [4:0]  lq;
     logic [4:0]  lqf;
     logic [4:0]  lqr;
+    logic [3:0]  scale;
     logic [7:0]  tap_en;
     logic [31:0] dac;
     logic        cal_mode;
@@ -60,7 +61,7 @@ module tb_reset;
     // Unknown check
     // ------------------------------------------------------------------------
 
-    wire [88:0] outputs = {zq, lq, lqf, lqr, tap_en, dac, cal_mode, cal_clk, trim_clk,
+    wire [92:0] outputs = {zq, lq, lqf, lqr, scale, tap_en, dac, cal_mode, cal_clk, trim_clk,
                            det_en, done, fault, phase, tap};
 
     task automatic sample(input string where);
@@ -109,7 +110,7 @@ module tb_reset;
         end
         repeat (RUN_LIMIT) @(posedge clk);
 
-        if (checks == 0 || phases_seen != 6'b11_1111) begin
+        if (checks == 0 || phases_seen != 7'b111_1111) begin
             $display("FAIL reset bench reached too little: checks = %0d, phases seen = %b", checks, phases_seen);
             unknowns++;
         end

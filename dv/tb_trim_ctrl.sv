@@ -6,14 +6,31 @@
 
 module tb_trim_ctrl;
 
-    localparam int  MAX_CYCLES = 2000;
-    localparam real SHARE_FWD  = 0.59;
-    localparam real SHARE_RET  = 0.85;
+    localparam int  MAX_CYCLES   = 2000;
+    localparam real SHARE_FWD    = 0.59;
+    localparam real SHARE_RET    = 0.85;
+    localparam real NOMINAL_MV   = 100.0;   // reference at scale 6
+    localparam real STEP_MV      = 2.5;     // detector change per DAC step
+    localparam real STROBE_NS    = 2.0;     // falling clk edge to latched cmp_trim
+    localparam int  WINDOW       = 5;
+    localparam int  SETTLE       = 4;
+    localparam int  SCALE_SETTLE = 6;
+    localparam int  SCALE_CYCLES = SCALE_SETTLE + SETTLE * 3 + WINDOW * 4;
+    localparam int  TRIM_CYCLES  = (SETTLE + WINDOW) * 4 * 8;
+    localparam int  WINDOWS      = 4 + 4 * 8;
+
+    // phases
+    localparam int PH_BIAS  = 1;
+    localparam int PH_ZQ    = 2;
+    localparam int PH_LQ    = 3;
+    localparam int PH_TRIM  = 4;
+    localparam int PH_READY = 5;
+    localparam int PH_SCALE = 6;
 
     // stand-in modes
-    localparam int NORMAL      = 0;
-    localparam int STUCK_HIGH  = 1;
-    localparam int STUCK_LOW   = 2;
+    localparam int NORMAL     = 0;
+    localparam int STUCK_HIGH = 1;
+    localparam int STUCK_LOW  = 2;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -27,6 +44,7 @@ module tb_trim_ctrl;
     logic [4:0]  lq;
     logic [4:0]  lqf;
     logic [4:0]  lqr;
+    logic [3:0]  scale;
     logic [7:0]  tap_en;
     logic [31:0] dac;
     logic        cal_mode;
@@ -46,16 +64,19 @@ module tb_trim_ctrl;
     // Stand-in settings
     // ------------------------------------------------------------------------
 
-    int failures = 0;
-    int bias_delay;             // cycles after release, negative for never
-    int zq_mode;
-    int zq_level;               // reads 1 while zq < zq_level
-    int lq_mode;
-    int lq_level;               // reads 1 while lq < lq_level
-    int trim_mode;
-    int trim_level [8];         // reads 1 while the tap code >= its level
-    int flip_percent;
-    int seed;
+    int  failures = 0;
+    int  bias_delay;            // cycles after release, negative for never
+    int  zq_mode;
+    int  zq_level;              // reads 1 while zq < zq_level
+    int  lq_mode;
+    int  lq_level;              // reads 1 while lq < lq_level
+    int  trim_mode;
+    real tap_mv [8];            // detector level of each tap at code 8
+    int  flip_percent;
+    int  flip_pattern;          // bit i flips the i-th strobe of every window
+    int  seed;
+
+    int  patterns [3] = '{5'b00011, 5'b11000, 5'b10001};
 
     // ------------------------------------------------------------------------
     // bias-good stand-in
@@ -75,7 +96,7 @@ module tb_trim_ctrl;
     // Comparator stand-ins
     // ------------------------------------------------------------------------
 
-    // Both decide on their strobe's rising edge and hold, as the latches do
+    // The calibration comparator decides on its strobe's rising edge and holds
     always @(posedge cal_clk) begin
         if (cal_mode)
             cmp_cal <= (lq_mode == STUCK_HIGH) ? 1'b1 : (lq_mode == STUCK_LOW) ? 1'b0 : (int'(lq) < lq_level);
@@ -83,50 +104,67 @@ module tb_trim_ctrl;
             cmp_cal <= (zq_mode == STUCK_HIGH) ? 1'b1 : (zq_mode == STUCK_LOW) ? 1'b0 : (int'(zq) < zq_level);
     end
 
-    // At most two flips per group of five strobes, so every majority still holds
-    logic [39:0] last_key = '0;
-    int          flips_in_group = 0;
-    int          flips_total = 0;
-    int          unknown_tap = 0;
+    function automatic real reference_mv(input int code);
+        return NOMINAL_MV * (4 + code) / 10.0;
+    endfunction
 
-    always @(posedge trim_clk) begin
+    function automatic real detector_mv(input int k, input int code);
+        return tap_mv[k] + STEP_MV * (code - 8);
+    endfunction
+
+    // The trim comparator fires after each falling clk edge inside a trim_clk
+    // window and its latch holds the result until the next strobe. At most two
+    // flips per window, so every majority still holds.
+    logic in_window = 1'b0;
+    int   strobe_in_window = 0;
+    int   flips_in_window = 0;
+    int   flips_total = 0;
+    int   unknown_tap = 0;
+
+    always @(negedge clk) begin
         logic raw;
         logic flip;
         int   enabled;
         int   draw;
 
-        if ({tap_en, dac} != last_key) begin
-            last_key       = {tap_en, dac};
-            flips_in_group = 0;
-        end
+        if (trim_clk) begin
+            if (!in_window) begin
+                strobe_in_window = 0;
+                flips_in_window  = 0;
+            end
 
-        enabled = -1;
-        for (int k = 0; k < 8; k++)
-            if (tap_en == 8'd1 << k)
-                enabled = k;
+            enabled = -1;
+            for (int k = 0; k < 8; k++)
+                if (tap_en == 8'd1 << k)
+                    enabled = k;
 
-        if (enabled < 0) begin
-            unknown_tap++;
-            raw = 1'b0;
-        end else if (trim_mode == STUCK_HIGH) begin
-            raw = 1'b1;
-        end else if (trim_mode == STUCK_LOW) begin
-            raw = 1'b0;
-        end else begin
-            raw = (int'(dac[4 * enabled +: 4]) >= trim_level[enabled]);
-        end
+            if (enabled < 0) begin
+                unknown_tap++;
+                raw = 1'b0;
+            end else if (trim_mode == STUCK_HIGH) begin
+                raw = 1'b1;
+            end else if (trim_mode == STUCK_LOW) begin
+                raw = 1'b0;
+            end else begin
+                raw = (detector_mv(enabled, int'(dac[4 * enabled +: 4])) > reference_mv(int'(scale)));
+            end
 
-        flip = 1'b0;
-        if (flip_percent > 0 && flips_in_group < 2) begin
-            draw = $random(seed);
-            if ((draw & 32'h7fff_ffff) % 100 < flip_percent) begin
-                flip = 1'b1;
-                flips_in_group++;
+            flip = 1'b0;
+            if (flip_pattern != 0) begin
+                flip = flip_pattern[strobe_in_window % WINDOW];
+            end else if (flip_percent > 0 && flips_in_window < 2) begin
+                draw = $random(seed);
+                flip = ((draw & 32'h7fff_ffff) % 100 < flip_percent);
+            end
+            if (flip) begin
+                flips_in_window++;
                 flips_total++;
             end
-        end
+            strobe_in_window++;
 
-        cmp_trim <= raw ^ flip;
+            cmp_trim <= #(STROBE_NS) raw ^ flip;
+        end
+        in_window = trim_clk;
     end
 
     // ------------------------------------------------------------------------
@@ -134,13 +172,20 @@ module tb_trim_ctrl;
     // ------------------------------------------------------------------------
 
     // Sampled mid-cycle, where the registered outputs are steady
-    int        cal_pulses = 0;
-    int        trim_pulses = 0;
-    int        rule_breaks = 0;
-    int        quiet_cycles = 0;
-    logic      last_cal_clk = 1'b0;
-    logic      last_trim_clk = 1'b0;
-    logic [59:0] last_codes = '0;
+    int          cal_pulses = 0;
+    int          trim_windows = 0;
+    int          trim_strobes = 0;
+    int          rule_breaks = 0;
+    int          quiet_cycles = 0;
+    int          window_cycles = 0;
+    int          gap_cycles = 0;
+    int          scale_cycles = 0;
+    int          search_cycles = 0;
+    logic        last_cal_clk = 1'b0;
+    logic        last_trim_clk = 1'b0;
+    logic [2:0]  last_phase = 3'd0;
+    logic [3:0]  last_scale = 4'd0;
+    logic [57:0] last_codes = '0;
 
     task automatic rule(input bit ok, input string what);
         if (!ok) begin
@@ -151,37 +196,65 @@ module tb_trim_ctrl;
     endtask
 
     always @(negedge clk) begin
-        if ({zq, lq, tap_en, dac, lqf[0]} != last_codes)
+        if ({phase, zq, lq, scale, tap_en, dac, lqf[0]} != last_codes)
             quiet_cycles = 1;
         else
             quiet_cycles++;
-        last_codes = {zq, lq, tap_en, dac, lqf[0]};
+        last_codes = {phase, zq, lq, scale, tap_en, dac, lqf[0]};
 
         if (rst_n) begin
             if (cal_clk && !last_cal_clk) begin
                 cal_pulses++;
                 rule(quiet_cycles >= 4, "cal_clk rose less than three cycles after a code change");
             end
-            if (trim_clk && !last_trim_clk) begin
-                trim_pulses++;
-                rule(quiet_cycles >= 5, "trim_clk rose less than four cycles after a code change");
-            end
             rule(!(cal_clk && last_cal_clk), "cal_clk high for more than one cycle");
-            rule(!(trim_clk && last_trim_clk), "trim_clk high for more than one cycle");
+
+            // trim_clk windows
+            if (trim_clk) begin
+                trim_strobes++;
+                window_cycles++;
+                if (!last_trim_clk) begin
+                    trim_windows++;
+                    rule(gap_cycles >= SETTLE, "trim_clk low for less than four cycles between windows");
+                    rule(quiet_cycles >= SETTLE + 1, "trim_clk rose less than four quiet cycles after a code change");
+                end
+                rule(quiet_cycles >= window_cycles + SETTLE, "codes moved inside a trim_clk window");
+                rule(window_cycles <= WINDOW, "trim_clk window longer than five cycles");
+                gap_cycles = 0;
+            end else begin
+                if (last_trim_clk)
+                    rule(window_cycles == WINDOW, "trim_clk window shorter than five cycles");
+                window_cycles = 0;
+                gap_cycles++;
+            end
+
+            // first scale window waits for the tone and the detector
+            if (phase == PH_SCALE) begin
+                rule(!(trim_clk && scale_cycles < SCALE_SETTLE), "first scale window less than six cycles after the phase start");
+                scale_cycles++;
+            end
+            if (phase == PH_TRIM)
+                search_cycles++;
 
             case (phase)
-                3'd0, 3'd1: rule(tap_en == 0 && !det_en && !cal_clk && !trim_clk, "activity before the searches");
-                3'd2:       rule(!cal_mode && tap_en == 0 && !det_en && !trim_clk, "zq search outputs");
-                3'd3:       rule(cal_mode && tap_en == 0 && !det_en && !trim_clk, "lq search outputs");
-                3'd4:       rule(tap_en == 8'd1 << tap && det_en && !cal_clk, "tap search outputs");
-                3'd5:       rule(done && !det_en && !cal_clk && !trim_clk, "ready outputs");
+                3'd0:       rule(tap_en == 0 && !det_en && !cal_clk && !trim_clk, "activity before the searches");
+                PH_BIAS:    rule(tap_en == 0 && det_en && !cal_clk && !trim_clk, "bias wait outputs");
+                PH_ZQ:      rule(!cal_mode && tap_en == 0 && det_en && !trim_clk, "zq search outputs");
+                PH_LQ:      rule(cal_mode && tap_en == 0 && det_en && !trim_clk, "lq search outputs");
+                PH_SCALE:   rule(tap_en == 8'b1000_0000 && tap == 3'd7 && dac[31:28] == 4'd10 && det_en && !cal_clk && !cal_mode,
+                                 "scale search outputs");
+                PH_TRIM:    rule(tap_en == 8'd1 << tap && det_en && !cal_clk, "tap search outputs");
+                PH_READY:   rule(done && !det_en && !cal_clk && !trim_clk, "ready outputs");
                 default:    rule(1'b0, "phase out of range");
             endcase
-            rule(done == (phase == 3'd5), "done outside the ready phase");
+            rule(done == (phase == PH_READY), "done outside the ready phase");
+            rule(scale == last_scale || last_phase == PH_SCALE, "scale moved outside its search");
         end
 
         last_cal_clk  = cal_clk;
         last_trim_clk = trim_clk;
+        last_phase    = phase;
+        last_scale    = scale;
     end
 
     // ------------------------------------------------------------------------
@@ -216,9 +289,10 @@ module tb_trim_ctrl;
         lq_level     = 17;
         trim_mode    = NORMAL;
         flip_percent = 0;
+        flip_pattern = 0;
         seed         = 20261;
         for (int k = 0; k < 8; k++)
-            trim_level[k] = 9;
+            tap_mv[k] = 91.0;
     endtask
 
     int release_cycle;
@@ -230,11 +304,14 @@ module tb_trim_ctrl;
     task automatic start_case();
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
-        cal_pulses   = 0;
-        trim_pulses  = 0;
-        rule_breaks  = 0;
-        flips_total  = 0;
-        unknown_tap  = 0;
+        cal_pulses    = 0;
+        trim_windows  = 0;
+        trim_strobes  = 0;
+        rule_breaks   = 0;
+        scale_cycles  = 0;
+        search_cycles = 0;
+        flips_total   = 0;
+        unknown_tap   = 0;
         #7 rst_n = 1'b1;
         release_cycle = cycle;
     endtask
@@ -256,21 +333,26 @@ module tb_trim_ctrl;
     endtask
 
     // expected codes packed as dac is, tap k in bits 4k+3..4k
-    task automatic check_taps(input string name, input logic [31:0] expect_dac);
+    task automatic check_taps(input string name, input int expect_scale, input logic [31:0] expect_dac);
+        check(name, "scale", int'(scale), expect_scale);
         for (int k = 0; k < 8; k++)
             check(name, $sformatf("dac tap %0d", k), int'(dac[4 * k +: 4]), int'(expect_dac[4 * k +: 4]));
     endtask
 
-    task automatic check_sequence(input string name, input int expect_cal, input int expect_trim);
+    // a full run has ten calibration strobes and 36 windows of five trim strobes
+    task automatic check_sequence(input string name, input int expect_cal, input int expect_windows);
         check(name, "sequence rule breaks", rule_breaks, 0);
         check(name, "cal_clk pulses", cal_pulses, expect_cal);
-        check(name, "trim_clk pulses", trim_pulses, expect_trim);
+        check(name, "trim_clk windows", trim_windows, expect_windows);
+        check(name, "trim strobes", trim_strobes, WINDOW * expect_windows);
         check(name, "strobes with no single tap on", unknown_tap, 0);
+        check(name, "scale search cycles", scale_cycles, (expect_windows == 0) ? 0 : SCALE_CYCLES);
+        check(name, "tap search cycles", search_cycles, (expect_windows == 0) ? 0 : TRIM_CYCLES);
     endtask
 
     task automatic check_ready(input string name, input int expect_fault);
         check(name, "fault", int'(fault), expect_fault);
-        check(name, "phase", int'(phase), 5);
+        check(name, "phase", int'(phase), PH_READY);
         check(name, "det_en", int'(det_en), 0);
         check(name, "cal_clk", int'(cal_clk), 0);
         check(name, "trim_clk", int'(trim_clk), 0);
@@ -280,7 +362,12 @@ module tb_trim_ctrl;
     // Cases
     // ------------------------------------------------------------------------
 
+    // Reference at scale s is 10 * (4 + s) mV and a tap reads above while its
+    // level exceeds it. Tap 7 at 91 mV reads 96 mV at code 10 in the scale
+    // search and keeps scale 5 (90 mV), and a tap at L mV trims to the largest
+    // code with L + 2.5 * (code - 8) at or below 90 mV.
     initial begin
+        int flips_sweep;
 
         // nominal
         defaults();
@@ -292,9 +379,9 @@ module tb_trim_ctrl;
         start_case();
         wait_done("nominal");
         check_search("nominal", 19, 12);
-        check_taps("nominal", 32'h8888_8888);
+        check_taps("nominal", 5, 32'h7777_7777);
         check_ready("nominal", 0);
-        check_sequence("nominal", 10, 160);
+        check_sequence("nominal", 10, WINDOWS);
         check("nominal", "flips exercised", int'(flips_total > 0), 1);
         repeat (4) @(posedge clk);
         check("nominal", "tap_en", int'(tap_en), 8'b0000_1000);
@@ -306,7 +393,7 @@ module tb_trim_ctrl;
         lq_level     = 27;
         flip_percent = 25;
         seed         = 777;
-        trim_level   = '{3, 5, 6, 8, 10, 11, 13, 14};
+        tap_mv       = '{103.75, 101.25, 93.75, 88.75, 86.25, 81.25, 76.25, 93.75};
         start_case();
         repeat (300) begin
             @(negedge clk);
@@ -315,26 +402,80 @@ module tb_trim_ctrl;
         end
         wait_done("graded");
         check_search("graded", 8, 26);
-        check_taps("graded", 32'hdca9_7542);
+        check_taps("graded", 5, 32'h6db9_8632);
         check_ready("graded", 0);
-        check_sequence("graded", 10, 160);
+        check_sequence("graded", 10, WINDOWS);
+
+        // two flips at either end of every window
+        for (int i = 0; i < 3; i++) begin
+            string name;
+            name = $sformatf("pattern_%05b", 5'(patterns[i]));
+            defaults();
+            flip_pattern = patterns[i];
+            tap_mv       = '{103.75, 101.25, 93.75, 88.75, 86.25, 81.25, 76.25, 93.75};
+            start_case();
+            wait_done(name);
+            check_taps(name, 5, 32'h6db9_8632);
+            check_ready(name, 0);
+            check_sequence(name, 10, WINDOWS);
+        end
+
+        // every scale code, each tap 2.5 mV above its reference, end codes raise fault
+        flips_sweep = 0;
+        for (int s = 0; s < 16; s++) begin
+            string name;
+            name = $sformatf("scale_%0d", s);
+            defaults();
+            flip_percent = 20;
+            seed         = 300 + s;
+            for (int k = 0; k < 8; k++)
+                tap_mv[k] = reference_mv(s) + 2.5;
+            start_case();
+            wait_done(name);
+            check_taps(name, s, 32'h7777_7777);
+            check_ready(name, (s == 0 || s == 15) ? 1 : 0);
+            check_sequence(name, 10, WINDOWS);
+            flips_sweep += flips_total;
+        end
+        check("scale sweep", "flips exercised", int'(flips_sweep > 0), 1);
+
+        // detector far above every reference
+        defaults();
+        for (int k = 0; k < 8; k++)
+            tap_mv[k] = 400.0;
+        start_case();
+        wait_done("far_above");
+        check_taps("far_above", 15, 32'h0000_0000);
+        check_ready("far_above", 1);
+        check_sequence("far_above", 10, WINDOWS);
+
+        // detector far below every reference
+        defaults();
+        for (int k = 0; k < 8; k++)
+            tap_mv[k] = 10.0;
+        start_case();
+        wait_done("far_below");
+        check_taps("far_below", 0, 32'hffff_ffff);
+        check_ready("far_below", 1);
+        check_sequence("far_below", 10, WINDOWS);
 
         // missing tone
         defaults();
         trim_mode = STUCK_LOW;
         start_case();
         wait_done("no_tone");
-        check_taps("no_tone", 32'hffff_ffff);
+        check_taps("no_tone", 0, 32'hffff_ffff);
         check_ready("no_tone", 1);
-        check_sequence("no_tone", 10, 160);
+        check_sequence("no_tone", 10, WINDOWS);
 
         // reference out of range
         defaults();
         trim_mode = STUCK_HIGH;
         start_case();
         wait_done("reference_high");
-        check_taps("reference_high", 32'h0000_0000);
+        check_taps("reference_high", 15, 32'h0000_0000);
         check_ready("reference_high", 1);
+        check_sequence("reference_high", 10, WINDOWS);
 
         // open rext
         defaults();
@@ -343,8 +484,9 @@ module tb_trim_ctrl;
         start_case();
         wait_done("open_rext");
         check_search("open_rext", 31, 20);
-        check_taps("open_rext", 32'h8888_8888);
+        check_taps("open_rext", 5, 32'h7777_7777);
         check_ready("open_rext", 1);
+        check_sequence("open_rext", 10, WINDOWS);
 
         // lq comparator stuck low
         defaults();
@@ -352,7 +494,9 @@ module tb_trim_ctrl;
         start_case();
         wait_done("lq_low");
         check_search("lq_low", 16, 0);
+        check_taps("lq_low", 5, 32'h7777_7777);
         check_ready("lq_low", 1);
+        check_sequence("lq_low", 10, WINDOWS);
 
         // bias never good
         defaults();
@@ -364,7 +508,7 @@ module tb_trim_ctrl;
         check("no_bias", "lq", int'(lq), 16);
         check("no_bias", "lqf", int'(lqf), 16);
         check("no_bias", "lqr", int'(lqr), 16);
-        check_taps("no_bias", 32'h8888_8888);
+        check_taps("no_bias", 8, 32'h8888_8888);
         check_ready("no_bias", 1);
         check_sequence("no_bias", 0, 0);
 
@@ -375,9 +519,9 @@ module tb_trim_ctrl;
         start_case();
         wait_done("en_low");
         check_search("en_low", 16, 16);
-        check_taps("en_low", 32'h8888_8888);
+        check_taps("en_low", 5, 32'h7777_7777);
         check_ready("en_low", 0);
-        check_sequence("en_low", 10, 160);
+        check_sequence("en_low", 10, WINDOWS);
         repeat (20) begin
             @(negedge clk);
             check("en_low", "tap_en while en low", int'(tap_en), 0);
@@ -398,7 +542,7 @@ module tb_trim_ctrl;
         check("sel_after_done", "tap_en with en low", int'(tap_en), 0);
         check("sel_after_done", "done", int'(done), 1);
 
-        // whole far-end table, each search stopped once the trim starts
+        // whole far-end table, each search stopped once the scale search starts
         for (int z = 0; z < 32; z++) begin
             for (int l = 0; l < 32; l++) begin
                 int count;
@@ -407,7 +551,7 @@ module tb_trim_ctrl;
                 lq_level = l + 1;
                 start_case();
                 count = 0;
-                while (phase != 3'd4 && count < 200) begin
+                while (phase != PH_SCALE && count < 200) begin
                     @(posedge clk);
                     count++;
                 end

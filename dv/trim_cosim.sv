@@ -8,7 +8,7 @@
 // bits comes out dead. The outputs are therefore split over three vectors. The
 // shim takes ports in declaration order and the bits of each port MSB first, so
 // the d_cosim pin list starts with din[9], then dout_code[31] ... dout_code[0],
-// dout_dac[31] ... dout_dac[0] and dout_stat[17] ... dout_stat[0].
+// dout_dac[31] ... dout_dac[0] and dout_stat[21] ... dout_stat[0].
 //
 // Benches run by signoff build it with dv/build_cosim.sh build/cosim and load it
 // with the line below. signoff replaces $ROOT with the project root, and ngspice
@@ -47,12 +47,13 @@
 //               11       probe_done
 //               14:12    phase[2:0]
 //               17:15    tap[2:0]
+//               21:18    scale[3:0]
 
 module trim_cosim (
     input  logic [9:0]  din,
     output logic [31:0] dout_code,
     output logic [31:0] dout_dac,
-    output logic [17:0] dout_stat
+    output logic [21:0] dout_stat
 );
 
     logic        clk;
@@ -63,6 +64,7 @@ module trim_cosim (
     logic [4:0]  lq;
     logic [4:0]  lqf;
     logic [4:0]  lqr;
+    logic [3:0]  scale;
     logic [7:0]  tap_en;
     logic [31:0] dac;
     logic        cal_mode;
@@ -118,6 +120,7 @@ module trim_cosim (
         .lq        (lq),
         .lqf       (lqf),
         .lqr       (lqr),
+        .scale     (scale),
         .tap_en    (tap_en),
         .dac       (dac),
         .cal_mode  (cal_mode),
@@ -166,6 +169,7 @@ module trim_cosim (
     assign dout_dac = hold ? {probe_code, dac[27:0]} : dac;
 
     assign dout_stat = {
+        scale,
         tap,
         phase,
         probe_done,

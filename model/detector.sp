@@ -34,15 +34,22 @@ rln    out_n   vdd 50
 * ------------------------------------------------------------------------------
 * Detector and trim comparator
 * ------------------------------------------------------------------------------
-xdet   vdd 0 out_p out_n det_en nb det detref zq0 zq1 zq2 zq3 zq4 detector
+* Equal reference pins leave detref at the detector's quiet level, so the
+* deck reads the detector's own conversion. The scale sits at its nominal code.
+vrefn  ref_n   0  1.0
+vrefp  ref_p   0  1.0
+vsc0   sc0     0  0
+vsc1   sc1     hi 0
+vsc2   sc2     hi 0
+vsc3   sc3     0  0
+xdet   vdd 0 out_p out_n det_en nb det detref ref_p ref_n sc0 sc1 sc2 sc3 zq0 zq1 zq2 zq3 zq4 detector
 
-* trim_clk as in a tap search: high for one 50 MHz cycle in two, through the
-* controller's output resistance
-vclk   clk_src 0  pulse(0 {vdd} 19.5n 100p 100p 19.9n 40n)
-rclk   clk_src trim_clk 50
-vrefn  ref_n   0  0.8
-vrefp  ref_p   0  0.8
-xcmp   trim_clk det detref ref_p ref_n cmp_trim cmp_trim_b vdd 0 strongarm
+* The strobe window stays open, so the comparator fires as in a tap search,
+* once a cycle about 1.4 ns after each falling clk edge (19.5 ns + k 20 ns).
+vclk   clk_src 0  pulse(0 {vdd} 8n 100p 100p 9.9n 20n)
+rclk   clk_src clk 50
+xstb   clk hi trim_stb vdd 0 cal_strobe
+xcmp   trim_stb det detref detref det cmp_trim cmp_trim_b vdd 0 strongarm
 
 .save v(det) v(detref) v(out_p) v(out_n)
 

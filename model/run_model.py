@@ -27,10 +27,10 @@ CAL_CODE           = 16       # zq, lq, lqf and lqr in benches/controls.spice
 NOISE_ESTIMATE_UV  = 200.0    # strongarm input noise, an estimate from .noise
 NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
-TRIM_STROBES       = 8 * 4 * 5
+TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
 
 # detector run: tone steps around the target, each level read 0.5 ns before a
-# rising trim_clk edge of detector.sp
+# comparator strobe of detector.sp
 DETECTOR_STEPS_DB  = (-2.0, 0.0, 2.0)
 LEVEL_STARTS_NS    = (0.0, 140.0, 260.0)
 SAMPLES_NS         = (139.0, 259.0, 379.0)

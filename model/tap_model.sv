@@ -5,13 +5,16 @@
 `timescale 1ns / 1ps
 
 module tap_model #(
-    parameter real BIAS_GOOD_NS = 300.0,  // well inside the controller's 64-cycle wait
-    parameter real CMP_DELAY_NS = 1.0     // strobe to latched output, slowest corner
+    parameter real BIAS_GOOD_NS    = 300.0,  // well inside the controller's 64-cycle wait
+    parameter real STROBE_DELAY_NS = 2.5,    // falling clk edge to trim strobe, slowest corner
+    parameter real CMP_DELAY_NS    = 1.0     // strobe to latched output, slowest corner
 ) (
+    input  logic        clk,
     input  logic [4:0]  zq,
     input  logic [4:0]  lq,
     input  logic [4:0]  lqf,
     input  logic [4:0]  lqr,
+    input  logic [3:0]  scale,
     input  logic [7:0]  tap_en,
     input  logic [31:0] dac,
     input  logic        cal_mode,
@@ -19,7 +22,7 @@ module tap_model #(
     input  logic        trim_clk,
     input  logic        det_en,
     input  real         tone_mv,   // bench tone at 4 GHz, peak EMF
-    input  real         ref_mv,    // ref_p - ref_n
+    input  real         ref_mv,    // ref_p - ref_n, nominal
     output logic        bgood,
     output logic        cmp_cal,
     output logic        cmp_trim
@@ -67,6 +70,11 @@ module tap_model #(
     // gain is 20 log|Vod/EMF| + 3, from a matched source into 100 ohm
     function automatic real output_mv(input real emf_mv, input real gain);
         return emf_mv * $pow(10.0, (gain - 3.0) / 20.0);
+    endfunction
+
+    // The reference current is set by a conductance of (4 + code) units, nominal at code 6
+    function automatic real scaled_ref_mv(input real nominal_mv, input int code);
+        return nominal_mv * (4 + code) / 10.0;
     endfunction
 
     // Piecewise linear between the points; the end segments are extended
@@ -197,8 +205,8 @@ module tap_model #(
     // Detector and trim comparator
     // ------------------------------------------------------------------------
 
-    // The detector output is its settled value; the controller waits four
-    // cycles after each code change before it strobes.
+    // The detector output is its settled value. The controller waits two
+    // cycles after each code change before its strobe window opens.
     function automatic int enabled_tap();
         int on_tap;
         on_tap = -1;
@@ -210,23 +218,26 @@ module tap_model #(
 
     initial cmp_trim = 1'b0;
 
-    always @(posedge trim_clk) begin
+    // one strobe after each falling clk edge inside a trim_clk window
+    always @(negedge clk) begin
         int  k;
         real level;
         real noise_mv;
 
-        strobes++;
-        level = 0.0;
-        if (det_en) begin
-            k = enabled_tap();
-            // tap states other than one tap on have no gain in the table
-            if (k < 0)
-                unmodelled_strobes++;
-            else
-                level = detector_mv(output_mv(tone_mv, gain_db(k, int'(dac[4 * k +: 4]))));
+        if (trim_clk) begin
+            strobes++;
+            level = 0.0;
+            if (det_en) begin
+                k = enabled_tap();
+                // tap states other than one tap on have no gain in the table
+                if (k < 0)
+                    unmodelled_strobes++;
+                else
+                    level = detector_mv(output_mv(tone_mv, gain_db(k, int'(dac[4 * k +: 4]))));
+            end
+            noise_mv = noise_uv * 1.0e-3 * real'($dist_normal(noise_seed, 0, 1_000_000)) / 1.0e6;
+            cmp_trim <= #(STROBE_DELAY_NS + CMP_DELAY_NS) (level - scaled_ref_mv(ref_mv, int'(scale)) + noise_mv > 0.0);
         end
-        noise_mv = noise_uv * 1.0e-3 * real'($dist_normal(noise_seed, 0, 1_000_000)) / 1.0e6;
-        cmp_trim <= #(CMP_DELAY_NS) (level - ref_mv + noise_mv > 0.0);
     end
 
 endmodule

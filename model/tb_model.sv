@@ -6,11 +6,12 @@
 
 module tb_model;
 
-    localparam int  TAPS       = 8;
-    localparam int  MAX_CYCLES = 3000;
-    localparam int  RESET_CODE = 8;
-    localparam real TONE_MV    = 100.0;   // bench tone, peak EMF at 4 GHz
-    localparam real FAILED_DB  = 99.0;
+    localparam int  TAPS          = 8;
+    localparam int  MAX_CYCLES    = 3000;
+    localparam int  RESET_CODE    = 8;
+    localparam int  NOMINAL_SCALE = 6;
+    localparam real TONE_MV       = 100.0;   // bench tone, peak EMF at 4 GHz
+    localparam real FAILED_DB     = 99.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -24,6 +25,7 @@ module tb_model;
     logic [4:0]  lq;
     logic [4:0]  lqf;
     logic [4:0]  lqr;
+    logic [3:0]  scale;
     logic [7:0]  tap_en;
     logic [31:0] dac;
     logic        cal_mode;
@@ -43,12 +45,12 @@ module tb_model;
 
     trim_ctrl controller (
         .clk, .rst_n, .en, .sel, .bias_good(bgood), .cmp_cal, .cmp_trim,
-        .zq, .lq, .lqf, .lqr, .tap_en, .dac, .cal_mode, .cal_clk, .trim_clk, .det_en,
+        .zq, .lq, .lqf, .lqr, .scale, .tap_en, .dac, .cal_mode, .cal_clk, .trim_clk, .det_en,
         .done, .fault, .phase, .tap
     );
 
     tap_model core (
-        .zq, .lq, .lqf, .lqr, .tap_en, .dac, .cal_mode, .cal_clk, .trim_clk, .det_en,
+        .clk, .zq, .lq, .lqf, .lqr, .scale, .tap_en, .dac, .cal_mode, .cal_clk, .trim_clk, .det_en,
         .tone_mv, .ref_mv, .bgood, .cmp_cal, .cmp_trim
     );
 
@@ -85,11 +87,11 @@ module tb_model;
 
         wait (core.loaded);
 
-        // reference level at the mean reset-code gain
+        // nominal reference, at the mean reset-code gain once scaled at the nominal code
         target_db = 0.0;
         for (int k = 0; k < TAPS; k++)
             target_db += core.gain_db(k, RESET_CODE) / TAPS;
-        ref_mv = core.detector_mv(core.output_mv(TONE_MV, target_db));
+        ref_mv = core.detector_mv(core.output_mv(TONE_MV, target_db)) / core.scaled_ref_mv(1.0, NOMINAL_SCALE);
 
         #107 rst_n = 1'b1;
 
@@ -116,6 +118,7 @@ module tb_model;
         $display("lq = %0d", lq);
         $display("lqf = %0d", lqf);
         $display("lqr = %0d", lqr);
+        $display("scale = %0d", scale);
         $display("cycles = %0d", cycles);
         $display("strobes = %0d", core.strobes);
         $display("unmodelled_strobes = %0d", core.unmodelled_strobes);

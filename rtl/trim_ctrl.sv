@@ -19,6 +19,7 @@ module trim_ctrl #(
     output logic [4:0]  lq,
     output logic [4:0]  lqf,
     output logic [4:0]  lqr,
+    output logic [3:0]  scale,
     output logic [7:0]  tap_en,
     output logic [31:0] dac,
     output logic        cal_mode,
@@ -41,14 +42,22 @@ module trim_ctrl #(
     localparam logic [2:0] PH_LQ    = 3'd3;
     localparam logic [2:0] PH_TRIM  = 3'd4;
     localparam logic [2:0] PH_READY = 3'd5;
+    localparam logic [2:0] PH_SCALE = 3'd6;
 
     localparam logic [5:0] BIAS_TIMEOUT = 6'd63;  // last of 64 wait cycles
     localparam logic [3:0] CAL_STROBE   = 4'd3;   // three settle cycles, then cal_clk
     localparam logic [3:0] CAL_LOAD     = 4'd4;   // extra lq cycle that loads the far-end codes
-    localparam logic [3:0] TRIM_FIRST   = 4'd4;   // four detector cycles, then trim_clk
-    localparam logic [3:0] TRIM_LAST    = 4'd12;  // fifth strobe high
+    localparam logic [3:0] TRIM_SETTLE  = 4'd4;   // quiet cycles after a code change
+    localparam logic [3:0] SCALE_SETTLE = 4'd6;   // first scale bit, detector starting
+    localparam logic [3:0] TRIM_WINDOW  = 4'd5;   // trim_clk cycles, one strobe each
     localparam logic [4:0] CODE_MID     = 5'd16;
     localparam logic [3:0] DAC_MID      = 4'd8;
+    localparam logic [3:0] SCALE_MID    = 4'd8;
+
+    // The scale search keeps a bit while tap 7 reads above, so it stops up to
+    // one scale step (about 4 DAC codes) below tap 7's level. Holding tap 7
+    // half a step high during the search centres its trimmed code on 8.
+    localparam logic [3:0] SCALE_TAP_CODE = 4'd10;
 
     // ------------------------------------------------------------------------
     // Far-end code table
@@ -134,21 +143,36 @@ module trim_ctrl #(
     logic [4:0] cal_result;
     logic [3:0] tap_code;
     logic [3:0] tap_result;
+    logic [3:0] scale_result;
     logic [2:0] strobe_ones;
     logic       keep_tap_bit;
+    logic       keep_scale_bit;
+    logic [3:0] settle;
+    logic [3:0] window_last;
 
-    // cmp_cal and cmp_trim are read one cycle after this block strobes the
-    // comparator, whose latch then holds them, so they need no synchroniser.
+    // Each comparator fires 1 to 2.5 ns after a falling clk edge inside its
+    // strobe window and its latch holds the result, so cmp_cal and cmp_trim
+    // are steady at the next rising edge and need no synchroniser.
     assign cal_code = (phase == PH_LQ) ? lq : zq;
 
     assign cal_result = (cal_code & ~(5'd1 << bit_index)) | (5'(cmp_cal) << bit_index);
 
-    // A bit is kept while at most two of its five strobes read above
+    // A DAC bit is kept while at most two of its five strobes read above
     assign tap_code     = dac[4 * tap +: 4];
     assign strobe_ones  = ones + 3'(cmp_trim);
     assign keep_tap_bit = (strobe_ones <= 3'd2);
 
     assign tap_result = (tap_code & ~(4'd1 << bit_index[1:0])) | (4'(keep_tap_bit) << bit_index[1:0]);
+
+    // A reading above asks for a larger reference, so a scale bit is kept
+    // while at least three of its five strobes read above.
+    assign keep_scale_bit = (strobe_ones >= 3'd3);
+
+    assign scale_result = (scale & ~(4'd1 << bit_index[1:0])) | (4'(keep_scale_bit) << bit_index[1:0]);
+
+    // strobe window position within a bit
+    assign settle      = (phase == PH_SCALE && bit_index == 3'd3) ? SCALE_SETTLE : TRIM_SETTLE;
+    assign window_last = settle + TRIM_WINDOW - 4'd1;
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -170,6 +194,7 @@ module trim_ctrl #(
             lq        <= CODE_MID;
             lqf       <= CODE_MID;
             lqr       <= CODE_MID;
+            scale     <= SCALE_MID;
             dac       <= {8{DAC_MID}};
             tap_en    <= 8'd0;
             cal_mode  <= 1'b0;
@@ -181,9 +206,13 @@ module trim_ctrl #(
         end else begin
             case (phase)
 
+                // The detector starts with the bias wait, because turning on
+                // its preamp draws on nb and upsets every current for about
+                // 300 ns. bias-good then comes once that has settled.
                 PH_RESET: begin
-                    phase <= PH_BIAS;
-                    timer <= 6'd0;
+                    phase  <= PH_BIAS;
+                    timer  <= 6'd0;
+                    det_en <= 1'b1;
                 end
 
                 // bias-good wait
@@ -198,10 +227,12 @@ module trim_ctrl #(
                         lq    <= CODE_MID;
                         lqf   <= CODE_MID;
                         lqr   <= CODE_MID;
-                        dac   <= {8{DAC_MID}};
-                        fault <= 1'b1;
-                        done  <= 1'b1;
-                        phase <= PH_READY;
+                        scale  <= SCALE_MID;
+                        dac    <= {8{DAC_MID}};
+                        det_en <= 1'b0;
+                        fault  <= 1'b1;
+                        done   <= 1'b1;
+                        phase  <= PH_READY;
                     end else begin
                         timer <= timer + 6'd1;
                     end
@@ -242,34 +273,45 @@ module trim_ctrl #(
                         lqf        <= far_fwd[{zq, lq}];
                         lqr        <= far_ret[{zq, lq}];
                         cal_mode   <= 1'b0;
-                        phase      <= PH_TRIM;
+                        phase      <= PH_SCALE;
                         tap        <= 3'd7;
                         tap_en     <= 8'b1000_0000;
-                        dac[31:28] <= 4'b1000;
-                        det_en     <= 1'b1;
+                        dac[31:28] <= SCALE_TAP_CODE;
+                        scale      <= 4'b1000;
                         bit_index  <= 3'd3;
                         step       <= 4'd0;
                         ones       <= 3'd0;
                     end
                 end
 
-                // tap searches, tap 7 first
-                PH_TRIM: begin
+                // scale search, then tap searches from tap 7
+                PH_SCALE, PH_TRIM: begin
                     step <= step + 4'd1;
 
-                    // strobes high on even steps 4 to 12, each sampled as it ends
-                    if (step >= TRIM_FIRST - 4'd1 && step < TRIM_LAST && step[0])
+                    // each strobe is counted at the rising edge that ends its cycle
+                    if (step == settle - 4'd1)
                         trim_clk <= 1'b1;
-                    if (step >= TRIM_FIRST && step < TRIM_LAST && !step[0]) begin
-                        trim_clk <= 1'b0;
-                        ones     <= strobe_ones;
-                    end
+                    if (step >= settle && step < window_last)
+                        ones <= strobe_ones;
 
-                    if (step == TRIM_LAST) begin
+                    if (step == window_last) begin
                         trim_clk <= 1'b0;
                         ones     <= 3'd0;
                         step     <= 4'd0;
-                        if (bit_index != 3'd0) begin
+
+                        if (phase == PH_SCALE) begin
+                            if (bit_index != 3'd0) begin
+                                scale     <= scale_result | (4'd1 << (bit_index[1:0] - 2'd1));
+                                bit_index <= bit_index - 3'd1;
+                            end else begin
+                                scale <= scale_result;
+                                if (scale_result == 4'd0 || scale_result == 4'd15)
+                                    fault <= 1'b1;
+                                phase      <= PH_TRIM;
+                                dac[31:28] <= DAC_MID;
+                                bit_index  <= 3'd3;
+                            end
+                        end else if (bit_index != 3'd0) begin
                             dac[4 * tap +: 4] <= tap_result | (4'd1 << (bit_index[1:0] - 2'd1));
                             bit_index <= bit_index - 3'd1;
                         end else begin

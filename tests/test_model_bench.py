@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model_bench.py    known answers for the model bench in Icarus
 # ------------------------------------------------------------------------------
+import re
 import shutil
 import subprocess
 import sys
@@ -19,15 +20,17 @@ SOURCES = [ROOT / "rtl" / "trim_ctrl.sv", ROOT / "model" / "tap_model.sv", ROOT 
 OFFSETS_DB = [0.0, 0.3, -0.2, 0.1, -0.4, 0.25, -0.1, 0.05]
 SLOPE_DB = 0.25
 DETECTOR = [(0.0, 0.0), (8.0, 14.0), (10.0, 21.0), (12.5, 32.0)]
+TONE_MV = 100.0
 # 17 ps a tap, with a 0.6 ps echo on tap 4
 LINE_PS = [17.0 * k for k in range(8)]
 LINE_PS[4] += 0.6
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the model bench cannot run")
     path = tmp_path_factory.mktemp("model") / "tb_model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(path), "-s", "tb_model"] + [str(s) for s in SOURCES],
                    check=True, capture_output=True)
@@ -53,10 +56,38 @@ def run(binary, params, seed=7):
     return result.returncode, result.stdout + result.stderr
 
 
-def expected_codes(gain):
-    """Successive approximation ends at the largest code whose gain is at or below the target."""
+def detector_level(gain_db):
+    """Detector output for the bench tone, the end segments extended as in tap_model."""
+    vod = TONE_MV * 10 ** ((gain_db - 3) / 20)
+    i = 0
+    while i < len(DETECTOR) - 2 and vod > DETECTOR[i + 1][0]:
+        i += 1
+    (x0, y0), (x1, y1) = DETECTOR[i], DETECTOR[i + 1]
+    return y0 + (vod - x0) * (y1 - y0) / (x1 - x0)
+
+
+def expected_trim(gain):
+    """Scale and codes that the searches reach without noise.
+
+    The nominal reference is the detector at the mean code-8 gain. The scale
+    search ends at the largest scale whose reference tap 7 at code 10 still
+    exceeds, and each tap search at the largest code at or below that
+    reference; either ends at 0 when no trial qualifies.
+    """
     target = np.mean(gain[:, 8])
-    return [int(np.max(np.nonzero(row <= target + 1e-9)[0])) for row in gain], target
+    nominal = detector_level(target)
+    tap_7 = detector_level(gain[7, 10])
+    scale = max((s for s in range(1, 16) if tap_7 > nominal * (4 + s) / 10), default=0)
+    reference = nominal * (4 + scale) / 10
+    codes = [max((c for c in range(1, mm.CODES) if detector_level(gain[k, c]) <= reference), default=0)
+             for k in range(mm.TAPS)]
+    return scale, codes, target
+
+
+def printed_scale(output):
+    found = re.findall(r"^scale = (\d+)$", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return int(found[0])
 
 
 def test_trim_finds_the_codes(binary, tmp_path):
@@ -64,19 +95,20 @@ def test_trim_finds_the_codes(binary, tmp_path):
     status, output = run(binary, write(tmp_path, gain))
     assert status == 0, output
     bench = mm.parse_bench(output)
-    codes, target = expected_codes(gain)
-    assert codes == [8, 6, 8, 7, 9, 7, 8, 7]
+    scale, codes, target = expected_trim(gain)
+    assert (scale, codes) == (7, [9, 8, 10, 9, 11, 8, 10, 9])
+    assert printed_scale(output) == scale
     assert bench["codes"] == codes
     assert bench["target_db"] == pytest.approx(target, abs=1e-4)
     assert bench["spread_db"] == pytest.approx(mm.spread(mm.gains_at(gain, codes)), abs=1e-4)
-    assert bench["spread_db"] == pytest.approx(0.2, abs=1e-4)
+    assert bench["spread_db"] == pytest.approx(0.15, abs=1e-4)
     assert bench["spread_untrimmed_db"] == pytest.approx(0.7, abs=1e-4)
     assert (bench["done"], bench["fault"]) == (1, 0)
     assert (bench["zq"], bench["lq"], bench["lqf"], bench["lqr"]) == (16, 16, 16, 16)
-    assert (bench["strobes"], bench["unmodelled_strobes"]) == (160, 0)
-    # common + line + own delay: tap 4 at code 9
-    assert bench["delays"][4] == pytest.approx(30.0 + 68.6 + 14.0 - 1.8 - 0.4, abs=1e-4)
-    assert bench["delays"][5] == pytest.approx(30.0 + 85.0 + 14.0 - 1.4 - 0.5, abs=1e-4)
+    assert (bench["strobes"], bench["unmodelled_strobes"]) == (180, 0)
+    # common + line + own delay: tap 4 at code 11, tap 5 at code 8
+    assert bench["delays"][4] == pytest.approx(30.0 + 68.6 + 14.0 - 2.2 - 0.4, abs=1e-4)
+    assert bench["delays"][5] == pytest.approx(30.0 + 85.0 + 14.0 - 1.6 - 0.5, abs=1e-4)
 
 
 def test_reference_is_the_detector_at_the_target(binary, tmp_path):
@@ -86,6 +118,36 @@ def test_reference_is_the_detector_at_the_target(binary, tmp_path):
     # -18 dB: 100 mV * 10^(-21/20) = 8.9125 mV, between the 8 and 10 mV points
     expected = 14.0 + (100 * 10 ** (-21 / 20) - 8.0) * (21.0 - 14.0) / 2.0
     assert mm.parse_bench(output)["ref_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_scale_follows_tap_7(binary, tmp_path):
+    # tap 7 0.8 dB above the rest raises the reference one step, and every tap follows it
+    offsets = list(OFFSETS_DB)
+    offsets[7] += 0.8
+    gain = linear_table(offsets)
+    status, output = run(binary, write(tmp_path, gain))
+    assert status == 0, output
+    bench = mm.parse_bench(output)
+    scale, codes, _ = expected_trim(gain)
+    assert (scale, codes) == (8, [12, 10, 12, 11, 13, 11, 12, 8])
+    assert printed_scale(output) == scale
+    assert bench["codes"] == codes
+    assert (bench["done"], bench["fault"]) == (1, 0)
+    assert (bench["strobes"], bench["unmodelled_strobes"]) == (180, 0)
+
+
+@pytest.mark.parametrize("shift_db, scale", [(6.0, 15), (-20.0, 0)])
+def test_scale_at_an_end_raises_fault(binary, tmp_path, shift_db, scale):
+    offsets = list(OFFSETS_DB)
+    offsets[7] += shift_db
+    gain = linear_table(offsets)
+    status, output = run(binary, write(tmp_path, gain))
+    assert status == 0, output
+    bench = mm.parse_bench(output)
+    assert expected_trim(gain)[0] == scale
+    assert printed_scale(output) == scale
+    assert (bench["done"], bench["fault"]) == (1, 1)
+    assert bench["spread_db"] == 99.0
 
 
 def test_unreachable_target_raises_fault(binary, tmp_path):

@@ -42,7 +42,15 @@ itonen inn   0     dc 0 sin(0 {-amp/50} 4e9 0 0 0)
 istepp inp   0     dc 0 sin(0 {0.035*amp/50} 4e9 {step_at} 0 0)
 istepn inn   0     dc 0 sin(0 {-0.035*amp/50} 4e9 {step_at} 0 0)
 
-xdut   vdet  0  inp inn en nb det detref zq0 zq1 zq2 zq3 zq4 detector
+* reference off (equal pins) for the detector's own level, scale at code 6
+vrefp  ref_p 0     1.0
+vrefn  ref_n 0     1.0
+vsc0   sc0   0     0
+vsc1   sc1   0     {vdd}
+vsc2   sc2   0     {vdd}
+vsc3   sc3   0     0
+
+xdut   vdet  0  inp inn en nb det detref ref_p ref_n sc0 sc1 sc2 sc3 zq0 zq1 zq2 zq3 zq4 detector
 
 * ------------------------------------------------------------------------------
 * Trim comparator load
@@ -50,9 +58,7 @@ xdut   vdet  0  inp inn en nb det detref zq0 zq1 zq2 zq3 zq4 detector
 * 50 MHz strobe; rising edges at 1 ns + k * 20 ns
 vclk   clks  0     pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
 rclk   clks  clk   50
-vrefp  refp  0     0.65
-vrefn  refn  0     0.62
-xcmp   clk   det  detref refp refn outp outn vdd 0 strongarm
+xcmp   clk   det  detref detref det outp outn vdd 0 strongarm
 
 .control
 set num_threads=1
@@ -128,6 +134,33 @@ echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle_ns"
 echo "ripple_mv = $&ripple_mv"
 echo "current_ma = $&current_ma"
+
+* ------------------------------------------------------------------------------
+* Reference shift
+* ------------------------------------------------------------------------------
+* the datasheet's 200 mV between the pins; detref rises above det by the
+* scaled reference
+alterparam amp=0
+reset
+alter vrefp dc=1.1
+alter vrefn dc=0.9
+op
+let ref6_mv = (v(detref) - v(det)) * 1e3
+echo "ref6_mv = $&ref6_mv"
+alter vsc1 dc=0
+alter vsc2 dc=0
+op
+let ref0_mv = (v(detref) - v(det)) * 1e3
+echo "ref0_mv = $&ref0_mv"
+alter vsc0 dc={vdd}
+alter vsc1 dc={vdd}
+alter vsc2 dc={vdd}
+alter vsc3 dc={vdd}
+op
+let ref15_mv = (v(detref) - v(det)) * 1e3
+echo "ref15_mv = $&ref15_mv"
+alter vrefp dc=1.0
+alter vrefn dc=1.0
 
 * ------------------------------------------------------------------------------
 * Enable low

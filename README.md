@@ -11,8 +11,10 @@ selected, injects its current into the same node of the return line, which
 carries the signal back to a cascoded open-drain output. Every tap stays biased
 at all times; only its cascode gates move, so the line sees the same load in
 either state. A constant-gm bias feeds each tap through a 4-bit DAC, and a
-SystemVerilog controller calibrates the poly and MIM terminations and trims the
-tap gains against a bench tone and reference level.
+SystemVerilog controller calibrates the poly and MIM terminations, scales the
+bench reference to tap 7's level and then trims every tap to that level. The
+reference enters the detector as a current into its replica, so one comparator
+decides the detector against the replica at one common mode.
 
 ```
  rf_in -> balun -> F0 --L-- F1 --L-- ... --L-- F7 -> term_far (poly + MIM, lqf)
@@ -21,8 +23,9 @@ tap gains against a bench tone and reference level.
                     |        |                 |
  out_p/n <- out_stage <- R0 --L-- R1 --L-- ... --L-- R7 -> term_far (poly + MIM, lqr)
             |      term_near (zq) at R0
-            +-> detector -> strongarm (trim) ------------+
- rext, clk -> cal_ref -> strongarm (cal) -> trim_ctrl <--+ -> tap_en, dac, zq, lqf, lqr
+            +-> detector (+ scaled reference) -> strongarm (trim) --+
+ rext, clk -> cal_ref -> strongarm (cal) -> trim_ctrl <----------------+
+                                            -> tap_en, dac, zq, lqf, lqr, scale
 ```
 
 ## 1. Results
@@ -77,7 +80,7 @@ The IP has the ports below. Digital ports are 1.8 V CMOS.
 |---|---|---|
 | rf_in | input | 50 ohm single-ended RF input, AC-coupled inside |
 | out_p, out_n | output | open drains into a 100 ohm differential load returned to vdd |
-| ref_p, ref_n | input | bench reference level, a differential DC voltage stated with its tone level |
+| ref_p, ref_n | input | bench reference level, 200 mV between the pins at a common mode of 1.0 V, for a 4 GHz tone of 170 mV peak EMF behind 50 ohm (-11.4 dBm available) |
 | rext | analog | external 1.00 kohm reference resistor to vss |
 | clk | input | controller clock and calibration time base, 50 MHz |
 | rst_n | input | reset, low active; its synchronised release starts the calibration |
@@ -92,11 +95,17 @@ results), which hold the controller after the search on tap 7 and step that
 tap's code until the comparator's majority changes. With probe_en low the probe
 is transparent.
 
-Bad inputs have a defined outcome. With the tone missing every tap search ends
-at code 15, with the reference out of range at code 0, and with rext open the zq
-search ends at an end code; each of these raises fault while done still rises.
-A bias that never signals bias-good raises fault after 64 cycles and loads mid
-codes.
+The trim expects exactly this tone and reference. The reference scale moves
+the reference seen at the detector from 0.47 to 1.5 times its value at the
+nominal code 6 (detector block bench at tt). The trim bench prints the scale
+code that the search finds.
+
+Bad inputs have a defined outcome. With the tone missing the scale search ends
+at code 0 and every tap search at code 15. With the reference pins open they
+are pulled to one level, the reference is zero and the scale search ends at
+code 15. With rext open the zq search ends at an end code. Each of these raises
+fault while done still rises. A bias that never signals bias-good raises fault
+after 64 cycles and loads mid codes.
 
 ## 3. Blocks
 
@@ -113,13 +122,13 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 | term_far | cells/term_far.spice | far-end poly array in series with 16 pF of MIM |
 | term_near | cells/term_near.spice | return-line near end, 100 ohm to vdd |
 | out_stage | cells/out_stage.spice | cascoded open-drain pair, 2 mA a side |
-| detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector and replica |
+| detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector, replica, reference pair and its 4-bit scale array |
 | strongarm | cells/strongarm.spice | StrongARM latch with two input pairs and an SR latch |
 | cal_ref | cells/cal_ref.spice | zq replica against rext and the RC timing replica for lq |
 | tap_array | cells/tap_array.spice | eight tap slices, their DACs and the bias |
 | tsuru_tap_core | cells/tsuru_tap_core.spice | the analog core |
 | tsuru_tap | cells/tsuru_tap.spice | core and controller, the controller through d_cosim |
-| trim_ctrl | rtl/trim_ctrl.sv | reset synchroniser, bias wait, zq and lq searches, far-end code table, tap searches, decode |
+| trim_ctrl | rtl/trim_ctrl.sv | reset synchroniser, bias wait, zq and lq searches, far-end code table, reference-scale search, tap searches, decode |
 
 ## 4. Verification
 
@@ -134,13 +143,13 @@ block is drawn yet, so no figure comes from an extracted layout.
 | chain | delay_step, delay_ripple, isolation | AC of the whole core per tap, each at the DAC code that brings it to the trim target, and with every tap off |
 | ports | port_cap_change, port_shunt_resistance | admittance of every tap port in the line, on and off |
 | pulse | function_typical | a 1 ns Gaussian pulse at 4 GHz through each tap |
-| trim | function, insertion_gain | power-up, zq and lq calibration and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
+| trim | function, insertion_gain | power-up, zq and lq calibration, the reference-scale search and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
 | power, settle, startup, loop | power, settling, startup, stability | supply current after start-up, a tap change under a tone, two supply ramps on the bias, the bias loop gain |
 | model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | block simulations at the corner, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
 | logic, flow | logic_bench, logic_reset, flow_routing, flow_slack | self-checking controller benches and reset test in Icarus; the stock OpenROAD flow on sky130hd with slack at the slow and fast corners |
 
 The trim bench is the longest run, because the whole core runs with a 4 GHz
-tone for 1.9 us; it is allowed 60 minutes at each corner. The planted faults in
+tone for 2.2 us; it is allowed 60 minutes at each corner. The planted faults in
 tests/faults are a tap with its steering cascodes swapped, which the isolation
 row must catch, and a controller that keeps a bit one strobe past the majority,
 which the logic bench must catch. The measurement scripts in tools/ and model/
