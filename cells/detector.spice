@@ -8,8 +8,8 @@
 * The reference is a current. ref_p - ref_n drives a source-degenerated pair
 * whose drains load the follower gate resistors, ref_p's side those of the
 * detector and ref_n's side those of the replica. The replica gates then sit
-* (ref_p - ref_n) * 20k / (r + 1/gm) above the detector's, and one comparator
-* pair decides det against detref at one common mode. r is the scale array.
+* (ref_p - ref_n) * 20k / (r + 1/gm) above the detector's, and the comparator
+* decides det against detref at one common mode. r is the scale array.
 
 .subckt detector vdd vss inp inn en nb det detref ref_p ref_n sc0 sc1 sc2 sc3
 + zq0 zq1 zq2 zq3 zq4
@@ -101,7 +101,7 @@ xcr    detref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xcd
 * ------------------------------------------------------------------------------
 * Each side of the pair is split over the two gates of its detector, so the
 * RF that its drains see cancels at the common source.
-xvap   gdp  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, weak inversion at 2.5 uA
+xvap   gdp  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, about 2.5 uA each
 xvan   gdn  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
 xvbp   grp  ref_n sb  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
 xvbn   grn  ref_n sb  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
@@ -128,7 +128,9 @@ cwhrn  hrn  vss 2f
 * ------------------------------------------------------------------------------
 * Reference scale
 * ------------------------------------------------------------------------------
-* Conductance of (4 + code) units of 1/330k: 0.4 to 1.9 of the nominal at code 6
+* Conductance of (4 + code) units of 1/330k: 0.4 to 1.9 of the nominal at code 6.
+* The pair's 1/gm in series compresses the shift to 0.47 to 1.5 of its value at
+* code 6.
 .subckt ref_scale a b vss sc0 sc1 sc2 sc3
 xrb    a    b    vss sky130_fd_pr__res_high_po w=0.35 l=82 $ base, four units
 xs0    a    sc0  n0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 330k
