@@ -30,28 +30,30 @@ decides the detector against the replica at one common mode.
 
 ## 1. Results
 
-The table below holds the figures of the last whole sign-off run, `make test`
-in a clean clone of commit 4eb39c9 on 2026-12-20 (signoff 1.6c, verdict SIGNOFF
-OPEN). Every circuit figure comes from the schematic netlists with estimated
-wire loads; none comes from an extracted layout, because no block is drawn yet.
-Rows marked model come from the real-number model, whose parameters come from
-block simulations at the same corner. The table was written by
-tools/results_table.py from that run's spec/values.csv and report.json.
+The table below holds the figures of the last whole sign-off run, `bash
+.ci/run` (which calls `make test`) in a clean clone of commit c2c3a5a on
+2026-12-20 with an empty HOME (signoff 1.6c, verdict SIGNOFF OPEN). It took
+27.5 minutes on 8 cores and 148 core-minutes of user and system time. Every
+circuit figure comes from the schematic netlists with estimated wire loads;
+none comes from an extracted layout, because no block is drawn yet. Rows marked
+model come from the real-number model, whose parameters come from block
+simulations at the same corner. The table was written by tools/results_table.py
+from that run's spec/values.csv and report.json.
 
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
 | delay_step | >= 15 and <= 19 | ps | 15.87 to 18.12 | 9.642 to 26.47 | schematic | pending |
-| delay_ripple | <= 5 | ps | 0.4091 to 1.792 | 0.3739 to 9.838 | schematic | pending |
+| delay_ripple | <= 5 | ps | 0.4092 to 1.792 | 0.374 to 9.838 | schematic | pending |
 | isolation | >= 35 | dB | 83.84 to 84.05 | 79.41 to 88.86 | schematic | pass |
-| insertion_gain | >= -18 | dB | not measured | - | - | pending |
+| insertion_gain | >= -18 | dB | -15.84 | -18.25 to -15.08 | schematic | pending |
 | port_cap_change | <= 4 | fF | 0.04133 to 2.712 | 0.02152 to 3.82 | schematic | pass |
 | port_shunt_resistance | >= 4.7 | kOhm | 15.42 to 2847 | -8071 to 3634 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1584 | 0.2763 to 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1125 to 0.264 | model | pass |
+| gain_spread | <= 0.5 | dB | 0.1659 | 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1288 to 99 | model | pending |
 | gain_spread_untrimmed | <= 0.5 | dB | 0.5693 | 2.026 to 4.028 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.008 to 0.0522 | 0.0034 to 0.1243 | model | pass |
+| model_agreement | <= 1 | ps | 0.002 to 0.0477 | 0.0068 to 0.0401 | model | pass |
 | function_typical | >= 15 and <= 19 | ps | 16.11 to 18.06 | - | schematic | pass |
-| function | <= 1 | LSB | not measured | - | - | pending |
+| function | <= 1 | LSB | 0 | 99 | schematic | pending |
 | power | <= 60 | mW | 46.48 | - | schematic | pass |
 | settling | <= 20 | ns | 11.82 | 8.549 to 18.09 | schematic | printed (stretch) |
 | startup | <= 10 | us | -2.052 to 0.04335 | -2.267 to 0.07362 | schematic | pass |
@@ -59,18 +61,24 @@ tools/results_table.py from that run's spec/values.csv and report.json.
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
-| flow_slack | >= 0 | ns | 0.146 to 14.32 | - | OpenROAD flow | pass |
+| flow_slack | >= 0 | ns | 0.114 to 14.21 | - | OpenROAD flow | pass |
 
-Rows marked pending stand in signoff/pending with their reasons. In that run
-the trim bench had not finished at any corner after 100 minutes, because
-ngspice cuts trtol to 1 whenever XSPICE devices are present; the bench has since
-set xtrtol=7, and function and insertion_gain have no figure from a whole run
-yet. A later run of the trim bench alone at tt (`signoff sim`, 29 minutes)
-calibrated to zq 15 and lq 14 and ended tap 7 at code 15 with fault high, so
-function is missed there (code error 99), while the gain at that code was
--14.9 dB. The bench reference of 36 mV lies above the detector's level inside
-the core. The startup figures for the 100 us ramp are negative because the bias has
+Rows marked pending stand in signoff/pending with their reasons. At tt the
+start-up trim works from power-up: zq 15, lq 14, reference scale 5, and tap 7
+trimmed to code 7 against the comparator's threshold at 8, for a trimmed gain
+of -15.8 dB. At the other corners fault rises, because the lq search ends at
+code 31 at both slow corners and at code 0 at both fast corners, and the scale
+search ends at code 0 at slow_hot and fast_hot and at code 15 at fast_cold.
+The startup figures for the 100 us ramp are negative because the bias has
 settled before the supply ramp ends.
+
+The trim bench took the run times below in that run, each on one core while
+the other benches shared the machine, as read from the file times of its run
+folders.
+
+| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Trim run time (min) | 15.4 | 17.7 | 14.5 | 17.6 | 13.3 |
 
 ## 2. Ports
 
