@@ -73,3 +73,37 @@ blocks: headers
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: crossed
+
+# Every block bench and the chain, loop, startup and power benches at the four
+# crossed corners and at their nearest locked corners; build/crossed/summary.md
+crossed:
+	python3 tools/crossed_corners.py --out build/crossed
+
+# ------------------------------------------------------------------------------
+# Layout of the tap array, checked by signoff/tap_array.toml
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := cells/tap_array.spice cells/tap.spice cells/tap_dac.spice cells/bias.spice cells/parray_dn.spice
+
+layout: build/gds/tap_array.gds
+
+# Magic runs in its own folder, so the generator cells it may write stay there.
+build/gds/tap_array.gds: layout/tap_array.tcl $(DRAWN)
+	rm -f $@
+	mkdir -p $(@D) build/layout
+	cd build/layout && TAP_ARRAY_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/tap_array.tcl) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+
+layout-png: build/gds/tap_array.gds
+	$(or $(PYTHON_EXE),$(PYTHON)) tools/layout_png.py $< doc/layout.png
+
+# The array's configuration judges the GDS that this makes.
+signoff: layout

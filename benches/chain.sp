@@ -1,12 +1,17 @@
-chain: AC transfer of every tap setting at trimmed codes
+chain: AC transfer of every tap setting at the codes found at the corner
 * ------------------------------------------------------------------------------
 * chain.sp    AC transfer of the whole chain per tap
 * ------------------------------------------------------------------------------
-* Each tap is first set to the DAC code that brings its 4 GHz transducer gain
-* to the trim target, by the same MSB-first search the controller runs.
+* tools/chain_bench.py fills in the fields between at signs, with the
+* calibration codes that chain_cal.sp found at the same corner. Tap 7 at DAC
+* code 8 sets the level, as the reference scale does in the part, and every
+* tap is then set by the controller's MSB-first search to the code that
+* brings its 4 GHz gain to that level.
 
+.include @HEADER@
+.include @NETLIST@
 .include benches/board.spice
-.include benches/controls.spice
+.include @CONTROLS@
 
 vdd   vdd   0 {vdd}
 
@@ -14,11 +19,19 @@ vsrc  src   0 dc 0 ac 1
 
 .control
 set num_threads=1
-let target_db = -15.5
 op
 let supply = v(vdd)
 set hi = $&supply
-set target = $&target_db
+
+* tap 7 at code 8
+alter ven7 dc = $hi
+alter vd31 dc = $hi
+ac lin 1 4e9 4e9
+let gain = db(v(out_p)-v(out_n)) + 3
+set target = $&gain
+echo "tap7_code8_db = $target"
+alter vd31 dc = 0
+alter ven7 dc = 0
 
 * trim search per tap
 * set variables carry the codes, because a let vector stays behind in the plot
@@ -45,7 +58,29 @@ foreach k 0 1 2 3 4 5 6 7
     let bit = floor($code/2^$i) % 2
     alter vd$&idx dc = bit*$hi
   end
-  echo tap $k trimmed to code $code
+  echo "trimmed_code $k $code"
+
+  * DAC unit current from the supply current at codes 0 and 15, since the
+  * extracted array has no device names to probe
+  foreach i 0 1 2 3
+    let idx = 4*$k + $i
+    alter vd$&idx dc = 0
+  end
+  op
+  let low = -i(vdd)
+  set low = $&low
+  foreach i 0 1 2 3
+    let idx = 4*$k + $i
+    alter vd$&idx dc = $hi
+  end
+  op
+  let unit = (-i(vdd) - $low)/15
+  echo "dac_unit $k $&unit"
+  foreach i 0 1 2 3
+    let idx = 4*$k + $i
+    let bit = floor($code/2^$i) % 2
+    alter vd$&idx dc = bit*$hi
+  end
   alter ven$k dc = 0
 end
 
@@ -54,12 +89,13 @@ foreach k 0 1 2 3 4 5 6 7
   alter ven$k dc = $hi
   ac lin 201 3e9 5e9
   let h = v(out_p)-v(out_n)
-  wrdata chain_{$k}.dat h
+  wrdata @DIR@/chain_{$k}.dat h
   alter ven$k dc = 0
 end
 ac lin 201 3e9 5e9
 let h = v(out_p)-v(out_n)
-wrdata chain_off.dat h
+wrdata @DIR@/chain_off.dat h
+echo "chain finished"
 .endc
 
 .end

@@ -1,30 +1,31 @@
 * ------------------------------------------------------------------------------
 * controls.spice    static codes, tap enables, DAC bits and strobes
 * ------------------------------------------------------------------------------
-* Calibration codes sit at 16, the typical-corner result of the start-up
-* searches. Every other control starts low; a bench raises them with alter.
+* Calibration codes sit at the typical-corner result of the start-up searches
+* (zq 14, lq 18, far ends 14). Every other control starts low; a bench raises
+* them with alter.
 
 vhi   hi    0 {vdd}
 vzq0   zq0   0  0
-vzq1   zq1   0  0
-vzq2   zq2   0  0
-vzq3   zq3   0  0
-vzq4   zq4   hi 0
+vzq1   zq1   hi 0
+vzq2   zq2   hi 0
+vzq3   zq3   hi 0
+vzq4   zq4   0  0
 vlq0   lq0   0  0
-vlq1   lq1   0  0
+vlq1   lq1   hi 0
 vlq2   lq2   0  0
 vlq3   lq3   0  0
 vlq4   lq4   hi 0
 vlqf0   lqf0   0  0
-vlqf1   lqf1   0  0
-vlqf2   lqf2   0  0
-vlqf3   lqf3   0  0
-vlqf4   lqf4   hi 0
+vlqf1   lqf1   hi 0
+vlqf2   lqf2   hi 0
+vlqf3   lqf3   hi 0
+vlqf4   lqf4   0  0
 vlqr0   lqr0   0  0
-vlqr1   lqr1   0  0
-vlqr2   lqr2   0  0
-vlqr3   lqr3   0  0
-vlqr4   lqr4   hi 0
+vlqr1   lqr1   hi 0
+vlqr2   lqr2   hi 0
+vlqr3   lqr3   hi 0
+vlqr4   lqr4   0  0
 ven0  en0   0 0
 ven1  en1   0 0
 ven2  en2   0 0

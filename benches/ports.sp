@@ -3,11 +3,11 @@ ports: admittance of every tap port, on and off, in the line
 * ports.sp    tap port admittance in the line
 * ------------------------------------------------------------------------------
 * The core is wired out here, block by block as in the core netlist, so that
-* every tap port can reach its line node through a zero-volt ammeter. Each
-* port is driven in turn by an AC current into its line node, with its tap
-* on and then with every tap off, and the admittance is port current over
-* port voltage. DACs sit at mid code, calibration codes at 16. The slices
-* repeat tap_array's node capacitors and DAC bases.
+* every port of the tap array can reach its line node through a zero-volt
+* ammeter. Each port is driven in turn by an AC current into its line node,
+* with its tap on and then with every tap off, and the admittance is port
+* current over port voltage. Every DAC runs at codes 1, 8 and 14 in turn,
+* calibration codes at their typical values.
 
 * ------------------------------------------------------------------------------
 * Supply, board and codes
@@ -17,6 +17,11 @@ vhi   hi    0 {vdd}
 rsrc  rf_in 0 50
 rlp   out_p vdd 50
 rln   out_n vdd 50
+
+vc0   c0   0 0
+vc1   c1   0 0
+vc2   c2   0 0
+vc3   c3   0 0
 
 ven0  en0  0 0
 ven1  en1  0 0
@@ -30,66 +35,54 @@ ven7  en7  0 0
 * ------------------------------------------------------------------------------
 * Core, wired out
 * ------------------------------------------------------------------------------
-xbalun rf_in fp0 fn0 nb vgp vdd 0 0 0 0 0 hi balun
+xbalun rf_in fp0 fn0 nb vgp vdd 0 0 hi hi hi 0 balun
 xlfp  fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 line
 xlfn  fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 line
 xlrp  rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 line
 xlrn  rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 line
-xbias vdd 0 nb vgp vcas bgood 0 0 0 0 hi bias
-xtap0  p_inp0 p_inn0 p_outp0 p_outn0 tail0 en0 vgp vcas vdd 0 tap cf=9.5 cr=31.5
-xdac0  vdd 0 nb tail0 0 0 0 hi tap_dac base=18
+xarray p_inp0 p_inp1 p_inp2 p_inp3 p_inp4 p_inp5 p_inp6 p_inp7 p_inn0 p_inn1 p_inn2 p_inn3 p_inn4 p_inn5 p_inn6 p_inn7
++ p_outp0 p_outp1 p_outp2 p_outp3 p_outp4 p_outp5 p_outp6 p_outp7 p_outn0 p_outn1 p_outn2 p_outn3 p_outn4 p_outn5 p_outn6 p_outn7
++ en0 en1 en2 en3 en4 en5 en6 en7
++ c0 c1 c2 c3 c0 c1 c2 c3 c0 c1 c2 c3 c0 c1 c2 c3 c0 c1 c2 c3 c0 c1 c2 c3 c0 c1 c2 c3 c0 c1 c2 c3
++ 0 hi hi hi 0 nb vgp vcas bgood vdd 0 tap_array
 va_inp0 fp0 p_inp0 0
 va_inn0 fn0 p_inn0 0
 va_outp0 rp0 p_outp0 0
 va_outn0 rn0 p_outn0 0
-xtap1  p_inp1 p_inn1 p_outp1 p_outn1 tail1 en1 vgp vcas vdd 0 tap cf=50 cr=72
-xdac1  vdd 0 nb tail1 0 0 0 hi tap_dac base=19
 va_inp1 fp1 p_inp1 0
 va_inn1 fn1 p_inn1 0
 va_outp1 rp1 p_outp1 0
 va_outn1 rn1 p_outn1 0
-xtap2  p_inp2 p_inn2 p_outp2 p_outn2 tail2 en2 vgp vcas vdd 0 tap cf=50 cr=72
-xdac2  vdd 0 nb tail2 0 0 0 hi tap_dac base=20
 va_inp2 fp2 p_inp2 0
 va_inn2 fn2 p_inn2 0
 va_outp2 rp2 p_outp2 0
 va_outn2 rn2 p_outn2 0
-xtap3  p_inp3 p_inn3 p_outp3 p_outn3 tail3 en3 vgp vcas vdd 0 tap cf=50 cr=72
-xdac3  vdd 0 nb tail3 0 0 0 hi tap_dac base=21
 va_inp3 fp3 p_inp3 0
 va_inn3 fn3 p_inn3 0
 va_outp3 rp3 p_outp3 0
 va_outn3 rn3 p_outn3 0
-xtap4  p_inp4 p_inn4 p_outp4 p_outn4 tail4 en4 vgp vcas vdd 0 tap cf=50 cr=72
-xdac4  vdd 0 nb tail4 0 0 0 hi tap_dac base=22
 va_inp4 fp4 p_inp4 0
 va_inn4 fn4 p_inn4 0
 va_outp4 rp4 p_outp4 0
 va_outn4 rn4 p_outn4 0
-xtap5  p_inp5 p_inn5 p_outp5 p_outn5 tail5 en5 vgp vcas vdd 0 tap cf=50 cr=72
-xdac5  vdd 0 nb tail5 0 0 0 hi tap_dac base=23
 va_inp5 fp5 p_inp5 0
 va_inn5 fn5 p_inn5 0
 va_outp5 rp5 p_outp5 0
 va_outn5 rn5 p_outn5 0
-xtap6  p_inp6 p_inn6 p_outp6 p_outn6 tail6 en6 vgp vcas vdd 0 tap cf=50 cr=72
-xdac6  vdd 0 nb tail6 0 0 0 hi tap_dac base=24
 va_inp6 fp6 p_inp6 0
 va_inn6 fn6 p_inn6 0
 va_outp6 rp6 p_outp6 0
 va_outn6 rn6 p_outn6 0
-xtap7  p_inp7 p_inn7 p_outp7 p_outn7 tail7 en7 vgp vcas vdd 0 tap cf=9.5 cr=31.5
-xdac7  vdd 0 nb tail7 0 0 0 hi tap_dac base=25
 va_inp7 fp7 p_inp7 0
 va_inn7 fn7 p_inn7 0
 va_outp7 rp7 p_outp7 0
 va_outn7 rn7 p_outn7 0
-xtffp fp7 vdd 0 0 0 0 0 hi term_far
-xtffn fn7 vdd 0 0 0 0 0 hi term_far
-xtfrp rp7 vdd 0 0 0 0 0 hi term_far
-xtfrn rn7 vdd 0 0 0 0 0 hi term_far
-xtnp  rp0 vdd 0 0 0 0 0 hi term_near
-xtnn  rn0 vdd 0 0 0 0 0 hi term_near
+xtffp fp7 vdd 0 0 hi hi hi 0 term_far
+xtffn fn7 vdd 0 0 hi hi hi 0 term_far
+xtfrp rp7 vdd 0 0 hi hi hi 0 term_far
+xtfrn rn7 vdd 0 0 hi hi hi 0 term_far
+xtnp  rp0 vdd 0 0 hi hi hi 0 term_near
+xtnn  rn0 vdd 0 0 hi hi hi 0 term_near
 xout  rp0 rn0 out_p out_n nb vgp vdd 0 out_stage
 
 * ------------------------------------------------------------------------------
@@ -134,22 +127,32 @@ op
 let supply = v(vdd)
 set hi = $&supply
 
-foreach k 0 1 2 3 4 5 6 7
-  alter ven{$k} dc = $hi
-  foreach port inp inn outp outn
-    alter ix_{$port}{$k} ac = 1
-    ac lin 41 3e9 5e9
-    let y = i(va_{$port}{$k})/v(p_{$port}{$k})
-    wrdata port_{$k}_{$port}_on.dat y
-    alter ix_{$port}{$k} ac = 0
+* Each sweep's plot is dropped once written, because 192 sweeps of every node
+* fill the memory.
+foreach code 1 8 14
+  foreach i 0 1 2 3
+    let bit = floor($code/2^$i) % 2
+    alter vc$i dc = bit*$hi
   end
-  alter ven{$k} dc = 0
-  foreach port inp inn outp outn
-    alter ix_{$port}{$k} ac = 1
-    ac lin 41 3e9 5e9
-    let y = i(va_{$port}{$k})/v(p_{$port}{$k})
-    wrdata port_{$k}_{$port}_off.dat y
-    alter ix_{$port}{$k} ac = 0
+  foreach k 0 1 2 3 4 5 6 7
+    alter ven{$k} dc = $hi
+    foreach port inp inn outp outn
+      alter ix_{$port}{$k} ac = 1
+      ac lin 41 3e9 5e9
+      let y = i(va_{$port}{$k})/v(p_{$port}{$k})
+      wrdata port_{$k}_{$port}_on_{$code}.dat y
+      destroy all
+      alter ix_{$port}{$k} ac = 0
+    end
+    alter ven{$k} dc = 0
+    foreach port inp inn outp outn
+      alter ix_{$port}{$k} ac = 1
+      ac lin 41 3e9 5e9
+      let y = i(va_{$port}{$k})/v(p_{$port}{$k})
+      wrdata port_{$k}_{$port}_off_{$code}.dat y
+      destroy all
+      alter ix_{$port}{$k} ac = 0
+    end
   end
 end
 .endc

@@ -17,25 +17,25 @@ vsrc  src   0 sin(0 0.1 4e9)
 * Controls
 * ------------------------------------------------------------------------------
 vzq0   zq0   0  0
-vzq1   zq1   0  0
-vzq2   zq2   0  0
-vzq3   zq3   0  0
-vzq4   zq4   hi 0
+vzq1   zq1   hi 0
+vzq2   zq2   hi 0
+vzq3   zq3   hi 0
+vzq4   zq4   0  0
 vlq0   lq0   0  0
-vlq1   lq1   0  0
+vlq1   lq1   hi 0
 vlq2   lq2   0  0
 vlq3   lq3   0  0
 vlq4   lq4   hi 0
 vlqf0   lqf0   0  0
-vlqf1   lqf1   0  0
-vlqf2   lqf2   0  0
-vlqf3   lqf3   0  0
-vlqf4   lqf4   hi 0
+vlqf1   lqf1   hi 0
+vlqf2   lqf2   hi 0
+vlqf3   lqf3   hi 0
+vlqf4   lqf4   0  0
 vlqr0   lqr0   0  0
-vlqr1   lqr1   0  0
-vlqr2   lqr2   0  0
-vlqr3   lqr3   0  0
-vlqr4   lqr4   hi 0
+vlqr1   lqr1   hi 0
+vlqr2   lqr2   hi 0
+vlqr3   lqr3   hi 0
+vlqr4   lqr4   0  0
 vsc0  sc0   0  0
 vsc1  sc1   hi 0
 vsc2  sc2   hi 0

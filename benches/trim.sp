@@ -66,7 +66,9 @@ option bypass=1
 * the top cell reads the compiled controller from ./cosim
 shell ln -sfn $ROOT/build/cosim cosim
 
-tran 20p 3.1u 0 1n
+* The comparators regenerate in about 0.5 ns. With 1 ns steps the first zq
+* decision at tt went the wrong way, three codes off.
+tran 20p 3.1u 0 0.1n
 
 * run time of the whole transient, for the record
 rusage elapsed

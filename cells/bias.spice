@@ -22,7 +22,7 @@ xm2e  pg   nloop rs  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xm2f  pg   nloop rs  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ degenerated unit
 xm2g  pg   nloop rs  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ degenerated unit
 xm2h  pg   nloop rs  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ degenerated unit
-xrs   rs   vdd vss zq0 zq1 zq2 zq3 zq4 parray_dn rnom=2640 $ sets 50 uA at code 16
+xrs   rs   vdd vss zq0 zq1 zq2 zq3 zq4 parray_dn rnom=2640 $ sets 50 uA at code 14
 
 * PMOS mirror, l=0.5 for a source-gate drop near 1.1 V that still fits at 1.7 V
 xp1a  pg   pg    vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode, 12.5 uA a unit
@@ -81,13 +81,5 @@ xi2n  bgood bn   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 xcbs  bs   vss   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 xcbn  bn   vdd   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 xcbg  bgood vss  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
-
-* ------------------------------------------------------------------------------
-* Wiring estimate
-* ------------------------------------------------------------------------------
-cwnb  nb   vss 10f
-cwpg  pg   vss 10f
-cwgp  vgp  vss 20f
-cwcs  vcas vss 20f
 
 .ends bias_split

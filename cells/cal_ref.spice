@@ -7,13 +7,20 @@
 * calp > caln when the replica is above rext. An open rext pulls caln to vdd,
 * every bit is cleared and the search ends at code 0.
 *
-* lq (mode high): Crep is charged through the lq replica array for the high
-* half of clk. Its plate a is precharged to vdd and falls through the array
-* while plate b (caln) is held at vdd, so the voltage on Crep follows
-* vdd*(1 - exp(-t/RC)). At the falling edge of clk plate b is released and a
-* is pulled to vss, which leaves caln at the charged voltage about 1 ns later.
-* caln is held until the precharge, 3.8 ns or more after the edge. calp is
-* 12/19 of vdd, so calp > caln when the array is too high.
+* lq (mode high): Crep is charged for the high half of clk through a replica
+* array that carries the zq code, so its resistance is the poly's nominal and
+* the search measures the MIM alone. Plate a is precharged to vdd and falls
+* through the array while plate b (caln) is held at vdd, so the voltage on
+* Crep follows vdd*(1 - exp(-t/RC)). At the falling edge of clk plate b is
+* released and a is pulled to vss, which leaves caln at the charged voltage
+* about 1 ns later. caln is held until the precharge, 3.8 ns or more after the
+* edge. calp is 12/19 of vdd, so calp > caln when Crep is too large.
+*
+* Crep is 1.944 pF fixed plus 36 fF times the inverse of the lq code, so it
+* is 3.06 - 0.036*lq pF. The array sets RC at code 18, so the search leaves
+* the MIM factor at 67/(85 - lq) of nominal, 0.79 to 1.24. Crep is built of
+* the line's 72 fF node unit, because the kit's MIM moves with its side
+* length and a large square moves less.
 *
 * The comparator must sample inside the hold: cal_clk rises 1 to 2.5 ns after
 * the falling edge of clk (the inverse of clk, delayed). A cal_clk that rises
@@ -31,7 +38,7 @@ xzsb  tb   mode vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 
 xzra  ta   rext vss sky130_fd_pr__res_high_po w=2.85 l=5.76 $ 800 ohm, wide for matching
 xzrb  tb   rep  vss sky130_fd_pr__res_high_po w=2.85 l=5.76 $ matched to xzra
 xzrep rep  vdd  vss zq0 zq1 zq2 zq3 zq4 parray_dn rnom=1000 $ zq replica of rext
-xzhalf rep vss  vss sky130_fd_pr__res_high_po w=0.35 l=178.5 $ 166.7 kohm, half an LSB so the search rounds
+xzhalf rep vss  vss sky130_fd_pr__res_high_po w=0.35 l=119.4 $ 111 kohm, half an LSB so the search rounds
 
 * ------------------------------------------------------------------------------
 * Input select
@@ -46,7 +53,7 @@ xmnp  caln mode rext vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * ------------------------------------------------------------------------------
 * cth matches Crep, so the comparator's kick at the start of evaluation is
 * common mode. The chain's 8.8 kohm restores calp between decisions.
-xcth  calp vss  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ equal to Crep
+xcth  calp vss  sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 m=33 $ equal to Crep near code 19
 xtsw  th   mb   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=12.6 ps=15.7 $ about 90 ohm, 0.2% of the chain
 xt01  th   t1   vss sky130_fd_pr__res_high_po w=2 l=11.1 $ 2 kohm unit, wide for matching
 xt02  t1   t2   vss sky130_fd_pr__res_high_po w=2 l=11.1 $ unit
@@ -72,8 +79,20 @@ xtbs  tb0  mode vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 * ------------------------------------------------------------------------------
 * lq timing replica
 * ------------------------------------------------------------------------------
-xcrep a    caln sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Crep, 2 pF
-xlrep a    vdd  vss lq0 lq1 lq2 lq3 lq4 parray_dn rnom=4590 $ RC near 10 ns at code 16, after the b-side load
+xcrep caln a    sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 m=27 $ 1.944 pF of 72 fF units, bottom plate on the driven side
+xcu0  s0   a    sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09 $ 36 fF
+xcu1  s1   a    sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 $ 72 fF
+xcu2  s2   a    sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 m=2 $ 144 fF
+xcu3  s3   a    sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 m=4 $ 288 fF
+xcu4  s4   a    sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 m=8 $ 576 fF
+* a unit is in while its bit is low; each switch is sized so that its
+* resistance times its unit stays near 100 ps, 1% of RC
+xsu0  s0   lq0  caln vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xsu1  s1   lq1  caln vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xsu2  s2   lq2  caln vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xsu3  s3   lq3  caln vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=1.39 as=2.78 pd=10.8 ps=21.6
+xsu4  s4   lq4  caln vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=4 ad=2.78 as=3.48 pd=21.6 ps=27.1
+xlrep a    vdd  vss zq0 zq1 zq2 zq3 zq4 parray_dn rnom=4050 $ RC near 10 ns at code 18, after the b-side load
 xbsw  caln gb   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=12.6 ps=15.7 $ about 90 ohm, under 2% of the array
 xapc  a    pcb  vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=31 ps=37 $ 37 ohm, a sits 13 mV low at the end
 xapd  a    gpd  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=12.9 ps=25.8 $ holds a near vss against the comparator kick

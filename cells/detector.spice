@@ -68,8 +68,12 @@ xc3p   o2p  gdp  sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10 $ 300 fF against a f
 xc3n   o2n  gdn  sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10 $ matched to xc3p
 xr3p   vbd  gdp  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ 40 kohm, turns the reference current into the shift
 xr3n   vbd  gdn  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ matched to xr3p
-xmdp   vdd  gdp  hp   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at the sink current
-xmdn   vdd  gdn  hn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmdp
+* The followers set most of the offset, 0.43 mV of det - detref per mV of
+* threshold each. Their gate capacitance loads the second stage through xc3p,
+* so at 3 by 0.25 um (5.4 mV of threshold at one sigma) the step at fast_hot is
+* already 7% down. 2 by 0.5 um took it under 2 mV.
+xmdp   vdd  gdp  hp   vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak inversion at the sink current
+xmdn   vdd  gdn  hn   vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xmdp
 xsdp   hp   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1.8 uA, sets droop and speed
 xsdn   hn   nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to xsdp
 xchp   hp   o2n  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, 0.9 mV droop a cycle
@@ -83,8 +87,8 @@ xcd    det  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1000 fF, absorbs t
 * ------------------------------------------------------------------------------
 xr4p   vbd  grp  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ as xr3p
 xr4n   vbd  grn  vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ as xr3n
-xmrp   vdd  grp  hrp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdp
-xmrn   vdd  grn  hrn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdn
+xmrp   vdd  grp  hrp  vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmdp
+xmrn   vdd  grn  hrn  vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmdn
 xsrp   hrp  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xsdp
 xsrn   hrn  nb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xsdn
 * The replica's hold capacitors return to vdd, where the preamp outputs sit at

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * parray_up.spice    zq-coded poly pull-up array
 * ------------------------------------------------------------------------------
-* Conductance is Gnom*(0.81 + 0.012*code). Each switched leg carries a PMOS
+* Conductance is Gnom*(gbase + gstep*code), 0.75 to 1.31 of Gnom by default,
+* which spans the poly's drift over the corners. Each switched leg carries a PMOS
 * switch of about a fifth of its resistance on the vdd side, so an off leg
 * hangs on the node only through its switch's small drain junction. Narrow
 * legs, and a narrow fixed leg above 300 ohm, keep the poly-to-substrate
@@ -12,38 +13,38 @@
 * Sizes are written out in each instance because a .param inside a subcircuit
 * breaks when the subcircuit is defined twice in one deck under ngbehavior=hsa.
 
-.subckt parray_up node vdd vss c0 c1 c2 c3 c4 rnom=100
+.subckt parray_up node vdd vss c0 c1 c2 c3 c4 rnom=100 gbase=0.75 gstep=0.018
 
 * ------------------------------------------------------------------------------
 * Fixed leg
 * ------------------------------------------------------------------------------
 xrf   node vdd  vss sky130_fd_pr__res_high_po w={(rnom < 300 ? 5.73 : 1.41)}
-+ l={max(0.5, (rnom/0.81 - 345.8/((rnom < 300 ? 5.73 : 1.41) + 0.156))*(rnom < 300 ? 5.73 : 1.41)/325 - 0.247)}
++ l={max(0.5, (rnom/gbase - 345.8/((rnom < 300 ? 5.73 : 1.41) + 0.156))*(rnom < 300 ? 5.73 : 1.41)/325 - 0.247)}
 
 * ------------------------------------------------------------------------------
 * Switched legs
 * ------------------------------------------------------------------------------
-xr0   node s0 vss sky130_fd_pr__res_high_po w={(rnom/0.012 < 300 ? 5.73 : (rnom/0.012 < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/0.012 - 3700/max(1.0, 18500*0.012/rnom)) - 345.8/((rnom/0.012 < 300 ? 5.73 : (rnom/0.012 < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/0.012 < 300 ? 5.73 : (rnom/0.012 < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr1   node s1 vss sky130_fd_pr__res_high_po w={(rnom/0.024 < 300 ? 5.73 : (rnom/0.024 < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/0.024 - 3700/max(1.0, 18500*0.024/rnom)) - 345.8/((rnom/0.024 < 300 ? 5.73 : (rnom/0.024 < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/0.024 < 300 ? 5.73 : (rnom/0.024 < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr2   node s2 vss sky130_fd_pr__res_high_po w={(rnom/0.048 < 300 ? 5.73 : (rnom/0.048 < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/0.048 - 3700/max(1.0, 18500*0.048/rnom)) - 345.8/((rnom/0.048 < 300 ? 5.73 : (rnom/0.048 < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/0.048 < 300 ? 5.73 : (rnom/0.048 < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr3   node s3 vss sky130_fd_pr__res_high_po w={(rnom/0.096 < 300 ? 5.73 : (rnom/0.096 < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/0.096 - 3700/max(1.0, 18500*0.096/rnom)) - 345.8/((rnom/0.096 < 300 ? 5.73 : (rnom/0.096 < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/0.096 < 300 ? 5.73 : (rnom/0.096 < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr4   node s4 vss sky130_fd_pr__res_high_po w={(rnom/0.192 < 300 ? 5.73 : (rnom/0.192 < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/0.192 - 3700/max(1.0, 18500*0.192/rnom)) - 345.8/((rnom/0.192 < 300 ? 5.73 : (rnom/0.192 < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/0.192 < 300 ? 5.73 : (rnom/0.192 < 1500 ? 1.41 : 0.69))/325 - 0.247)}
+xr0   node s0 vss sky130_fd_pr__res_high_po w={(rnom/(1*gstep) < 300 ? 5.73 : (rnom/(1*gstep) < 1500 ? 1.41 : 0.69))}
++ l={max(0.5, ((rnom/(1*gstep) - 3700/max(1.0, 18500*1*gstep/rnom)) - 345.8/((rnom/(1*gstep) < 300 ? 5.73 : (rnom/(1*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(1*gstep) < 300 ? 5.73 : (rnom/(1*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
+xr1   node s1 vss sky130_fd_pr__res_high_po w={(rnom/(2*gstep) < 300 ? 5.73 : (rnom/(2*gstep) < 1500 ? 1.41 : 0.69))}
++ l={max(0.5, ((rnom/(2*gstep) - 3700/max(1.0, 18500*2*gstep/rnom)) - 345.8/((rnom/(2*gstep) < 300 ? 5.73 : (rnom/(2*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(2*gstep) < 300 ? 5.73 : (rnom/(2*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
+xr2   node s2 vss sky130_fd_pr__res_high_po w={(rnom/(4*gstep) < 300 ? 5.73 : (rnom/(4*gstep) < 1500 ? 1.41 : 0.69))}
++ l={max(0.5, ((rnom/(4*gstep) - 3700/max(1.0, 18500*4*gstep/rnom)) - 345.8/((rnom/(4*gstep) < 300 ? 5.73 : (rnom/(4*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(4*gstep) < 300 ? 5.73 : (rnom/(4*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
+xr3   node s3 vss sky130_fd_pr__res_high_po w={(rnom/(8*gstep) < 300 ? 5.73 : (rnom/(8*gstep) < 1500 ? 1.41 : 0.69))}
++ l={max(0.5, ((rnom/(8*gstep) - 3700/max(1.0, 18500*8*gstep/rnom)) - 345.8/((rnom/(8*gstep) < 300 ? 5.73 : (rnom/(8*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(8*gstep) < 300 ? 5.73 : (rnom/(8*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
+xr4   node s4 vss sky130_fd_pr__res_high_po w={(rnom/(16*gstep) < 300 ? 5.73 : (rnom/(16*gstep) < 1500 ? 1.41 : 0.69))}
++ l={max(0.5, ((rnom/(16*gstep) - 3700/max(1.0, 18500*16*gstep/rnom)) - 345.8/((rnom/(16*gstep) < 300 ? 5.73 : (rnom/(16*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(16*gstep) < 300 ? 5.73 : (rnom/(16*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
 
-xm0   s0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*0.012/rnom)} l=0.15
-+ ad={max(1.0, 18500*0.012/rnom)*0.29} as={max(1.0, 18500*0.012/rnom)*0.29} pd={2*max(1.0, 18500*0.012/rnom)+0.58} ps={2*max(1.0, 18500*0.012/rnom)+0.58}
-xm1   s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*0.024/rnom)} l=0.15
-+ ad={max(1.0, 18500*0.024/rnom)*0.29} as={max(1.0, 18500*0.024/rnom)*0.29} pd={2*max(1.0, 18500*0.024/rnom)+0.58} ps={2*max(1.0, 18500*0.024/rnom)+0.58}
-xm2   s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*0.048/rnom)} l=0.15
-+ ad={max(1.0, 18500*0.048/rnom)*0.29} as={max(1.0, 18500*0.048/rnom)*0.29} pd={2*max(1.0, 18500*0.048/rnom)+0.58} ps={2*max(1.0, 18500*0.048/rnom)+0.58}
-xm3   s3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*0.096/rnom)} l=0.15
-+ ad={max(1.0, 18500*0.096/rnom)*0.29} as={max(1.0, 18500*0.096/rnom)*0.29} pd={2*max(1.0, 18500*0.096/rnom)+0.58} ps={2*max(1.0, 18500*0.096/rnom)+0.58}
-xm4   s4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*0.192/rnom)} l=0.15
-+ ad={max(1.0, 18500*0.192/rnom)*0.29} as={max(1.0, 18500*0.192/rnom)*0.29} pd={2*max(1.0, 18500*0.192/rnom)+0.58} ps={2*max(1.0, 18500*0.192/rnom)+0.58}
+xm0   s0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*1*gstep/rnom)} l=0.15
++ ad={max(1.0, 18500*1*gstep/rnom)*0.29} as={max(1.0, 18500*1*gstep/rnom)*0.29} pd={2*max(1.0, 18500*1*gstep/rnom)+0.58} ps={2*max(1.0, 18500*1*gstep/rnom)+0.58}
+xm1   s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*2*gstep/rnom)} l=0.15
++ ad={max(1.0, 18500*2*gstep/rnom)*0.29} as={max(1.0, 18500*2*gstep/rnom)*0.29} pd={2*max(1.0, 18500*2*gstep/rnom)+0.58} ps={2*max(1.0, 18500*2*gstep/rnom)+0.58}
+xm2   s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*4*gstep/rnom)} l=0.15
++ ad={max(1.0, 18500*4*gstep/rnom)*0.29} as={max(1.0, 18500*4*gstep/rnom)*0.29} pd={2*max(1.0, 18500*4*gstep/rnom)+0.58} ps={2*max(1.0, 18500*4*gstep/rnom)+0.58}
+xm3   s3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*8*gstep/rnom)} l=0.15
++ ad={max(1.0, 18500*8*gstep/rnom)*0.29} as={max(1.0, 18500*8*gstep/rnom)*0.29} pd={2*max(1.0, 18500*8*gstep/rnom)+0.58} ps={2*max(1.0, 18500*8*gstep/rnom)+0.58}
+xm4   s4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*16*gstep/rnom)} l=0.15
++ ad={max(1.0, 18500*16*gstep/rnom)*0.29} as={max(1.0, 18500*16*gstep/rnom)*0.29} pd={2*max(1.0, 18500*16*gstep/rnom)+0.58} ps={2*max(1.0, 18500*16*gstep/rnom)+0.58}
 
 * ------------------------------------------------------------------------------
 * Gate inverters

@@ -22,11 +22,11 @@ xcrn  rn vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cr/2) - 0.15} l={sqrt(cr/2) - 0.
 * twice the gate capacitance, a 0.67 divider that keeps the input port near 30 fF
 xccp  fp gp sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc/2) - 0.15} l={sqrt(cc/2) - 0.15}
 xccn  fn gn sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc/2) - 0.15} l={sqrt(cc/2) - 0.15}
-* 10 kohm adds enough loss to outweigh the pair's negative input conductance
-* through Cgd, up to -1/50 kohm in the line, and still keeps the port near
-* 100 kohm
-xrbp  vgp gp vss sky130_fd_pr__res_high_po w=0.35 l=9.8
-xrbn  vgp gn vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+* 7.5 kohm adds enough loss to outweigh the pair's negative input conductance
+* through Cgd and the drawn array's gate-to-drain coupling, which reached
+* -1/232 kohm at 10 kohm, and still keeps every port above 10 kohm
+xrbp  vgp gp vss sky130_fd_pr__res_high_po w=0.35 l=7.1
+xrbn  vgp gn vss sky130_fd_pr__res_high_po w=0.35 l=7.1
 
 * ------------------------------------------------------------------------------
 * Pair
@@ -39,11 +39,13 @@ xm2   xn gn tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=6.96 pd
 * Steering cascodes
 * ------------------------------------------------------------------------------
 * 12 um holds the cascode node under 40 fF; on and dump devices are equal so
-* the pair sees the same load in both states
-xm3   rn gon  xp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
-xm4   rp gon  xn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
-xm5   vdd goff xp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
-xm6   vdd goff xn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
+* the pair sees the same load in both states. Low-threshold devices lift the
+* cascode node about 0.2 V above the vcas generator's standard diode, which
+* keeps the pair and the DAC out of triode at slow_hot.
+xm3   rn gon  xp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
+xm4   rp gon  xn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
+xm5   vdd goff xp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
+xm6   vdd goff xn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.7 ps=27.4
 
 * ------------------------------------------------------------------------------
 * Cascode gate drivers
@@ -58,15 +60,5 @@ xd2n  gon  goff vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * 0.5 pF holds each cascode gate at AC ground against its 6 fF overlap
 xcdon gon  vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcdof goff vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-
-* ------------------------------------------------------------------------------
-* Wiring estimate
-* ------------------------------------------------------------------------------
-cwfp  fp vss 3f
-cwfn  fn vss 3f
-cwrp  rp vss 3f
-cwrn  rn vss 3f
-cwxp  xp vss 2f
-cwxn  xn vss 2f
 
 .ends tap

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* term_far.spice    far-end termination, lq-coded poly in series with MIM
+* term_far.spice    far-end termination, coded poly in series with MIM
 * ------------------------------------------------------------------------------
 * The line impedance is about 100.7 - j5.1 ohm at 4 GHz because of the inductor
 * loss. The poly array's own capacitance already gives it about -j3 ohm, so the

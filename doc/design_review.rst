@@ -193,8 +193,10 @@ on the pending list with its figures. Crossed corners have not been run.
 
 The first transistor cut was reviewed against the plan after its runs at tt,
 slow_hot and fast_cold, and the revised plan was read again. C cases come from
-the first of these reviews, D cases from the second, and T cases were found
-while the trim path was rebuilt. The table gives the state after that rebuild.
+the first of these reviews, D cases from the second, T cases were found while
+the trim path was rebuilt, and L cases came from the drawn tap array's
+extracted netlist. The table gives the state after the corner closure and the
+layout of the tap array.
 
 .. list-table::
    :header-rows: 1
@@ -210,24 +212,33 @@ while the trim path was rebuilt. The table gives the state after that rebuild.
      - The far-end table is right only at the nominal poly code; at
        slow_hot its codes gave steps of 15.3 to 27.6 ps.
      - serious
-     - None yet. It needs lq to measure the MIM alone (C3).
+     - lq measures the MIM alone (C3) and the table is g(zq) sqrt(1 +
+       s(kappa - 1)). The logic bench finds each far-end code by trying all
+       32 against the line admittance that the poly and MIM factors give, and
+       checks three points worked out by hand (nominal MIM, poly high with
+       MIM low, and the reverse).
      - logic bench table cases; chain with the codes found at each corner
-     - open
+     - logic bench; chain at the five corners (calibration path)
    * - C2
      - The chain gain at a fixed DAC code moves by about 9 dB over the
        corners, because the bias devices are longer than the RF devices.
      - serious
-     - None yet in the bias. The reference scale (D2) absorbs part of the
-       drift.
-     - chain at a fixed code at every corner
-     - open
+     - None yet. A core built of the pair's own 0.15 um device was tried and
+       taken back, because its gm times R moved by -13% to +14%. With each
+       corner's own codes tap 7 at code 8 gives -16.9 dB at tt and -12.1 dB at
+       fast_cold on the extracted array, more than the reference scale spans.
+     - chain at a fixed code at every corner (printed as tap7_code8_db)
+     - five corners; open
    * - C3
      - The lq replica measures poly times MIM, and its search saturates at
        the slow and fast corners.
      - serious
-     - None yet.
-     - cal_ref at the five and the crossed corners
-     - open
+     - The replica is charged through a zq-coded array and lq switches
+       72 fF node-sized MIM units; every poly array spans 0.75 to 1.31 of
+       nominal.
+     - cal_ref at the five and the crossed corners; chain calibration
+     - five corners and two crossed points (block bench); five corners in
+       the chain bench
    * - C4
      - The series MIM of term_far puts about 100 fF of plate parasitic on the
        array side.
@@ -250,9 +261,14 @@ while the trim path was rebuilt. The table gives the state after that rebuild.
      - The detector followers give about 9 mV of offset at one sigma, and the
        model carries none.
      - serious
-     - None yet.
-     - detector and comparator mismatch run; model mismatch samples
-     - open (pending list)
+     - The followers are 3 by 0.25 um, about half the old spread. A 30-seed
+       run of the offset bench at tt gives 7.0 mV at one sigma, because the
+       sinks, the reference pair and the trim comparator already make 2.8 mV
+       and larger followers cost the detector its step at fast_hot. The model
+       runs the offset bench for each of its samples and adds the offset to
+       its comparator.
+     - offset bench, 30 samples at tt; model mismatch samples
+     - tt (pending list)
    * - C7
      - The DAC units sit in triode at the hot corners and tap 7's DAC spans
        1.6 dB.
@@ -264,23 +280,30 @@ while the trim path was rebuilt. The table gives the state after that rebuild.
      - The startup and loop benches load nb with one unit instead of the
        array's 4 pF.
      - minor
-     - None yet.
+     - Both benches drive nb with the real blocks that hang on it (the tap
+       array, balun, output stage and detector).
      - startup and loop
-     - open
+     - every corner in CI
    * - C9
      - The model sets its reference from its own gain and holds every
        calibration code at 16.
      - serious
-     - None yet, apart from the scale search, which the model now runs with
-       the controller.
+     - In part. The model runs the scale search with the controller, uses
+       the datasheet's 170 mV tone, and draws each sample's detector and
+       comparator offset from the offset bench. It still holds the typical
+       calibration codes and sets its reference from its own gain.
      - model at every corner
      - open
    * - C10
      - The chain bench loads typical calibration codes at every corner.
      - serious
-     - None yet.
+     - The chain bench is a command bench. It runs the transistor zq and lq
+       searches with the controller in d_cosim first, then AC at the codes
+       found, with every tap searched to tap 7's gain at code 8. Its steps
+       read 99 when the calibration raises fault or a search ends at an end
+       code.
      - chain at every corner
-     - open (pending list)
+     - every corner in CI
    * - D1
      - A fixed trim target sits at tap 7's code 0 at tt.
      - serious
@@ -299,15 +322,24 @@ while the trim path was rebuilt. The table gives the state after that rebuild.
    * - D3
      - With the pair gates at a fixed 1.0 V the tail falls to 0.10 to 0.15 V.
      - serious
-     - None yet.
-     - tap operating points at the five corners
-     - open
+     - The steering cascodes are nfet_01v8_lvt, which lifts the cascode
+       node about 0.2 V. At slow_hot tap 7's gain at code 8 went from -18.4 to
+       -16.0 dB, and its code search no longer ends at 0. The pair gates are
+       still biased from the fixed-density vgp generator.
+     - chain at every corner; tap operating points
+     - chain at the five corners; the tap block bench is not written
    * - D4
      - The step budget sums to 2.4 ps against 2 ps.
      - serious
-     - None yet.
+     - In part. The DAC bases were regraded (14 to 25 units) so that the
+       taps trim near code 8 at currents within 10% of their neighbours
+       (the chain prints each tap's trimmed current); the steps at tt went
+       from 15.3 to 17.5 ps to 16.1 to 17.9 ps on the schematic. The node
+       MIMs were set from the extracted node capacitance (85 fF within
+       0.6 fF). The steps still rise along the line, and the forward far-end
+       node is 12 fF heavy (L2).
      - chain at every corner
-     - open
+     - five corners; open
    * - D5
      - A 12-minute trim run is not reachable at the first cut's cost per
        time point.
@@ -332,3 +364,31 @@ while the trim path was rebuilt. The table gives the state after that rebuild.
      - Tap 7 sits at code 10 during the scale search, half a step high.
      - logic bench scale cases; trim; model
      - every corner in CI
+   * - T3
+     - With a 1 ns maximum time step the solver stepped across the StrongARM's
+       0.5 ns regeneration, and the first zq decision at tt read calp above
+       caln with calp 15.5 mV below; zq ended three codes high.
+     - serious
+     - The calibration deck and the trim bench cap the step at 0.1 ns.
+     - chain calibration at 0.1 and 0.05 ns steps
+     - tt; every corner in CI
+   * - L1
+     - On the extracted array each return drain coupled 3.1 to 3.3 fF to its
+       own cascode's source and under 1 fF to the other side's, so the off
+       taps leaked into the return line and isolation fell to 25.5 dB.
+     - serious
+     - The cascode units and tracks are ordered so that every return drain
+       also sits beside the other side's source; the net coupling is 0.1 to
+       0.3 fF and isolation is 53 to 55 dB. A patch that swaps the tracks is
+       the planted layout fault.
+     - chain on the extracted array; layout fault
+     - five corners
+   * - L2
+     - The forward end nodes F0 and F7 hold 54 to 55 fF against the 42.5 fF
+       of a half section even with the smallest MIM, because the tap's input
+       port alone is 35 fF.
+     - minor
+     - None yet. Removing the excess from F7 in a scratch run tightened the
+       steps at tt from 16.0 to 18.5 ps to 16.5 to 18.0 ps.
+     - node capacitance bench; chain
+     - open

@@ -7,8 +7,8 @@
 module tb_trim_ctrl;
 
     localparam int  MAX_CYCLES   = 2000;
-    localparam real SHARE_FWD    = 0.59;
-    localparam real SHARE_RET    = 0.85;
+    localparam real SHARE_FWD    = 0.684;
+    localparam real SHARE_RET    = 0.715;
     localparam real NOMINAL_MV   = 100.0;   // reference at scale 6
     localparam real STEP_MV      = 2.5;     // detector change per DAC step
     localparam real STROBE_NS    = 2.0;     // falling clk edge to latched cmp_trim
@@ -272,13 +272,31 @@ module tb_trim_ctrl;
         return (value < low) ? low : (value > high) ? high : value;
     endfunction
 
+    // Far-end code from the parts themselves. zq matches the zq array
+    // (0.75 + 0.018*zq of nominal over p) to rext, so p is that conductance.
+    // lq brings Crep (1.944 pF plus 36 fF per cleared bit) to the charge time
+    // set at code 18, so the MIM factor is Crep(18)/Crep(lq). The node is
+    // 1 - s + s*kappa of nominal and the line admittance its square root. The
+    // code is the one whose termination conductance, (0.75 + 0.018*n)/p,
+    // lies nearest that admittance, by trying all 32.
     function automatic int expected_far(input int zq_code, input int lq_code, input real share);
-        real g_zq, g_lq, target, code;
-        g_zq   = 0.81 + 0.012 * zq_code;
-        g_lq   = 0.81 + 0.012 * lq_code;
-        target = $sqrt(1.0 + share * (g_lq * g_zq - 1.0)) / g_zq;
-        code   = (target - 0.81) / 0.012;
-        return clamp((code < 0.0) ? 0 : $rtoi(code + 0.5), 0, 31);
+        real poly, crep, kappa, admittance, error, best_error;
+        int  best;
+        poly       = 0.75 + 0.018 * zq_code;
+        crep       = 1.944e-12 + 36e-15 * (31 - lq_code);
+        kappa      = (1.944e-12 + 36e-15 * 13) / crep;
+        admittance = $sqrt(1.0 - share + share * kappa);
+        best       = 0;
+        best_error = 1.0e9;
+        for (int n = 0; n < 32; n++) begin
+            error = (0.75 + 0.018 * n) / poly - admittance;
+            error = (error < 0.0) ? -error : error;
+            if (error < best_error) begin
+                best       = n;
+                best_error = error;
+            end
+        end
+        return best;
     endfunction
 
     task automatic defaults();
@@ -541,6 +559,31 @@ module tb_trim_ctrl;
         repeat (4) @(posedge clk);
         check("sel_after_done", "tap_en with en low", int'(tap_en), 0);
         check("sel_after_done", "done", int'(done), 1);
+
+        // far-end codes at named points of poly and MIM, worked out by hand:
+        // nominal MIM leaves the far end at the zq code, because both arrays
+        // follow one law,
+        // poly high with MIM low, and poly low with MIM high
+        for (int point = 0; point < 3; point++) begin
+            int z, l, fwd, ret, count;
+            case (point)
+                0: begin z = 14; l = 18; fwd = 14; ret = 14; end
+                1: begin z = 24; l = 0;  fwd = 19; ret = 19; end
+                default: begin z = 5; l = 29; fwd = 8; ret = 8; end
+            endcase
+            defaults();
+            zq_level = z + 1;
+            lq_level = l + 1;
+            start_case();
+            count = 0;
+            while (phase != PH_SCALE && count < 200) begin
+                @(posedge clk);
+                count++;
+            end
+            @(negedge clk);
+            check($sformatf("far point %0d", point), "lqf", int'(lqf), fwd);
+            check($sformatf("far point %0d", point), "lqr", int'(lqr), ret);
+        end
 
         // whole far-end table, each search stopped once the scale search starts
         for (int z = 0; z < 32; z++) begin

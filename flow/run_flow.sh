@@ -87,7 +87,11 @@ violations=$((drc + net_antennas))
 # Timing, one corner per session
 # ------------------------------------------------------------------------------
 
+# The flow platform holds one set of wire and via RC (its setRC.tcl), which the
+# flow's own repair uses at both corners. The kit's tech LEF comes in min, nom
+# and max versions, and each corner here takes its cut resistances from one.
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+tlef_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef
 rules_dir=$PDK_ROOT/sky130A/libs.tech/openlane
 odb=$results/6_final.odb
 [ -r "$odb" ] || fail "cannot read $odb"
@@ -95,15 +99,24 @@ odb=$results/6_final.odb
 slacks=()
 for corner in slow fast; do
     case $corner in
-        slow) lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib; rules=$rules_dir/rules.openrcx.sky130A.max.calibre ;;
-        fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib; rules=$rules_dir/rules.openrcx.sky130A.min.calibre ;;
+        slow) lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib; rules=$rules_dir/rules.openrcx.sky130A.max.calibre
+              tlef=$tlef_dir/sky130_fd_sc_hd__max.tlef ;;
+        fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib; rules=$rules_dir/rules.openrcx.sky130A.min.calibre
+              tlef=$tlef_dir/sky130_fd_sc_hd__min.tlef ;;
     esac
+    for file in "$lib" "$rules" "$tlef"; do
+        [ -r "$file" ] || fail "cannot read $file"
+    done
     log=$out/sta_$corner.log
 
-    env TSURU_LIB="$lib" TSURU_ODB="$odb" TSURU_RULES="$rules" TSURU_SDC="$root/flow/constraint.sdc" \
+    env TSURU_LIB="$lib" TSURU_ODB="$odb" TSURU_RULES="$rules" TSURU_TLEF="$tlef" TSURU_SDC="$root/flow/constraint.sdc" \
         TSURU_SPEF="$out/final_$corner.spef" TSURU_REPORT="$out/timing_$corner" \
         timeout -k 5 90 openroad -no_init -no_splash -threads 1 -exit "$root/flow/sta_corner.tcl" \
         > "$log" 2>&1 || fail "timing at the $corner corner did not run; see $log"
+
+    cuts=$(grep -c '^CUT ' "$log")
+    [ "$cuts" -eq 5 ] || fail "$log sets $cuts cut resistances, expected 5"
+    echo "run_flow.sh: $corner cut ohms $(grep '^CUT ' "$log" | awk '{printf "%s %s, ", $2, $3}')" >&2
 
     for check in setup hold; do
         value=$(grep -E "^SLACK $check -?[0-9.]+$" "$log" | tail -n 1 | awk '{print $3}')

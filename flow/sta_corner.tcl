@@ -9,10 +9,31 @@
 read_liberty $::env(TSURU_LIB)
 read_db $::env(TSURU_ODB)
 
-# Neither the tech LEF nor the extraction rules hold a cut resistance, so the
-# kit's typical ohms per cut are set before extraction.
-foreach {layer ohms} {mcon 9.3 via 4.5 via2 3.41 via3 3.41 via4 0.38} {
-  [[ord::get_db_tech] findLayer $layer] setResistance $ohms
+# Neither the flow's tech LEF nor the extraction rules hold a cut resistance,
+# so each cut layer takes the ohms per cut of the kit's tech LEF for this
+# corner before extraction.
+set cut_ohms [dict create]
+set layer ""
+set cut 0
+set handle [open $::env(TSURU_TLEF)]
+while {[gets $handle line] >= 0} {
+  if {[regexp {^\s*LAYER\s+(\S+)\s*$} $line -> name]} {
+    set layer $name
+    set cut 0
+  } elseif {[regexp {^\s*TYPE\s+CUT\s*;} $line]} {
+    set cut 1
+  } elseif {$cut && [regexp {^\s*RESISTANCE\s+([0-9.eE+-]+)\s*;} $line -> ohms]} {
+    dict set cut_ohms $layer $ohms
+  }
+}
+close $handle
+
+foreach layer {mcon via via2 via3 via4} {
+  if {![dict exists $cut_ohms $layer]} {
+    error "$::env(TSURU_TLEF) gives no resistance for cut layer $layer"
+  }
+  [[ord::get_db_tech] findLayer $layer] setResistance [dict get $cut_ohms $layer]
+  puts "CUT $layer [dict get $cut_ohms $layer]"
 }
 
 define_process_corner -ext_model_index 0 X

@@ -8,17 +8,19 @@ model detector: detector output against output amplitude at 4 GHz
 
 .include @HEADER@
 .include @NETLIST@
+* the bias is drawn inside the tap array, so its schematic feeds nb here
+.include cells/bias.spice
 
 vdd    vdd     0  {vdd}
 vhi    hi      0  {vdd}
 vdeten det_en  0  {vdd}
 
-* zq at the nominal code 16
+* zq at the nominal code 14
 vzq0   zq0     0  0
-vzq1   zq1     0  0
-vzq2   zq2     0  0
-vzq3   zq3     0  0
-vzq4   zq4     hi 0
+vzq1   zq1     hi 0
+vzq2   zq2     hi 0
+vzq3   zq3     hi 0
+vzq4   zq4     0  0
 
 xbias  vdd 0 nb vgp vcas bgood zq0 zq1 zq2 zq3 zq4 bias
 

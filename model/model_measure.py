@@ -17,7 +17,9 @@ from measure import MeasureError  # noqa: E402
 TAPS = 8
 CODES = 16
 LINE_NODES = 8
-PARAMS_FORMAT = 2
+PARAMS_FORMAT = 4
+# zq and lq of benches/controls.spice, where the block decks hold them
+TYPICAL_CALIBRATION = (14, 18)
 
 # plausibility bounds, well outside anything the circuit can give
 GAIN_RANGE_DB = (-60.0, 20.0)
@@ -41,6 +43,18 @@ def render(template, fields):
     if left:
         raise MeasureError(f"template fields not filled: {', '.join(left)}")
     return text
+
+
+def offset_deck(bench):
+    """benches/offset.sp as a template on the run's header and netlist, writing into the run folder."""
+    title, separator, body = bench.partition("\n")
+    if not separator:
+        raise MeasureError("the offset bench has no body")
+    for text, count in (("wrdata offset.dat ", 1), (".endc", 1)):
+        if body.count(text) != count:
+            raise MeasureError(f"the offset bench holds {body.count(text)} '{text.strip()}', expected {count}")
+    body = body.replace("wrdata offset.dat ", "wrdata @DIR@/offset.dat ").replace(".endc", "echo offset finished\n.endc")
+    return f"{title}\n.include @HEADER@\n.include @NETLIST@\n{body}"
 
 
 def check_log(out, err, name):
@@ -250,12 +264,20 @@ def gains_at(table, codes):
 # Model parameter file
 # ------------------------------------------------------------------------------
 
-def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector):
+def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector, calibration=TYPICAL_CALIBRATION,
+                 offset_mv=0.0):
+    """offset_mv is the detector and comparator offset referred to det - detref."""
     line_ps = np.asarray(line_ps, dtype=float)
     if line_ps.shape != (TAPS,) or not np.all(np.isfinite(line_ps)):
         raise MeasureError(f"line delays {line_ps.tolist()} are not {TAPS} finite values")
+    if len(calibration) != 2 or any(int(code) != code or not 0 <= code <= 31 for code in calibration):
+        raise MeasureError(f"calibration codes {calibration} are not two codes of 0 to 31")
+    if not math.isfinite(offset_mv):
+        raise MeasureError(f"offset of {offset_mv} mV is not finite")
     lines = [f"tap_model_params {PARAMS_FORMAT}",
+             f"calibration {calibration[0]:d} {calibration[1]:d}",
              f"noise_estimate_uv {noise_uv:.6g}",
+             f"offset_mv {offset_mv:.6f}",
              f"common_ps {common_ps:.6f}",
              "line_delay " + " ".join(f"{value:.6f}" for value in line_ps)]
     for k in range(TAPS):

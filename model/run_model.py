@@ -12,6 +12,7 @@ import numpy as np
 
 import line_echo
 import model_measure as mm
+import offset_post
 from model_measure import MeasureError, measure
 
 ROOT = mm.ROOT
@@ -23,7 +24,7 @@ MODEL = ROOT / "model"
 
 TONE_MV            = 170.0    # bench tone, peak EMF at 4 GHz, as in the trim bench
 RESET_CODE         = 8
-CAL_CODE           = 16       # zq, lq, lqf and lqr in benches/controls.spice
+FAR_CODE           = 14       # lqf and lqr in benches/controls.spice, the table at zq 14 and lq 18
 NOISE_ESTIMATE_UV  = 200.0    # strongarm input noise, an estimate from .noise
 NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
@@ -74,12 +75,14 @@ def environment():
 # Simulators
 # ------------------------------------------------------------------------------
 
-def run_ngspice(env, name, fields):
-    """Run model/NAME.sp, filled in, from the project root; the log stays in the run folder."""
+def run_ngspice(env, name, fields, template=None):
+    """Run model/NAME.sp, or the template given, filled in, from the project root; the log stays in the run folder."""
     folder = env["SIGNOFF_DIR"]
     fields = dict(fields, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], DIR=folder)
+    if template is None:
+        template = (MODEL / f"{name}.sp").read_text()
     deck = folder / f"{name}.sp"
-    deck.write_text(mm.render((MODEL / f"{name}.sp").read_text(), fields))
+    deck.write_text(mm.render(template, fields))
     log = folder / f"{name}.log"
     errors = folder / f"{name}.err"
     start = time.time()
@@ -184,7 +187,7 @@ def model_run(env):
     line = mm.line_delays(freq, vectors)
 
     # line constants and far ends
-    run_ngspice(env, "line_load", {"FAR_CODES": far_code_sources(CAL_CODE)})
+    run_ngspice(env, "line_load", {"FAR_CODES": far_code_sources(FAR_CODE)})
     load_freq, load_vectors = line_echo.read_load(folder / "line_load.dat")
     echo = line_echo.echo_model(freq, vectors, load_freq, load_vectors)
     # the balun's delay to node 0 holds that node's echo, which the line part carries
@@ -203,14 +206,20 @@ def model_run(env):
     detector = mm.detector_points(t, level, vod, [sample * 1e-9 for sample in SAMPLES_NS],
                                   AMPLITUDE_WINDOW_S)
 
+    # detector and comparator offset of this sample, from the offset bench itself
+    run_ngspice(env, "offset", {}, template=mm.offset_deck((ROOT / "benches" / "offset.sp").read_text()))
+    offsets = offset_post.offsets(folder / "offset.dat")
+
     # model trim
     params = folder / "model_params.txt"
-    mm.write_params(params, NOISE_ESTIMATE_UV, common_ps, echo["line_ps"], gain, tap_delay, detector)
+    mm.write_params(params, NOISE_ESTIMATE_UV, common_ps, echo["line_ps"], gain, tap_delay, detector,
+                    offset_mv=offsets["offset_mv"])
     bench = run_icarus(env, params, NOISE_SEED_BASE + env["seed"])
     codes = bench["codes"]
-    for name in ("zq", "lq", "lqf", "lqr"):
-        if bench[name] != CAL_CODE:
-            raise MeasureError(f"controller loaded {name} = {bench[name]:g}; the block decks hold {CAL_CODE}")
+    held = dict(zip(("zq", "lq"), mm.TYPICAL_CALIBRATION), lqf=FAR_CODE, lqr=FAR_CODE)
+    for name, code in held.items():
+        if bench[name] != code:
+            raise MeasureError(f"controller loaded {name} = {bench[name]:g}; the block decks hold {code}")
     if bench["unmodelled_strobes"] != 0 or bench["strobes"] != TRIM_STROBES:
         raise MeasureError(f"model bench strobed {bench['strobes']:g} times, {bench['unmodelled_strobes']:g} "
                            f"outside a single-tap state; expected {TRIM_STROBES} and none")
@@ -242,7 +251,7 @@ def model_run(env):
 
     return {"spread_db": trimmed, "spread_untrimmed_db": untrimmed, "step_error_ps": errors,
             "target_db": target_db, "ref_mv": bench["ref_mv"], "codes": codes, "line": line, "echo": echo,
-            "model_delays": bench["delays"], "chain_delays": chain, "detector": detector}
+            "model_delays": bench["delays"], "chain_delays": chain, "detector": detector, "offsets": offsets}
 
 
 def main():
@@ -270,6 +279,8 @@ def main():
         print(f"step_error_ps = {error:.4f}")
     print(f"target_db = {result['target_db']:.4f}")
     print(f"ref_mv = {result['ref_mv']:.4f}")
+    for name, value in result["offsets"].items():
+        print(f"{name} = {value:.4f}")
     for code in result["codes"]:
         print(f"code = {code}")
     print(f"section_ps = {line['section_ps']:.4f}")

@@ -16,12 +16,12 @@ vdd   vdd   0 {vdd}
 vhi   hi    0 {vdd}
 ven   en    0 {vdd}
 
-* zq at the nominal code 16
+* zq at the nominal code 14
 vzq0  zq0   0  0
-vzq1  zq1   0  0
-vzq2  zq2   0  0
-vzq3  zq3   0  0
-vzq4  zq4   hi 0
+vzq1  zq1   hi 0
+vzq2  zq2   hi 0
+vzq3  zq3   hi 0
+vzq4  zq4   0  0
 
 * one code for all eight DACs
 vd0   d0    0  0

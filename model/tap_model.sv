@@ -31,11 +31,10 @@ module tap_model #(
     localparam int TAPS       = 8;
     localparam int CODES      = 16;
     localparam int MAX_POINTS = 16;
-    localparam int FORMAT     = 2;
+    localparam int FORMAT     = 4;
 
-    // The calibration searches are not modelled. The comparator answers as the
-    // nominal replica does, which finds code 16 for zq and for lq.
-    localparam int CAL_CODE = 16;
+    // The calibration searches are not modelled. The comparator answers so that
+    // each search ends at the code given in the parameter file.
 
     // ------------------------------------------------------------------------
     // Parameters from the block simulations
@@ -48,7 +47,10 @@ module tap_model #(
     real det_vod_mv  [MAX_POINTS];    // differential output, peak
     real det_out_mv  [MAX_POINTS];    // det - detref at the strobe
     int  det_points;
+    int  cal_zq;                      // codes at which the calibration searches end
+    int  cal_lq;
     real noise_uv;                    // comparator noise, an estimate from .noise
+    real offset_mv;                   // detector and comparator offset, referred to det - detref
 
     bit  loaded = 1'b0;
     int  noise_seed;
@@ -77,14 +79,16 @@ module tap_model #(
         return nominal_mv * (4 + code) / 10.0;
     endfunction
 
-    // Piecewise linear between the points; the end segments are extended
+    // Piecewise linear between the points; the end segments are extended.
+    // The curve is taken from its no-tone point, because the detector's own
+    // offset in a mismatch sample comes with offset_mv.
     function automatic real detector_mv(input real vod_mv);
         int i;
         i = 0;
         while (i < det_points - 2 && vod_mv > det_vod_mv[i + 1])
             i++;
-        return det_out_mv[i] + (vod_mv - det_vod_mv[i]) * (det_out_mv[i + 1] - det_out_mv[i])
-                               / (det_vod_mv[i + 1] - det_vod_mv[i]);
+        return det_out_mv[i] - det_out_mv[0] + (vod_mv - det_vod_mv[i]) * (det_out_mv[i + 1] - det_out_mv[i])
+                                              / (det_vod_mv[i + 1] - det_vod_mv[i]);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -123,8 +127,16 @@ module tap_model #(
         if (number != FORMAT)
             $fatal(1, "tap_model: parameter format %0d, expected %0d", number, FORMAT);
 
+        expect_word(fd, "calibration");
+        read_int(fd, "zq code", number);
+        cal_zq = number;
+        read_int(fd, "lq code", number);
+        cal_lq = number;
+
         expect_word(fd, "noise_estimate_uv");
         read_real(fd, "noise_estimate_uv", noise_uv);
+        expect_word(fd, "offset_mv");
+        read_real(fd, "offset_mv", offset_mv);
         expect_word(fd, "common_ps");
         read_real(fd, "common_ps", common_ps);
         expect_word(fd, "line_delay");
@@ -167,6 +179,8 @@ module tap_model #(
             if (i > 0 && (det_vod_mv[i] <= det_vod_mv[i - 1] || det_out_mv[i] <= det_out_mv[i - 1]))
                 $fatal(1, "tap_model: detector point %0d does not rise", i);
         end
+        if (det_vod_mv[0] != 0.0)
+            $fatal(1, "tap_model: the first detector point is at %f mV, not the no-tone point", det_vod_mv[0]);
 
         expect_word(fd, "end");
         $fclose(fd);
@@ -195,11 +209,11 @@ module tap_model #(
     // Calibration comparator
     // ------------------------------------------------------------------------
 
-    // 1 while the code under test is at or below the nominal code
+    // 1 while the code under test is at or below the given code
     initial cmp_cal = 1'b0;
 
     always @(posedge cal_clk)
-        cmp_cal <= #(CMP_DELAY_NS) (int'(cal_mode ? lq : zq) <= CAL_CODE);
+        cmp_cal <= #(CMP_DELAY_NS) (int'(cal_mode ? lq : zq) <= (cal_mode ? cal_lq : cal_zq));
 
     // ------------------------------------------------------------------------
     // Detector and trim comparator
@@ -236,7 +250,8 @@ module tap_model #(
                     level = detector_mv(output_mv(tone_mv, gain_db(k, int'(dac[4 * k +: 4]))));
             end
             noise_mv = noise_uv * 1.0e-3 * real'($dist_normal(noise_seed, 0, 1_000_000)) / 1.0e6;
-            cmp_trim <= #(STROBE_DELAY_NS + CMP_DELAY_NS) (level - scaled_ref_mv(ref_mv, int'(scale)) + noise_mv > 0.0);
+            cmp_trim <= #(STROBE_DELAY_NS + CMP_DELAY_NS)
+                (level + offset_mv - scaled_ref_mv(ref_mv, int'(scale)) + noise_mv > 0.0);
         end
     end
 

@@ -10,7 +10,7 @@ module tb_model;
     localparam int  MAX_CYCLES    = 3000;
     localparam int  RESET_CODE    = 8;
     localparam int  NOMINAL_SCALE = 6;
-    localparam real TONE_MV       = 100.0;   // bench tone, peak EMF at 4 GHz
+    localparam real TONE_MV       = 170.0;   // bench tone, peak EMF at 4 GHz, as in the trim bench
     localparam real FAILED_DB     = 99.0;
 
     logic        clk = 1'b0;

@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module trim_ctrl #(
-    parameter int SHARE_FWD = 590,   // forward line MIM share of node capacitance, per mille
-    parameter int SHARE_RET = 850    // return line MIM share of node capacitance, per mille
+    parameter int SHARE_FWD = 684,   // forward line node capacitance that moves with the MIM, per mille
+    parameter int SHARE_RET = 715    // return line node capacitance that moves with the MIM, per mille
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -63,20 +63,21 @@ module trim_ctrl #(
     // Far-end code table
     // ------------------------------------------------------------------------
 
-    // Array conductance is (810 + 12*n)/1000 of nominal. The far-end code is the
-    // nearest n to sqrt(1 + s*(g(lq)*g(zq) - 1))/g(zq), found by counting the
-    // half-code boundaries (804 + 12*k)/1000 that lie at or below it. Squaring
-    // both sides keeps the test in exact integer arithmetic.
+    // zq leaves the poly factor p = (750 + 18*zq)/1000 and lq the MIM factor
+    // kappa = 67/(85 - lq). The line impedance moves as 1/sqrt(1 + s*(kappa - 1))
+    // and the far-end array's conductance is (750 + 18*n)/1000 of nominal over
+    // p, so the code is the nearest n to p*sqrt(1 + s*(kappa - 1)). It is found
+    // by counting the half-code boundaries (741 + 18*k)/1000 that lie at or
+    // below it. Squaring and clearing the denominators keeps the test exact.
     function automatic logic [4:0] far_code(input int zq_code, input int lq_code, input int share);
-        logic signed [63:0] g_zq, g_lq, bound, limit;
+        logic signed [63:0] poly, bound, limit;
         logic [4:0]         code;
-        g_zq  = 64'(810 + 12 * zq_code);
-        g_lq  = 64'(810 + 12 * lq_code);
-        limit = 64'sd1_000_000_000_000 + 64'(share) * 64'sd1000 * (g_lq * g_zq - 64'sd1_000_000);
+        poly  = 64'(750 + 18 * zq_code);
+        limit = poly * poly * (64'sd1000 * 64'(85 - lq_code) + 64'(share) * 64'(lq_code - 18));
         code  = 5'd0;
         for (int k = 1; k < 32; k++) begin
-            bound = 64'(804 + 12 * k) * g_zq;
-            if (bound * bound <= limit)
+            bound = 64'(741 + 18 * k);
+            if (bound * bound * 64'sd1000 * 64'(85 - lq_code) <= limit)
                 code = 5'(k);
         end
         return code;

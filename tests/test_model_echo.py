@@ -335,3 +335,12 @@ def test_far_code_sources():
                                                               "vlqf2  lqf2  hi  0"]
     with pytest.raises(MeasureError, match="not a 5-bit code"):
         run_model.far_code_sources(32)
+
+
+def test_params_refuse_bad_calibration(tmp_path):
+    gain = np.zeros((8, 16))
+    for codes in ((16, 32), (16,), (16.5, 17)):
+        with pytest.raises(MeasureError):
+            mm.write_params(tmp_path / "p.txt", 0.0, 30.0, [17.0] * 8, gain, gain, [(0, 0), (1, 1)], calibration=codes)
+    mm.write_params(tmp_path / "p.txt", 0.0, 30.0, [17.0] * 8, gain, gain, [(0, 0), (1, 1)], calibration=(3, 28))
+    assert (tmp_path / "p.txt").read_text().splitlines()[1] == "calibration 3 28"

@@ -58,6 +58,26 @@ def test_templates_hold_their_fields():
         mm.render((ROOT / "model" / f"{name}.sp").read_text(), values)
 
 
+def test_offset_deck_from_the_bench():
+    template = mm.offset_deck((ROOT / "benches" / "offset.sp").read_text())
+    text = mm.render(template, {"HEADER": "/run/h.spice", "NETLIST": "/run/n.spice", "DIR": "/run"})
+    lines = text.splitlines()
+    assert lines[0].startswith("offset:")
+    assert lines[1:3] == [".include /run/h.spice", ".include /run/n.spice"]
+    assert "wrdata /run/offset.dat level applied decision" in lines
+    assert lines.index("echo offset finished") == lines.index(".endc") - 1
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("wrdata offset.dat", "wrdata other.dat"), "'wrdata offset.dat'"),
+    (lambda text: text.replace(".endc", "*"), "'.endc'"),
+    (lambda text: text.split("\n")[0], "no body"),
+])
+def test_offset_deck_rejects(edit, message):
+    with pytest.raises(MeasureError, match=message):
+        mm.offset_deck(edit((ROOT / "benches" / "offset.sp").read_text()))
+
+
 def test_check_log():
     mm.check_log("gain 0 0 -1\ncore_gain finished\n", "Warning: redefinition\n", "core_gain")
     with pytest.raises(MeasureError, match="did not finish"):

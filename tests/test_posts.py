@@ -56,7 +56,7 @@ def figures(result):
 MESSAGES = {"missing": "is missing", "empty": "no data", "garbled": "not a number", "truncated": "does not cover",
             "nan": "not finite", "columns": "columns", "absurd": "not physical", "weak": "under", "cut": "cut",
             "coarse": "time step", "short": "at least", "no_switch": "is missing", "bad_switch": "one number",
-            "late_switch": "too soon"}
+            "late_switch": "too soon", "unswitched": "never switched"}
 
 
 def assert_fails(result, damage):
@@ -259,11 +259,19 @@ def test_pulse_bad_input(pulses, damage):
 # ports_post
 # ------------------------------------------------------------------------------
 
-def port_values(tap, index):
-    on = (20 + tap + 2 * index) * 1e-15
+CODES = (1, 8, 14)
+
+
+def port_values(tap, index, code):
+    # Even taps change most at code 1 and have their lowest resistance at code
+    # 14, odd taps the other way round, so the worst code comes in both orders.
+    worst_change, worst_shunt = (1, 14) if tap % 2 == 0 else (14, 1)
+    on = (20 + tap + 2 * index + 0.1 * code) * 1e-15
     change = (0.3 + 0.4 * tap + 0.1 * index) * 1e-15
+    change *= 1.0 if code == 8 else 1.25 if code == worst_change else 0.9
     off = on - change if tap % 2 == 0 else on + change
     resistance = (10 + tap + 0.5 * index) * 1e3
+    resistance *= 1.0 if code == 8 else 0.8 if code == worst_shunt else 1.1
     return on, off, change, resistance
 
 
@@ -276,11 +284,13 @@ def admittance(capacitance, resistance, slope, freq=FREQ):
 
 @pytest.fixture
 def ports(tmp_path):
-    for tap in range(8):
-        for index, port in enumerate(PORTS):
-            on, off, _, resistance = port_values(tap, index)
-            write_complex(tmp_path / f"port_{tap}_{port}_on.dat", FREQ, admittance(on, resistance, +0.1))
-            write_complex(tmp_path / f"port_{tap}_{port}_off.dat", FREQ, admittance(off, resistance, -0.2))
+    for code in CODES:
+        for tap in range(8):
+            for index, port in enumerate(PORTS):
+                on, off, _, resistance = port_values(tap, index, code)
+                write_complex(tmp_path / f"port_{tap}_{port}_on_{code}.dat", FREQ, admittance(on, resistance, +0.1))
+                write_complex(tmp_path / f"port_{tap}_{port}_off_{code}.dat", FREQ,
+                              admittance(off, resistance, -0.2))
     return tmp_path
 
 
@@ -291,31 +301,51 @@ def test_ports_known(ports):
     assert len(values["cport_ff"]) == 64
     for tap in range(8):
         for index in range(4):
-            on, off, change, resistance = port_values(tap, index)
             row = 4 * tap + index
+            change = max(port_values(tap, index, code)[2] for code in CODES)
+            resistance = min(port_values(tap, index, code)[3] for code in CODES)
+            on, off, _, _ = port_values(tap, index, 8)
             assert values["dc_ff"][row] == pytest.approx(change * 1e15, abs=1e-4)
             # the on state is worst at the high edge, the off state at the low edge
             assert values["rshunt_kohm"][2 * row] == pytest.approx(resistance / 1.1 / 1e3, rel=1e-5)
             assert values["rshunt_kohm"][2 * row + 1] == pytest.approx(resistance / 1.2 / 1e3, rel=1e-5)
             assert values["cport_ff"][2 * row] == pytest.approx(on * 1e15, abs=1e-4)
             assert values["cport_ff"][2 * row + 1] == pytest.approx(off * 1e15, abs=1e-4)
+    # tap 0 inp: change 0.375 fF at code 1, tap 1 inp: 0.875 fF at code 14
+    assert values["dc_ff"][0] == pytest.approx(0.375, abs=1e-4)
+    assert values["dc_ff"][4] == pytest.approx(0.875, abs=1e-4)
+    # tap 0 inp on: 8 kohm at code 14 over 1.1, tap 1 inp on: 8.8 kohm at code 1 over 1.1
+    assert values["rshunt_kohm"][0] == pytest.approx(8.0 / 1.1, rel=1e-5)
+    assert values["rshunt_kohm"][8] == pytest.approx(8.8 / 1.1, rel=1e-5)
+
+
+def negative(conductance_ohms, freq=FREQ):
+    conductance = np.where((freq > 3.9e9) & (freq < 4.2e9), -1 / conductance_ohms, 1 / 8000.0)
+    return conductance + 2j * math.pi * freq * 10e-15
 
 
 def test_ports_negative_conductance(ports):
-    freq = FREQ
-    conductance = np.where((freq > 3.9e9) & (freq < 4.2e9), -1 / 2000.0, 1 / 8000.0)
-    conductance = np.where((freq > 4.4e9) & (freq < 4.5e9), -1 / 5000.0, conductance)
-    write_complex(ports / "port_3_outn_off.dat", freq, conductance + 2j * math.pi * freq * 10e-15)
+    write_complex(ports / "port_3_outn_off_14.dat", FREQ, negative(2000.0))
+    write_complex(ports / "port_3_outn_off_1.dat", FREQ, negative(5000.0))
+    write_complex(ports / "port_5_inp_on_1.dat", FREQ, negative(2500.0))
+    write_complex(ports / "port_5_inp_on_14.dat", FREQ, negative(6000.0))
     result = run("ports_post.py", ports)
     values = figures(result)
     assert values["rshunt_kohm"][2 * (4 * 3 + 3) + 1] == pytest.approx(-2.0, rel=1e-6)
+    assert values["rshunt_kohm"][2 * (4 * 5 + 0)] == pytest.approx(-2.5, rel=1e-6)
     assert "negative" in result.stderr
-    assert min(values["rshunt_kohm"]) == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_ports_negative_beats_low(ports):
+    # a negative conductance at one code outweighs a low resistance at another
+    write_complex(ports / "port_2_inn_on_8.dat", FREQ, negative(900e3))
+    values = figures(run("ports_post.py", ports))
+    assert values["rshunt_kohm"][2 * (4 * 2 + 1)] == pytest.approx(-900.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "columns", "truncated"])
 def test_ports_bad_input(ports, damage):
-    target = ports / "port_6_inn_on.dat"
+    target = ports / "port_6_inn_on_14.dat"
     if damage == "missing":
         target.unlink()
     elif damage == "empty":
@@ -328,6 +358,13 @@ def test_ports_bad_input(ports, damage):
         short = FREQ[FREQ >= 3.3e9]
         write_complex(target, short, admittance(20e-15, 1e4, 0.0, short))
     assert_fails(run("ports_post.py", ports), damage)
+
+
+def test_ports_one_code_missing(ports):
+    # the files of a whole code absent, as from a deck that ran mid code alone
+    for path in ports.glob("port_*_1.dat"):
+        path.unlink()
+    assert_fails(run("ports_post.py", ports), "missing")
 
 
 # ------------------------------------------------------------------------------
@@ -372,6 +409,23 @@ def test_settle_never(tmp_path):
     result = run("settle_post.py", tmp_path)
     assert figures(result)["time_ns"] == pytest.approx([40.0], abs=1e-6)
     assert "never settles" in result.stderr
+
+
+def test_settle_unswitched_case():
+    # ngspice record of a tone through one fixed path, tests/cases/settle_unswitched
+    assert_fails(run("settle_post.py", ROOT / "tests" / "cases" / "settle_unswitched"), "unswitched")
+
+
+@pytest.mark.parametrize("jump", [3e-12, -3e-12])
+def test_settle_small_change(tmp_path, jump):
+    settle_record(tmp_path, lambda t: np.where(t < SWITCH + 1e-9, 180e-12, 180e-12 + jump))
+    assert_fails(run("settle_post.py", tmp_path), "unswitched")
+
+
+def test_settle_step_down(tmp_path):
+    # a tap change toward a shorter delay counts as well
+    settle_record(tmp_path, lambda t: np.where(t < SWITCH + 4e-9, 197e-12, 180e-12))
+    assert figures(run("settle_post.py", tmp_path))["time_ns"] == pytest.approx([4.0], abs=0.26)
 
 
 @pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_switch", "bad_switch", "late_switch",

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# kit_header.py    SKY130 model includes for one locked corner
+# kit_header.py    SKY130 model includes for one corner
 # ------------------------------------------------------------------------------
 """Print the model includes, temperature and supply of one corner for plain ngspice block benches."""
 import sys
@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tsuru_tap.limits.toml"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 def corner(name):
@@ -20,8 +21,26 @@ def corner(name):
     raise SystemExit(f"kit_header: no corner named {name!r} in {LIMITS.name}")
 
 
+def explicit(name, process, vdd, temp, res, cap):
+    if process not in PROCESSES:
+        raise SystemExit(f"kit_header: process {process!r} is not one of {', '.join(PROCESSES)}")
+    for label, value in (("res", res), ("cap", cap)):
+        if value not in RESCAP:
+            raise SystemExit(f"kit_header: {label} {value!r} is not one of {', '.join(RESCAP)}")
+    for label, value in (("vdd", vdd), ("temp", temp)):
+        try:
+            float(value)
+        except ValueError:
+            raise SystemExit(f"kit_header: {label} {value!r} is not a number") from None
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp, "res": res, "cap": cap}
+
+
 def header(name, pdk_root):
-    entry = corner(name)
+    return build(corner(name), pdk_root)
+
+
+def build(entry, pdk_root):
+    name = entry["name"]
     process = entry["process"]
     res = entry.get("res", "nom")
     cap = entry.get("cap", "nom")
@@ -46,9 +65,15 @@ def header(name, pdk_root):
 
 if __name__ == "__main__":
     import os
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: kit_header.py CORNER")
+    arguments = sys.argv[1:]
+    if len(arguments) == 7 and arguments[0] == "--corner":
+        entry = explicit(*arguments[1:])
+    elif len(arguments) == 1:
+        entry = None
+    else:
+        raise SystemExit("usage: kit_header.py CORNER\n"
+                         "       kit_header.py --corner NAME PROCESS VDD TEMP RES CAP")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SystemExit("kit_header: PDK_ROOT is not set")
-    sys.stdout.write(header(sys.argv[1], root))
+    sys.stdout.write(build(entry, root) if entry else header(arguments[0], root))

@@ -13,11 +13,13 @@ from measure import MeasureError
 TAPS = 8
 PORTS = ("inp", "inn", "outp", "outn")
 STATES = ("on", "off")
+CODES = (1, 8, 14)
+MID_CODE = 8
 MAX_ADMITTANCE = 10.0
 
 
-def read_port(folder, tap, port, state):
-    path = folder / f"port_{tap}_{port}_{state}.dat"
+def read_port(folder, tap, port, state, code):
+    path = folder / f"port_{tap}_{port}_{state}_{code}.dat"
     freq, (y,) = measure.read_wrdata(path, vectors=1, complex_values=True, min_points=3)
     measure.require_band(path, freq)
     measure.value_at(freq, freq, measure.CENTER)
@@ -38,21 +40,31 @@ def read_port(folder, tap, port, state):
     return capacitance, shunt
 
 
+def worst_shunt(shunts):
+    """The strongest negative conductance if there is one, else the lowest resistance."""
+    conductances = [1.0 / shunt for shunt in shunts]
+    worst = min(conductances) if min(conductances) < 0 else max(conductances)
+    return math.inf if worst == 0 else 1.0 / worst
+
+
 def compute(folder):
     results = {}
-    for tap in range(TAPS):
-        for port in PORTS:
-            for state in STATES:
-                results[tap, port, state] = read_port(folder, tap, port, state)
+    for code in CODES:
+        for tap in range(TAPS):
+            for port in PORTS:
+                for state in STATES:
+                    results[tap, port, state, code] = read_port(folder, tap, port, state, code)
 
+    # Each row holds at every DAC code, so each figure is the worst over the codes
     figures = []
     for tap in range(TAPS):
         for port in PORTS:
-            change = results[tap, port, "on"][0] - results[tap, port, "off"][0]
-            figures.append(("dc_ff", abs(change) * 1e15))
+            changes = [results[tap, port, "on", code][0] - results[tap, port, "off", code][0] for code in CODES]
+            figures.append(("dc_ff", max(abs(change) for change in changes) * 1e15))
     keys = [(tap, port, state) for tap in range(TAPS) for port in PORTS for state in STATES]
-    figures += [("rshunt_kohm", results[key][1] / 1e3) for key in keys]
-    figures += [("cport_ff", results[key][0] * 1e15) for key in keys]
+    figures += [("rshunt_kohm", worst_shunt([results[key + (code,)][1] for code in CODES]) / 1e3)
+                for key in keys]
+    figures += [("cport_ff", results[key + (MID_CODE,)][0] * 1e15) for key in keys]
     return figures
 
 

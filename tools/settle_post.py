@@ -10,8 +10,11 @@ import measure
 from measure import MeasureError
 
 FINAL_WINDOW = 5e-9
+BEFORE_WINDOW = 2e-9
 TOLERANCE = 1e-12
 MAX_STEP = 12.5e-12
+# A tap change moves the delay by a whole tap step of about 17 ps
+MIN_CHANGE = 5e-12
 
 
 def compute(folder):
@@ -35,6 +38,17 @@ def compute(folder):
     delays = measure.crossing_delays(crossings, start, period)
 
     time, settled = measure.settling(crossings, delays, switch, t[-1], FINAL_WINDOW, TOLERANCE)
+
+    # A tap that never switched leaves the delay where it was, which would
+    # pass as settled at once.
+    before = (crossings > switch - BEFORE_WINDOW) & (crossings <= switch)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"{path.name}: fewer than 2 output crossings in the "
+                           f"{BEFORE_WINDOW * 1e9:g} ns before the switch")
+    change = np.mean(delays[crossings >= t[-1] - FINAL_WINDOW]) - np.mean(delays[before])
+    if abs(change) < MIN_CHANGE:
+        raise MeasureError(f"{path.name}: the delay moves by {change * 1e12:.3g} ps across the switch, "
+                           f"under {MIN_CHANGE * 1e12:g} ps, so the tap never switched")
     if not settled:
         measure.warn("settle_post", "delay never settles within 1 ps; the time runs to the end of the record")
     return [("time_ns", time * 1e9)]

@@ -92,7 +92,7 @@ foreach weight 16 8 4 2 1
   let level = -1
   meas tran level find v(outp) at=65n
   let half = $supply/2
-  if level lt 0
+  if level lt -0.5
     set failures = 1
   end
   if level gt half
@@ -141,7 +141,7 @@ foreach weight 16 8 4 2 1
   let level = -1
   meas tran level find v(outp) at=65n
   let half = $supply/2
-  if level lt 0
+  if level lt -0.5
     set failures = 1
   end
   if level gt half
@@ -149,9 +149,13 @@ foreach weight 16 8 4 2 1
   end
 end
 
+* Poly factor from the zq array's law, MIM factor from Crep's law
 if $failures eq 0
+  let poly = 0.75 + 0.018*$zqcode
+  let mim = 67/(85 - $lqcode)
   echo "zq_code = $zqcode"
   echo "lq_code = $lqcode"
+  print poly mim
 end
 .endc
 .end

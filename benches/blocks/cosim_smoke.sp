@@ -143,11 +143,11 @@ meas tran dac_tap7       find v(tap7_code)                 at=11.9u
 meas tran tap_en         find v(tap_en_value)              at=11.9u
 meas tran det_en         find v(det_en_value)   at=11.9u
 
-* far-end codes are 15 and 17 for zq = 21 and lq = 25
+* far-end codes are 23 and 24 for zq = 21 and lq = 25
 let wrong_probe = (abs(probe_tap_en - 128) gt 0.5) + (abs(probe_det_en - 1) gt 0.1) + (abs(probe_phase - 4) gt 0.5)
 let wrong_probe = wrong_probe + (abs(found - 9) gt 0.5) + (abs(threshold - 10) gt 0.5) + (abs(probe_done - 1) gt 0.1)
 let wrong_ready = (abs(done - 1) gt 0.1) + (abs(fault) gt 0.1) + (abs(tap_en - 8) gt 0.5) + (abs(det_en) gt 0.1)
-let wrong_codes = (abs(zq - 21) gt 0.5) + (abs(lq - 25) gt 0.5) + (abs(lqf - 15) gt 0.5) + (abs(lqr - 17) gt 0.5)
+let wrong_codes = (abs(zq - 21) gt 0.5) + (abs(lq - 25) gt 0.5) + (abs(lqf - 23) gt 0.5) + (abs(lqr - 24) gt 0.5)
 let wrong_codes = wrong_codes + (abs(scale - 11) gt 0.5) + (abs(dac_tap0 - 5) gt 0.5) + (abs(dac_tap7 - 9) gt 0.5)
 let cosim_mismatches = wrong_probe + wrong_ready + wrong_codes
 print cosim_mismatches

@@ -23,10 +23,10 @@ ven    en    0     {enable}
 
 * zq at mid code
 vzq0   zq0   0     0
-vzq1   zq1   0     0
-vzq2   zq2   0     0
-vzq3   zq3   0     0
-vzq4   zq4   0     {vdd}
+vzq1   zq1   0     {vdd}
+vzq2   zq2   0     {vdd}
+vzq3   zq3   0     {vdd}
+vzq4   zq4   0     0
 
 * nb from one unit device at 50 uA
 ibias  vdd   nb    50u

@@ -1,0 +1,370 @@
+.. ----------------------------------------------------------------------------
+.. crossed_corners.rst    bench results at the crossed corners
+.. ----------------------------------------------------------------------------
+
+===========================
+tsuru-tap crossed corners
+===========================
+
+1. Corners
+==========
+
+The five locked corners move the transistors, the supply, the temperature and
+the passives together. The specification allows a supply of 1.7 to 1.9 V and a
+temperature of -20 to 85 C, so the four corners below cross these in ways that
+the locked corners do not reach. Each is compared with its nearest locked
+corner. None of them is part of CI or of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors
+     - Capacitors
+     - Nearest locked corner
+   * - slow_cold_fast_rc
+     - ss
+     - 1.7 V
+     - -20 C
+     - low
+     - low
+     - slow_cold
+   * - fast_hot_low_supply
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+     - low
+     - fast_hot
+   * - res_high_cap_low
+     - tt
+     - 1.8 V
+     - 27 C
+     - high
+     - low
+     - tt
+   * - res_low_cap_high
+     - tt
+     - 1.8 V
+     - 27 C
+     - low
+     - high
+     - tt
+
+2. Benches
+==========
+
+``make crossed`` runs the strongarm, detector and cal_ref block benches and the
+chain, loop, startup and power benches once at each crossed corner and at the
+three nearest locked corners, at most two simulations at a time, and writes
+build/crossed/summary.md and summary.csv. A rerun of some benches (``--bench``)
+replaces their rows in an existing summary and keeps the others. The tool exits
+non-zero when a run crashes, times out or leaves out a figure that its bench
+must print.
+
+The block benches in benches/blocks run in plain ngspice from a copy whose
+header line points at the corner's models, built by tools/kit_header.py from
+the corner's process, supply, temperature, resistors and capacitors. The
+chain, loop, startup and power benches run through ``signoff sim`` on a
+configuration written to crossed.toml in the run folder, whose corners are the
+four crossings and whose cells, benches and rows are those of the sign-off
+configuration. Every bench that holds the tap array (chain, startup and power)
+simulates its extracted netlist, and every other block is simulated from its
+schematic. The power row is stated at 1.8 V and 27 C, so it is judged at the
+two crossed corners at that supply and temperature and printed elsewhere.
+
+The chain bench is a command bench (tools/chain_bench.py). At its corner it
+first runs the transistor zq and lq calibration of the calibration path, then
+loads the codes found (cal_zq, cal_lq and the far-end codes cal_lqf and
+cal_lqr) and runs the chain in AC. Tap 7 at DAC code 8 sets the level
+(tap7_code8_db), and each tap's DAC is searched to the code that brings its
+4 GHz gain to that level (code_tapK, with its tail current tail_ma_tapK). The
+command prints these codes. In the runs below it exited non-zero when the
+calibration raised fault or a tap search ended at code 0 or 15, and the tool
+recorded such an exit as a miss of the chain's rows with the command's reason.
+The bench now prints its steps as 99 in that case instead, with ripple and
+isolation as measured. An exit before the codes are printed, or with any other
+reason, is a failed run.
+
+A block bench has no row of its own and is judged on the working condition
+that the core needs from it, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Working condition
+   * - strongarm
+     - The five cases of the bench (+1, -1, +10, -1 and +1 mV against the
+       reference) are decided as 1, 0, 1, 0 and 1.
+   * - detector
+     - The shift of detref above det at reference-scale codes 0, 6 and 15 is
+       positive and rises with the code.
+   * - cal_ref
+     - Neither the zq nor the lq search ends at code 0 or 31.
+
+3. Results
+==========
+
+The table below holds the run of 2026-12-20 on the working tree after commit
+f8aa2e7 with the corner-closure changes. Every poly array spans 0.75 to 1.31 of
+nominal (0.75 + 0.018 per zq code), cal_ref's lq replica measures the MIM
+alone, the tap cascodes are low-threshold devices and the DAC bases run from
+14 to 25. The figures come from the schematic blocks plus the extracted tap
+array. The run used ``--no-locked``, so no bench except the chain has figures
+at the locked corners on this tree. The chain's figures at the nearest locked
+corner come from the chain bench with the extracted array on the same tree and
+date. Start-up times count from the end of the 10 ns and 100 us supply ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 26 18 22 10
+
+   * - Bench
+     - Corner
+     - Figures
+     - Limit or condition
+     - Nearest locked corner
+     - Status
+   * - strongarm
+     - slow_cold_fast_rc
+     - 1 0 1 0 1, delay 967 ps, noise 171 uV
+     - decisions 1 0 1 0 1
+     - not run
+     - met
+   * - strongarm
+     - fast_hot_low_supply
+     - 1 0 1 0 1, delay 707 ps, noise 240 uV
+     - decisions 1 0 1 0 1
+     - not run
+     - met
+   * - strongarm
+     - res_high_cap_low
+     - 1 0 1 0 1, delay 785 ps, noise 203 uV
+     - decisions 1 0 1 0 1
+     - not run
+     - met
+   * - strongarm
+     - res_low_cap_high
+     - 1 0 1 0 1, delay 859 ps, noise 192 uV
+     - decisions 1 0 1 0 1
+     - not run
+     - met
+   * - detector
+     - slow_cold_fast_rc
+     - shifts 28.0, 56.0, 76.5 mV, det 55.3 mV
+     - 0 < code 0 < code 6 < code 15
+     - not run
+     - met
+   * - detector
+     - fast_hot_low_supply
+     - shifts 28.7, 59.1, 85.4 mV, det 30.2 mV
+     - 0 < code 0 < code 6 < code 15
+     - not run
+     - met
+   * - detector
+     - res_high_cap_low
+     - shifts 29.5, 63.3, 95.4 mV, det 55.0 mV
+     - 0 < code 0 < code 6 < code 15
+     - not run
+     - met
+   * - detector
+     - res_low_cap_high
+     - shifts 28.6, 58.2, 82.1 mV, det 41.5 mV
+     - 0 < code 0 < code 6 < code 15
+     - not run
+     - met
+   * - cal_ref
+     - slow_cold_fast_rc
+     - zq 4, lq 8 (poly 0.822, MIM 0.870 of nominal)
+     - no end code
+     - not run
+     - met
+   * - cal_ref
+     - fast_hot_low_supply
+     - zq 7, lq 9 (poly 0.876, MIM 0.882)
+     - no end code
+     - not run
+     - met
+   * - cal_ref
+     - res_high_cap_low
+     - zq 21, lq 8 (poly 1.128, MIM 0.870)
+     - no end code
+     - not run
+     - met
+   * - cal_ref
+     - res_low_cap_high
+     - zq 5, lq 29 (poly 0.840, MIM 1.196)
+     - no end code
+     - not run
+     - met
+   * - chain
+     - slow_cold_fast_rc
+     - codes zq 1, lq 12, lqf 0, lqr 0, tap 7 at code 8 -18.46 dB, tap codes
+       15 15 15 15 15 14 11 7, no step, ripple or isolation
+     - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
+     - slow_cold: 17.95 to 19.87 ps, -15.51 dB
+     - missed (search of tap 0 ended at code 15)
+   * - chain
+     - fast_hot_low_supply
+     - step 15.83 to 18.40 ps, ripple up to 2.82 ps, isolation 52.9 dB, tap 7
+       at code 8 -18.88 dB (zq 7, lq 7, lqf 5, lqr 4)
+     - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
+     - fast_hot: 15.56 to 18.35 ps, -17.43 dB
+     - met
+   * - chain
+     - res_high_cap_low
+     - codes zq 21, lq 7, lqf 18, lqr 18, tap 7 at code 8 -15.56 dB, tap codes
+       15 15 15 15 14 13 10 8, no step, ripple or isolation
+     - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
+     - tt: 16.35 to 18.96 ps, 2.61 ps, 53.8 dB, -16.86 dB
+     - missed (search of tap 0 ended at code 15)
+   * - chain
+     - res_low_cap_high
+     - step 16.71 to 20.21 ps, ripple up to 3.80 ps, isolation 54.1 dB, tap 7
+       at code 8 -17.00 dB (zq 5, lq 28, lqf 8, lqr 8)
+     - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
+     - tt: 16.35 to 18.96 ps, 2.61 ps, 53.8 dB, -16.86 dB
+     - missed (step)
+   * - loop
+     - slow_cold_fast_rc
+     - margin 5.34 dB
+     - at least 3 dB
+     - not run
+     - met
+   * - loop
+     - fast_hot_low_supply
+     - margin 5.10 dB
+     - at least 3 dB
+     - not run
+     - met
+   * - loop
+     - res_high_cap_low
+     - margin 5.86 dB
+     - at least 3 dB
+     - not run
+     - met
+   * - loop
+     - res_low_cap_high
+     - margin 5.18 dB
+     - at least 3 dB
+     - not run
+     - met
+   * - startup
+     - slow_cold_fast_rc
+     - 0 to 0.339 us
+     - at most 10 us
+     - not run
+     - met
+   * - startup
+     - fast_hot_low_supply
+     - 0 to 0.230 us
+     - at most 10 us
+     - not run
+     - met
+   * - startup
+     - res_high_cap_low
+     - 0.319 to 3.63 us
+     - at most 10 us
+     - not run
+     - met
+   * - startup
+     - res_low_cap_high
+     - 0.280 to 3.79 us
+     - at most 10 us
+     - not run
+     - met
+   * - power
+     - slow_cold_fast_rc
+     - 44.6 mW
+     - stated at 1.8 V and 27 C only
+     - not run
+     - printed
+   * - power
+     - fast_hot_low_supply
+     - 56.3 mW
+     - stated at 1.8 V and 27 C only
+     - not run
+     - printed
+   * - power
+     - res_high_cap_low
+     - 37.4 mW
+     - at most 60 mW
+     - not run
+     - met
+   * - power
+     - res_low_cap_high
+     - 55.9 mW
+     - at most 60 mW
+     - not run
+     - met
+
+4. Misses and margins
+=====================
+
+The chain misses at three of the four crossings. Every other bench meets its
+row or working condition at every crossing.
+
+At slow_cold_fast_rc the calibration finds zq 1 and loads both far-end codes
+at 0, tap 7 at code 8 sets a level of -18.46 dB (2.95 dB below slow_cold), and
+taps 0 to 4 stay 0.13 to 0.66 dB below that level even at code 15, so the
+search of tap 0 ends at code 15 and the chain's rows are not measured. The
+gains at code 15 are those of the bench's own per-tap transfers at 4 GHz
+(chain_K.dat in the run folder), with tail currents of 0.86 to 0.98 mA.
+
+At res_high_cap_low tap 7 at code 8 sets a level of -15.56 dB (1.3 dB above
+tt), while taps 0 to 3 reach only -16.13 to -15.87 dB at code 15 with 1.294 to
+1.416 mA of tail, below the 1.423 mA of tap 7 at code 8, so the DAC range of
+the low-numbered taps falls short and the search of tap 0 ends at code 15.
+
+At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and four
+of the seven steps exceed 19 ps (19.46 to 20.21 ps, the longest 1.25 ps above
+that of tt), because the calibration sets only the far-end terminations and
+leaves the line's delay untrimmed.
+
+At fast_hot_low_supply the range of steps follows that of fast_hot within
+0.3 ps, while tap 7 at code 8 sets a level 1.45 dB lower (-18.88 against
+-17.43 dB), so the lower supply moves the gain far more than the delay. The tap
+codes there (7 to 12) sit well inside the DAC range.
+
+Power at res_low_cap_high meets the row with 4.1 mW to spare. At
+fast_hot_low_supply, where the row does not apply, the bench draws 56.3 mW at
+1.7 V.
+
+5. Trim at the crossings
+========================
+
+The trim bench was not run at the crossings in this run, so the insertion-gain
+and function rows have no figures at these corners on the present tree.
+
+6. Run times
+============
+
+The run of all benches took 34 minutes of wall time on a shared 8-core
+machine, two simulations at a time. The chain was then rerun alone at the four
+crossings (``--bench chain --no-locked``) to read the command bench's log, and
+its figures above come from that rerun. The table below gives the time of one
+run of each bench, least and most over the four crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - strongarm
+     - detector
+     - cal_ref
+     - chain
+     - loop
+     - startup
+     - power
+   * - One run (s)
+     - 39 to 82
+     - 211 to 295
+     - 26 to 42
+     - 120 to 126
+     - 3 to 4
+     - 42 to 62
+     - 320 to 465

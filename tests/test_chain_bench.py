@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# test_chain_bench.py    log parsing and code set-up of the chain bench
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import chain_bench as cb  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CHAIN_LOG = """tap7_code8_db = -15.834
+trimmed_code 0 3
+trimmed_code 1 4
+trimmed_code 2 5
+trimmed_code 3 6
+trimmed_code 4 7
+trimmed_code 5 8
+trimmed_code 6 9
+trimmed_code 7 8
+dac_unit 0 5.0e-05
+dac_unit 1 5.1e-05
+dac_unit 2 5.2e-05
+dac_unit 3 5.3e-05
+dac_unit 4 5.4e-05
+dac_unit 5 5.5e-05
+dac_unit 6 5.6e-05
+dac_unit 7 4.0e-05
+chain finished
+"""
+
+
+# ------------------------------------------------------------------------------
+# Calibration log
+# ------------------------------------------------------------------------------
+
+def test_cal_codes_are_read_in_order():
+    codes, fault = cb.parse_cal("noise\ncal_codes 14 3 22 9 0\nchain_cal finished\n")
+    assert codes == {"zq": 14, "lq": 3, "lqf": 22, "lqr": 9}
+    assert fault == 0
+    assert cb.parse_cal("cal_codes 31 0 1 2 1\n")[1] == 1
+
+
+def test_cal_codes_take_bridge_levels_near_a_code():
+    codes, _ = cb.parse_cal("cal_codes 13.98 17.02 14 14 0.01\n")
+    assert (codes["zq"], codes["lq"]) == (14, 17)
+
+
+@pytest.mark.parametrize("text", [
+    "chain_cal finished\n",                                   # measures failed: no line
+    "cal_codes 14 3 22 9\n",                                  # a field short
+    "cal_codes 14 3 22 9 0\ncal_codes 14 3 22 9 0\n",          # twice
+    "cal_codes 14 x 22 9 0\n",                                # not a number
+    "cal_codes 14.5 3 22 9 0\n",                              # between codes
+    "cal_codes 32 3 22 9 0\n",                                # beyond the array
+    "cal_codes 14 3 22 9 2\n",                                # fault not a bit
+])
+def test_bad_cal_logs_fail(text):
+    with pytest.raises(MeasureError):
+        cb.parse_cal(text)
+
+
+# ------------------------------------------------------------------------------
+# Chain log
+# ------------------------------------------------------------------------------
+
+BASES = [14, 15, 16, 17, 19, 20, 22, 25]
+
+
+def test_chain_log_gives_codes_and_currents_per_tap():
+    target, codes, tails = cb.parse_chain(CHAIN_LOG, BASES)
+    assert target == pytest.approx(-15.834)
+    assert codes == [3, 4, 5, 6, 7, 8, 9, 8]
+    # base plus code, times the tap's own unit
+    assert tails[0] == pytest.approx(17 * 50e-6)
+    assert tails[7] == pytest.approx(33 * 40e-6)
+
+
+def test_dac_bases_come_from_the_array():
+    text = "".join(f"xdac{k}  vdd vss nb tail{k} d0 d1 d2 d3 tap_dac base={b}\n" for k, b in enumerate(BASES))
+    assert cb.dac_bases(text) == BASES
+    assert cb.dac_bases((ROOT / "cells" / "tap_array.spice").read_text())[7] > cb.dac_bases(
+        (ROOT / "cells" / "tap_array.spice").read_text())[0]
+    with pytest.raises(MeasureError):
+        cb.dac_bases(text.replace("xdac3", "xdacx"))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("trimmed_code 5 8\n", ""),
+    lambda text: text.replace("trimmed_code 5 8\n", "trimmed_code 5 8\ntrimmed_code 5 9\n"),
+    lambda text: text.replace("trimmed_code 2 5", "trimmed_code 2 16"),
+    lambda text: text.replace("dac_unit 3 5.3e-05", "dac_unit 3 -5.3e-05"),
+    lambda text: text.replace("dac_unit 3 5.3e-05", "dac_unit 3 abc"),
+    lambda text: text.replace("dac_unit 3 5.3e-05\n", ""),
+    lambda text: text.replace("tap7_code8_db = -15.834\n", ""),
+    lambda text: text.replace("-15.834", "nan-ish"),
+])
+def test_bad_chain_logs_fail(edit):
+    with pytest.raises(MeasureError):
+        cb.parse_chain(edit(CHAIN_LOG), BASES)
+
+
+# ------------------------------------------------------------------------------
+# Controls
+# ------------------------------------------------------------------------------
+
+def controls_text():
+    lines = ["vhi   hi    0 {vdd}"]
+    for group in ("zq", "lq", "lqf", "lqr"):
+        for bit in range(5):
+            level = "hi" if bit == 4 else "0 "
+            lines.append(f"v{group}{bit:<5}{group}{bit:<5}{level} 0")
+    lines.append("ven0  en0   0 0")
+    return "\n".join(lines) + "\n"
+
+
+def levels(text, group):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith(f"v{group}") and fields[0][len(group) + 1:].isdigit():
+            found[int(fields[0][len(group) + 1:])] = fields[2]
+    return [found[bit] for bit in range(5)]
+
+
+def test_controls_move_to_the_found_codes_lsb_first():
+    text = cb.controls_at(controls_text(), {"zq": 14, "lq": 17, "lqf": 1, "lqr": 30})
+    assert levels(text, "zq") == ["0", "hi", "hi", "hi", "0"]
+    assert levels(text, "lq") == ["hi", "0", "0", "0", "hi"]
+    assert levels(text, "lqf") == ["hi", "0", "0", "0", "0"]
+    assert levels(text, "lqr") == ["0", "hi", "hi", "hi", "hi"]
+    assert "ven0  en0   0 0" in text
+
+
+def test_controls_without_every_source_fail():
+    text = controls_text().replace("vlqr3", "vxxx3")
+    with pytest.raises(MeasureError):
+        cb.controls_at(text, {"zq": 14, "lq": 17, "lqf": 1, "lqr": 30})
+
+
+def test_the_committed_controls_hold_every_source():
+    text = (ROOT / "benches" / "controls.spice").read_text()
+    moved = cb.controls_at(text, {"zq": 0, "lq": 31, "lqf": 5, "lqr": 10})
+    assert levels(moved, "lq") == ["hi"] * 5
+    assert levels(moved, "lqr") == ["0", "hi", "0", "hi", "0"]

@@ -123,17 +123,17 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 |---|---|---|
 | balun | cells/balun.spice | cascoded CG/CS balun, 2 mA a side, zq-coded back terminations |
 | line | cells/line.spice | seven 0.85 nH sections with 2.14 ohm in series, one side of one line |
-| tap | cells/tap.spice | always-biased pair, four steering cascodes, vcas-supplied gate drivers with 0.5 pF decoupling, node MIMs |
+| tap | cells/tap.spice | always-biased pair, four low-threshold steering cascodes, vcas-supplied gate drivers with 0.5 pF decoupling, node MIMs |
 | tap_dac | cells/tap_dac.spice | graded base and fifteen 50 uA LSB units as separate instances |
 | bias | cells/bias.spice | constant-gm core with a zq-coded resistor, start-up, vgp and vcas, bias-good |
-| parray_up, parray_dn | cells/parray_*.spice | 5-bit poly arrays, conductance 0.81 + 0.012 code of nominal |
+| parray_up, parray_dn | cells/parray_*.spice | 5-bit poly arrays, conductance 0.75 + 0.018 code of nominal |
 | term_far | cells/term_far.spice | far-end poly array in series with 16 pF of MIM |
 | term_near | cells/term_near.spice | return-line near end, 100 ohm to vdd |
 | out_stage | cells/out_stage.spice | cascoded open-drain pair, 2 mA a side |
 | detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector, replica, reference pair and its 4-bit scale array |
 | strongarm | cells/strongarm.spice | StrongARM latch with two input pairs and an SR latch |
-| cal_ref | cells/cal_ref.spice | zq replica against rext and the RC timing replica for lq |
-| tap_array | cells/tap_array.spice | eight tap slices, their DACs and the bias |
+| cal_ref | cells/cal_ref.spice | zq replica against rext, and the lq timing replica: node-sized MIM units switched by lq, charged through a zq-coded array |
+| tap_array | cells/tap_array.spice, layout/tap_array.tcl | eight tap slices, their DACs and the bias; drawn in Magic from the kit's device generators |
 | tsuru_tap_core | cells/tsuru_tap_core.spice | the analog core |
 | tsuru_tap | cells/tsuru_tap.spice | core and controller, the controller through d_cosim |
 | trim_ctrl | rtl/trim_ctrl.sv | reset synchroniser, bias wait, zq and lq searches, far-end code table, reference-scale search, tap searches, decode |
@@ -142,13 +142,17 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 
 Every locked row is judged by `signoff run signoff/tsuru_tap.toml`, which runs
 the benches below at the five locked corners (tt, slow and fast at both ends of
-the temperature range) and the model with ten fixed-seed mismatch samples. All
-circuits are simulated from their SPICE netlists with estimated wire loads; no
-block is drawn yet, so no figure comes from an extracted layout.
+the temperature range) and the model with ten fixed-seed mismatch samples. The
+tap array (the eight slices, their DACs and the bias) is drawn, and every bench
+that holds it simulates its extracted netlist (capacitance only, from Magic).
+The other blocks are simulated from their SPICE netlists with estimated wire
+loads. `signoff run signoff/tap_array.toml` judges the drawn array alone: DRC
+in KLayout and Magic, LVS with netgen, extraction, and the port capacitance
+change of the extracted array (bench array_ports).
 
 | Bench | Rows | Content |
 |---|---|---|
-| chain | delay_step, delay_ripple, isolation | AC of the whole core per tap, each at the DAC code that brings it to the trim target, and with every tap off |
+| chain | delay_step, delay_ripple, isolation | the transistor zq and lq searches at the corner with the controller in d_cosim, then AC of the whole core per tap at the codes found, each tap at the DAC code that brings it to tap 7's gain at code 8, and with every tap off |
 | ports | port_cap_change, port_shunt_resistance | admittance of every tap port in the line, on and off |
 | pulse | function_typical | a 1 ns Gaussian pulse at 4 GHz through each tap |
 | trim | function, insertion_gain | power-up, zq and lq calibration, the reference-scale search and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
@@ -158,16 +162,17 @@ block is drawn yet, so no figure comes from an extracted layout.
 
 The trim bench is the longest run, because the whole core runs with a 4 GHz
 tone for 2.2 us; it is allowed 60 minutes at each corner. The planted faults in
-tests/faults are a tap with its steering cascodes swapped, which the isolation
+tests/faults are a tap with its steering cascodes swapped and a layout whose
+return tracks trade places in every slice's cascode row, which the isolation
 row must catch, and a controller that keeps a bit one strobe past the majority,
 which the logic bench must catch. The measurement scripts in tools/ and model/
 have unit tests in tests/.
 
 ## 5. Use
 
-The project needs ngspice 45 with XSPICE, Icarus Verilog, Python 3 with venv,
-the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff` that the
-machine provides (`signoff help`). `signoff` is the project's sign-off: its
+The project needs ngspice 45 with XSPICE, Icarus Verilog, Magic, netgen,
+KLayout, Python 3 with venv, the SKY130 PDK under `$PDK_ROOT`, and the sign-off
+command `signoff` that the machine provides (`signoff help`). `signoff` is the project's sign-off: its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending.
 
@@ -177,6 +182,8 @@ Two commands do all the set-up on a fresh machine:
                 # the delay and gain table, and the plots in doc/plots/
     make test   # what CI runs: unit tests, controller benches and signoff run
 
-`make blocks` runs the block benches in benches/blocks at the typical corner.
+`make blocks` runs the block benches in benches/blocks at the typical corner,
+`make layout` draws the tap array into build/gds, and `make crossed` runs each
+block's shortest bench at the crossed corners (doc/crossed_corners.rst).
 Design failures met on the way are kept in doc/notes/, and the review of the
 plan in doc/design_review.rst.

@@ -20,10 +20,10 @@ Each script reads its files from the folder given as its argument, or else from 
 |---|---|---|---|
 | chain_post.py | chain_0.dat to chain_7.dat, chain_off.dat | one complex: (v(out_p) - v(out_n)) over the source EMF | step_ps x7, ripple_ps x8, isolation_db x8, gain_db x8, delay_ps x8 |
 | pulse_post.py | pulse_0.dat to pulse_7.dat | one real: v(out_p) - v(out_n) | step_ps x7, arrival_ps x8 |
-| ports_post.py | port_K_P_S.dat, K 0 to 7, P inp inn outp outn, S on off | one complex: port admittance I/V | dc_ff x32 (tap, then port), rshunt_kohm x64 and cport_ff x64 (tap, port, then on before off) |
+| ports_post.py | port_K_P_S_C.dat, K 0 to 7, P inp inn outp outn, S on off, C DAC code 1, 8 or 14 | one complex: port admittance I/V | dc_ff x32 (tap, then port), rshunt_kohm x64 and cport_ff x64 (tap, port, then on before off) |
 | settle_post.py | settle.dat, settle_switch.txt | two real: input tone, differential output | time_ns |
 
-chain_post.py also writes chain_table.csv in the same folder. settle_switch.txt holds the time of the tap change in seconds as one number, which a deck can write with `echo $&t_switch > settle_switch.txt`.
+ports_post.py prints for each port the worst of the three DAC codes: the largest change for dc_ff, and for rshunt_kohm the strongest negative conductance if there is one, else the lowest resistance. cport_ff is taken at code 8. chain_post.py also writes chain_table.csv in the same folder. settle_switch.txt holds the time of the tap change in seconds as one number, which a deck can write with `echo $&t_switch > settle_switch.txt`.
 
 ## 3. Definitions
 
@@ -32,7 +32,7 @@ chain_post.py also writes chain_table.csv in the same folder. settle_switch.txt 
 - Isolation compares the on-tap transfer with the all-off transfer interpolated onto the same frequencies.
 - The pulse arrival is the centroid of the squared envelope over the contiguous run around the peak where the envelope exceeds 10% of the peak. The envelope is the analytic signal on a 0.5 ps grid, with bins below 1 GHz removed.
 - Where Re(Y) of a port is negative in the band, rshunt_kohm is 1/min Re(Y), the strongest negative conductance, and stderr says so.
-- Settling uses rising crossings of the input tone (at its mean) and of the output (at its mean over the last 5 ns). The delay is taken against a least-squares fit of the tone's crossings and unwrapped across periods. The time is that of the first output crossing after the last one more than 1 ps from the final delay. A record that never settles gives the time to its end, with a note on stderr.
+- Settling uses rising crossings of the input tone (at its mean) and of the output (at its mean over the last 5 ns). The delay is taken against a least-squares fit of the tone's crossings and unwrapped across periods. The time is that of the first output crossing after the last one more than 1 ps from the final delay. A record that never settles gives the time to its end, with a note on stderr. A record whose mean delay over the last 5 ns differs by less than 5 ps from its mean over the 2 ns before the switch fails, because the tap never switched.
 
 ## 4. Rejected inputs
 
