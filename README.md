@@ -31,54 +31,62 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit c2c3a5a on
-2026-12-20 with an empty HOME (signoff 1.6c, verdict SIGNOFF OPEN). It took
-27.5 minutes on 8 cores and 148 core-minutes of user and system time. Every
-circuit figure comes from the schematic netlists with estimated wire loads;
-none comes from an extracted layout, because no block is drawn yet. Rows marked
-model come from the real-number model, whose parameters come from block
-simulations at the same corner. The table was written by tools/results_table.py
-from that run's spec/values.csv and report.json.
+.ci/run` (which calls `make test`) in a clean clone of commit 3dc1954 on
+2026-12-20 with an empty HOME (signoff 1.6c, verdict SIGNOFF OPEN for tsuru_tap and SIGNOFF PASS for tap_array). It took
+84 minutes on 8 cores and 546 core-minutes of user and system time. The tap
+array (slices, DACs and bias) is drawn, and every row whose bench holds it
+comes from its extracted netlist (capacitance only); the other blocks are
+schematic netlists with estimated wire loads, so the From column reads
+schematic for a mixed netlist too. Rows marked model come from the
+real-number model, whose parameters come from block simulations at the same
+corner. The table was written by tools/results_table.py from that run's
+spec/values.csv and report.json.
 
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
-| delay_step | >= 15 and <= 19 | ps | 15.87 to 18.12 | 9.642 to 26.47 | schematic | pending |
-| delay_ripple | <= 5 | ps | 0.4092 to 1.792 | 0.374 to 9.838 | schematic | pending |
-| isolation | >= 35 | dB | 83.84 to 84.05 | 79.41 to 88.86 | schematic | pass |
-| insertion_gain | >= -18 | dB | -15.84 | -18.25 to -15.08 | schematic | pending |
-| port_cap_change | <= 4 | fF | 0.04133 to 2.712 | 0.02152 to 3.82 | schematic | pass |
-| port_shunt_resistance | >= 4.7 | kOhm | 15.42 to 2847 | -8071 to 3634 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1659 | 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1288 to 99 | model | pending |
-| gain_spread_untrimmed | <= 0.5 | dB | 0.5693 | 2.026 to 4.028 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.002 to 0.0477 | 0.0068 to 0.0401 | model | pass |
-| function_typical | >= 15 and <= 19 | ps | 16.11 to 18.06 | - | schematic | pass |
-| function | <= 1 | LSB | 0 | 99 | schematic | pending |
-| power | <= 60 | mW | 46.48 | - | schematic | pass |
-| settling | <= 20 | ns | 11.82 | 8.549 to 18.09 | schematic | printed (stretch) |
-| startup | <= 10 | us | -2.052 to 0.04335 | -2.267 to 0.07362 | schematic | pass |
-| stability | >= 3 | dB | 5.556 | 5.082 to 5.959 | schematic | pass |
+| delay_step | >= 15 and <= 19 | ps | 16.35 to 18.96 | 15.56 to 20.89 | schematic | pending |
+| delay_ripple | <= 5 | ps | 0.6232 to 2.614 | 0.2242 to 3.62 | schematic | pass |
+| isolation | >= 35 | dB | 53.81 to 54.12 | 53.04 to 54.87 | schematic | pass |
+| insertion_gain | >= -18 | dB | -15.97 | -17.97 to -13.89 | schematic | pass |
+| port_cap_change | <= 4 | fF | 0.03655 to 1.672 | 0.02633 to 2.12 | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 16.94 to 527.8 | -696.2 to 575.6 | schematic | pending |
+| gain_spread | <= 0.5 | dB | 0.1134 | 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.0861 to 0.2224 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.569 | 2.697 to 3.35 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.0013 to 0.101 | 0.0013 to 0.1677 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 16.09 to 18.69 | - | schematic | pass |
+| function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
+| power | <= 60 | mW | 44.56 | - | schematic | pass |
+| settling | <= 20 | ns | 10.83 | 8.555 to 18.34 | schematic | printed (stretch) |
+| startup | <= 10 | us | 0.3059 to 3.694 | 0 to 8.813 | schematic | pass |
+| stability | >= 3 | dB | 5.557 | 5.083 to 5.958 | schematic | pass |
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
-| flow_slack | >= 0 | ns | 0.114 to 14.21 | - | OpenROAD flow | pass |
+| flow_slack | >= 0 | ns | 0.142 to 14.17 | - | OpenROAD flow | pass |
 
-Rows marked pending stand in signoff/pending with their reasons. At tt the
-start-up trim works from power-up: zq 15, lq 14, reference scale 5, and tap 7
-trimmed to code 7 against the comparator's threshold at 8, for a trimmed gain
-of -15.8 dB. At the other corners fault rises, because the lq search ends at
-code 31 at both slow corners and at code 0 at both fast corners, and the scale
-search ends at code 0 at slow_hot and fast_hot and at code 15 at fast_cold.
-The startup figures for the 100 us ramp are negative because the bias has
-settled before the supply ramp ends.
+Rows marked pending stand in signoff/pending with their reasons. The start-up
+trim works from power-up at tt (zq 13, lq 19, reference scale 6, tap 7 at code 9
+against the comparator's threshold at 10, -16.0 dB) and at fast_hot (scale 2,
+-17.1 dB). It raises fault at fast_cold, where the chain's gain at a fixed
+code is 4.7 dB above tt and the scale search ends at 15, at slow_hot, where
+the scale search ends at 0, and at slow_cold, where tap 7 ends at code 15. The
+chain bench calibrates itself at every corner and finds codes inside their
+ranges everywhere (for example zq 5 to 24 and lq 6 to 27); the steps miss only
+at the slow corners. The drawn array alone passes its own configuration,
+signoff/tap_array.toml (DRC in KLayout and Magic, LVS, extraction, and a port
+capacitance change of at most 2.0 fF).
 
 The trim bench took the run times below in that run, each on one core while
-the other benches shared the machine, as read from the file times of its run
-folders.
+the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 15.4 | 17.7 | 14.5 | 17.6 | 13.3 |
+| Trim run time (min) | 54 | 57 | 48 | 60 | 50 |
+
+These run times and the whole run's 546 core-minutes are far over the budget
+of 20 minutes a trim run and 200 core-minutes a CI run; ci_time stands in
+signoff/pending.
 
 ## 2. Ports
 

@@ -18,3 +18,5 @@ The followers are now 3 by 0.25 um, the largest size that keeps the step above 2
 The 3 mV of the architecture cannot be reached by the followers alone. Operating points of the same bench over the same 30 seeds, with followers of 100 by 1 um that add almost nothing, still gave 1.7 mV for det - detref. That part comes from the sink devices (0.12 mV per mV at their gates, 6.2 mV of threshold each) and the reference pair (0.16 mV per mV, 2.8 mV each). With the comparator's 2.3 mV the total is then 2.8 mV, so the comparator and the sinks must match better as well, and followers large enough for the rest need a second stage that can drive them.
 
 Over seeds 1 to 30 the threshold draws of the detector and replica followers correlate at -0.1 to -0.4 and those on one side at +0.1 to +0.4, which widens det - detref by about a third against independent draws. Over seeds 1 to 80 the same correlations were about -0.1 and +0.1.
+
+The longer followers also lower det by about 30 mV, to 0.69 V at slow_cold in the core. The trim runs on the extracted array then ended tap 7 at code 15 after a scale of 8 at slow_cold, and the scale at 0 at slow_hot, where the schematic runs with the first-cut followers had trimmed both corners (code_error 0). Below 0.75 V the StrongARM is too slow at slow_cold, so the common mode is the likely cause; raising the follower gate bias vbd by the added threshold is the next step, and it has not been tried.
