@@ -13,7 +13,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import chain_post  # noqa: E402
-import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model_measure import check_log, render  # noqa: E402
 
