@@ -93,7 +93,17 @@ crossed:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := cells/tap_array.spice cells/tap.spice cells/tap_dac.spice cells/bias.spice cells/parray_dn.spice
 
-layout: build/gds/tap_array.gds
+layout: build/extracted/tap_array_merged.spice
+
+# Every bench simulates the extracted array with the fingers of each device as
+# one instance, which the simulator solves exactly as the separate fingers in
+# a little over half the time. Magic's own netlist comes from a copy of the
+# array's configuration that does not name the merged one.
+build/extracted/tap_array_merged.spice: build/gds/tap_array.gds tools/merge_fingers.py
+	mkdir -p build/layout
+	grep -v '^extracted' signoff/tap_array.toml > build/layout/magic_netlist.toml
+	signoff extract build/layout/magic_netlist.toml tap_array > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/tap_array.spice $@
 
 # Magic runs in its own folder, so the generator cells it may write stay there.
 build/gds/tap_array.gds: layout/tap_array.tcl $(DRAWN)

@@ -90,7 +90,7 @@ vtrmc trim_clk 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
 
 .control
 set num_threads=1
-tran 100p 1.4u 0 100p
+tran 100p 1.4u 0 0.5n
 meas tran iavg avg i(vdd) from=1.2u to=1.4u
 meas tran vfinal find v(vdd) at=1.3u
 let total_mw = -iavg*vfinal*1000

@@ -26,7 +26,7 @@ end
 
 foreach k 0 1 2 3 4 5 6 7
   alter ven{$k} dc = $hi
-  tran 1p 3.2n 0 1p
+  tran 2p 3.2n 0 2p
   let vout = v(out_p) - v(out_n)
   wrdata pulse_{$k}.dat vout
   alter ven{$k} dc = 0

@@ -4,12 +4,12 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 * ------------------------------------------------------------------------------
 * The supply ramps in 10 ns and the bench holds rst_n low until 100 ns. The
 * 4 GHz bench tone, 170 mV peak EMF behind 50 ohm (-11.4 dBm available), starts
-* at 0.9 us, before the reference-scale search. The bench reference is 200 mV
-* between ref_p and ref_n at a common mode of 1.0 V, the datasheet's level.
-* After the search on tap 7 the code probe steps the held code until the
+* with the reference-scale search, as the detector does. The bench reference is
+* 200 mV between ref_p and ref_n at a common mode of 1.0 V, the datasheet's
+* level. After the search on tap 7 the code probe steps the held code until the
 * comparator's majority changes; code_error is |F - (T - 1)|, and a run that
 * ends with fault high or without a probe result fails with code_error = 99.
-* gain_db is the transducer gain on tap 7 at code F over the last 40 ns.
+* gain_db is the transducer gain on tap 7 at code F in the probe's first read.
 
 .include cells/tap_array.spice
 .include cells/tsuru_tap_core.spice
@@ -40,13 +40,13 @@ rprb  en probe_en 100
 * ------------------------------------------------------------------------------
 * Board
 * ------------------------------------------------------------------------------
-* bench tone generator, off until 0.9 us
-vsrc  src   0 sin(0 0.17 4e9 0.9u)
+* bench tone generator, started by the control script
+vsrc  src   0 sin(0 0.17 4e9 10u)
 
 * Step pacer: its corners every 20 ps hold the time step to 20 ps while the
 * tone runs, so the maximum step can stay long through the calibrations. It
 * drives only its own resistor.
-vpace pace  0 pulse(0 1 0.89u 20p 20p 0 40p)
+vpace pace  0 pulse(0 1 10u 20p 20p 0 40p)
 rpace pace  0 1k
 rsrc  src   rf_in 50
 rlp   out_p vdd 50
@@ -68,7 +68,21 @@ shell ln -sfn $ROOT/build/cosim cosim
 
 * The comparators regenerate in about 0.5 ns. With 1 ns steps the first zq
 * decision at tt went the wrong way, three codes off.
-tran 20p 3.1u 0 0.1n
+*
+* The run pauses when the scale phase starts, turns the tone and the pacer on
+* from that instant, and ends when the probe is done. 3.4 us is the bound for
+* a controller or probe that never gets there.
+stop when v(xtop.phase2) > 0.9
+tran 20p 3.4u 0 0.1n
+let tone_start = time[length(time) - 1]
+delete all
+stop when v(probe_done) > 0.9
+alter @vsrc[sin] = [ 0 0.17 4e9 $&tone_start ]
+alter @vpace[pulse] = [ 0 1 $&tone_start 20p 20p 0 40p ]
+resume
+let t_end = time[length(time) - 1]
+let read_at = t_end - 0.5n
+echo tone from $&tone_start to $&t_end
 
 * run time of the whole transient, for the record
 rusage elapsed
@@ -77,41 +91,41 @@ rusage elapsed
 * Controller results
 * ------------------------------------------------------------------------------
 let half = 0.9
-meas tran v_done     find v(done)       at=3.09u
-meas tran v_fault    find v(fault)      at=3.09u
-meas tran v_pdone    find v(probe_done) at=3.09u
+meas tran v_done     find v(done)       at=$&read_at
+meas tran v_fault    find v(fault)      at=$&read_at
+meas tran v_pdone    find v(probe_done) at=$&read_at
 let found = 0
 let threshold = 0
 foreach i 0 1 2 3
-  meas tran v_bit find v(found$i) at=3.09u
+  meas tran v_bit find v(found$i) at=$&read_at
   let found = found + (v_bit gt half)*2^$i
 end
 foreach i 0 1 2 3 4
-  meas tran v_bit find v(threshold$i) at=3.09u
+  meas tran v_bit find v(threshold$i) at=$&read_at
   let threshold = threshold + (v_bit gt half)*2^$i
 end
 let zq = 0
 let lq = 0
 foreach i 0 1 2 3 4
-  meas tran v_bit find v(xtop.zq$i) at=3.09u
+  meas tran v_bit find v(xtop.zq$i) at=$&read_at
   let zq = zq + (v_bit gt half)*2^$i
-  meas tran v_bit find v(xtop.lq$i) at=3.09u
+  meas tran v_bit find v(xtop.lq$i) at=$&read_at
   let lq = lq + (v_bit gt half)*2^$i
 end
 let scale = 0
 foreach i 0 1 2 3
-  meas tran v_bit find v(xtop.sc$i) at=3.09u
+  meas tran v_bit find v(xtop.sc$i) at=$&read_at
   let scale = scale + (v_bit gt half)*2^$i
 end
 echo calibration codes zq $&zq lq $&lq, reference scale $&scale, tap 7 found $&found threshold $&threshold
 echo scale_code = $&scale
 echo done $&v_done fault $&v_fault probe_done $&v_pdone
 
-* the scale and trim phases must not start before the tone
+* the tone runs from the start of the scale phase
 meas tran t_trim when v(xtop.phase2)=0.9 rise=1
 echo scale phase starts at $&t_trim
 
-if (v_pdone gt half) & (v_fault lt half) & (t_trim gt 0.9u)
+if (v_pdone gt half) & (v_fault lt half) & (tone_start lt t_trim + 1n)
   let code_error = abs(found - (threshold - 1))
 else
   let code_error = 99
@@ -121,14 +135,18 @@ echo code_error = $&code_error
 * ------------------------------------------------------------------------------
 * Gain at the trimmed code
 * ------------------------------------------------------------------------------
+* tap 7 runs at F from the probe's start, and the probe holds it there through
+* its first read
+meas tran t_probe when v(xtop.tap0)=0.9 fall=1
+let gain_from = t_probe + 40n
+let gain_to = t_probe + 80n
 let vod = v(out_p) - v(out_n)
-meas tran vod_pp pp vod from=3.06u to=3.1u
+meas tran vod_pp pp vod from=$&gain_from to=$&gain_to
 let gain_db = 20*log10(vod_pp/2/0.085) - 3
 echo gain_db = $&gain_db
 
 * detector against the scaled reference during the probe's first reading, at
 * the found code, from the end of its four settle cycles
-meas tran t_probe when v(xtop.tap0)=0.9 fall=1
 let read_from = t_probe + 80n
 let read_to = t_probe + 180n
 meas tran det_avg avg v(xtop.xcore.det) from=$&read_from to=$&read_to
