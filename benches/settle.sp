@@ -88,7 +88,7 @@ vclk  clk 0 0
 
 .control
 set num_threads=1
-tran 5p 30n 0 5p
+tran 10p 30n 0 10p
 let vout = v(out_p) - v(out_n)
 let tone = v(src)
 wrdata settle.dat tone vout

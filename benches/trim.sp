@@ -9,7 +9,7 @@ trim: start-up calibration and the tap 7 search with the controller in the loop
 * level. After the search on tap 7 the code probe steps the held code until the
 * comparator's majority changes; code_error is |F - (T - 1)|, and a run that
 * ends with fault high or without a probe result fails with code_error = 99.
-* gain_db is the transducer gain on tap 7 at code F in the probe's first read.
+* gain_db is the transducer gain on tap 7 at code F once the trim is over.
 
 .include cells/tap_array.spice
 .include cells/tsuru_tap_core.spice
@@ -70,8 +70,9 @@ shell ln -sfn $ROOT/build/cosim cosim
 * decision at tt went the wrong way, three codes off.
 *
 * The run pauses when the scale phase starts, turns the tone and the pacer on
-* from that instant, and ends when the probe is done. 3.4 us is the bound for
-* a controller or probe that never gets there.
+* from that instant, and ends 60 ns after the probe is done, with tap 7 at its
+* found code and the detector off. 3.4 us is the bound for a controller or
+* probe that never gets there.
 stop when v(xtop.phase2) > 0.9
 tran 20p 3.4u 0 0.1n
 let tone_start = time[length(time) - 1]
@@ -80,8 +81,16 @@ stop when v(probe_done) > 0.9
 alter @vsrc[sin] = [ 0 0.17 4e9 $&tone_start ]
 alter @vpace[pulse] = [ 0 1 $&tone_start 20p 20p 0 40p ]
 resume
+let probe_end = time[length(time) - 1]
+let t_stop = probe_end + 60n
+delete all
+stop when time > $&t_stop
+resume
 let t_end = time[length(time) - 1]
-let read_at = t_end - 0.5n
+let read_at = probe_end + 10n
+if read_at gt t_end
+  let read_at = t_end
+end
 echo tone from $&tone_start to $&t_end
 
 * run time of the whole transient, for the record
@@ -135,18 +144,15 @@ echo code_error = $&code_error
 * ------------------------------------------------------------------------------
 * Gain at the trimmed code
 * ------------------------------------------------------------------------------
-* tap 7 runs at F from the probe's start, and the probe holds it there through
-* its first read
-meas tran t_probe when v(xtop.tap0)=0.9 fall=1
-let gain_from = t_probe + 40n
-let gain_to = t_probe + 80n
+let gain_from = probe_end + 20n
 let vod = v(out_p) - v(out_n)
-meas tran vod_pp pp vod from=$&gain_from to=$&gain_to
+meas tran vod_pp pp vod from=$&gain_from to=$&t_end
 let gain_db = 20*log10(vod_pp/2/0.085) - 3
 echo gain_db = $&gain_db
 
 * detector against the scaled reference during the probe's first reading, at
 * the found code, from the end of its four settle cycles
+meas tran t_probe when v(xtop.tap0)=0.9 fall=1
 let read_from = t_probe + 80n
 let read_to = t_probe + 180n
 meas tran det_avg avg v(xtop.xcore.det) from=$&read_from to=$&read_to

@@ -8,11 +8,12 @@ model core chain: transfer of every tap at the model's trimmed codes
 .include @HEADER@
 .include @NETLIST@
 .include benches/board.spice
-.include benches/controls.spice
+.include @CONTROLS@
 
-* Go straight to gmin stepping. With det_en high, plain Newton uses up its 100
-* iterations at every operating point before it falls back to the same steps.
-.options noopiter
+* KLU, and plain Newton ahead of gmin stepping. On the merged array Newton
+* finds each operating point in about 35 iterations, where dynamic gmin
+* stepping took about 235 and Sparse factors each one about 1.4 times slower.
+.options klu
 
 * Save only the nets that the control block reads. A full AC plot of the core
 * costs more than its analysis.
@@ -25,10 +26,11 @@ model core chain: transfer of every tap at the model's trimmed codes
 vdd   vdd   0 {vdd}
 vsrc  src   0 dc 0 ac 1
 
+* the supply as a control vector, so that no operating point is spent on it
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
-op
-let supply = v(vdd)
 set hi = $&supply
 
 * ------------------------------------------------------------------------------

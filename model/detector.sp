@@ -15,12 +15,8 @@ vdd    vdd     0  {vdd}
 vhi    hi      0  {vdd}
 vdeten det_en  0  {vdd}
 
-* zq at the nominal code 14
-vzq0   zq0     0  0
-vzq1   zq1     hi 0
-vzq2   zq2     hi 0
-vzq3   zq3     hi 0
-vzq4   zq4     0  0
+* zq at the code that the corner's calibration run found
+@CODES@
 
 xbias  vdd 0 nb vgp vcas bgood zq0 zq1 zq2 zq3 zq4 bias
 
@@ -54,6 +50,9 @@ xstb   clk hi trim_stb vdd 0 cal_strobe
 xcmp   trim_stb det detref detref det cmp_trim cmp_trim_b vdd 0 strongarm
 
 .save v(det) v(detref) v(out_p) v(out_n)
+
+* KLU loads and factors each step about 1.4 times faster than Sparse
+.options klu
 
 .control
 set num_threads=1

@@ -14,15 +14,9 @@ model line load: section impedance, node admittances and far-end loads
 vdd   vdd   0 {vdd}
 vhi   hi    0 {vdd}
 
-* zq at the nominal code 14
-vzq0  zq0   0  0
-vzq1  zq1   hi 0
-vzq2  zq2   hi 0
-vzq3  zq3   hi 0
-vzq4  zq4   0  0
-
-* far-end codes as the core decks hold them
-@FAR_CODES@
+* zq and the far-end codes that the corner's calibration run found, as the
+* core decks hold them
+@CODES@
 
 * every tap off and every DAC at the reset code 8
 ven   en    0  0

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_model.py    block simulations, model trim and delay comparison
 # ------------------------------------------------------------------------------
-import os
+import resource
 import subprocess
 import sys
 import time
@@ -10,13 +10,18 @@ from pathlib import Path
 
 import numpy as np
 
-import line_echo
-import model_measure as mm
-import offset_post
-from model_measure import MeasureError, measure
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import chain_bench  # noqa: E402
+import deck_runner  # noqa: E402
+import line_echo  # noqa: E402
+import model_measure as mm  # noqa: E402
+import offset_post  # noqa: E402
+from model_measure import MeasureError, measure  # noqa: E402
 
 ROOT = mm.ROOT
 MODEL = ROOT / "model"
+BENCHES = ROOT / "benches"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -24,22 +29,23 @@ MODEL = ROOT / "model"
 
 TONE_MV            = 170.0    # bench tone, peak EMF at 4 GHz, as in the trim bench
 RESET_CODE         = 8
-FAR_CODE           = 14       # lqf and lqr in benches/controls.spice, the table at zq 14 and lq 18
+END_CODES          = (0, 31)
 NOISE_ESTIMATE_UV  = 200.0    # strongarm input noise, an estimate from .noise
 NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
 TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
 
-# detector run: tone steps around the target, each level read 0.5 ns before a
-# comparator strobe of detector.sp
+# detector run: tone steps around the target. Each level starts on a rising
+# clk edge of detector.sp, as a code change does, and is read 0.5 ns before the
+# first strobe that the controller takes after it, four quiet cycles and half a
+# cycle later.
 DETECTOR_STEPS_DB  = (-2.0, 0.0, 2.0)
-LEVEL_STARTS_NS    = (0.0, 140.0, 260.0)
-SAMPLES_NS         = (139.0, 259.0, 379.0)
-STOP_NS            = 380.0
+LEVEL_STARTS_NS    = (8.0, 108.0, 208.0)
+SAMPLES_NS         = (99.0, 199.0, 299.0)
+STOP_NS            = 300.0
 CARRIER_HZ         = 4e9
 AMPLITUDE_WINDOW_S = 10e-9
 
-NGSPICE_TIMEOUT_S  = 1200
 ICARUS_TIMEOUT_S   = 300
 
 
@@ -48,58 +54,12 @@ def note(message):
 
 
 # ------------------------------------------------------------------------------
-# Environment
-# ------------------------------------------------------------------------------
-
-def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set")
-        values[name] = Path(value).resolve()
-    if not values["SIGNOFF_DIR"].is_dir():
-        raise MeasureError(f"run folder {values['SIGNOFF_DIR']} does not exist")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not values[name].is_file():
-            raise MeasureError(f"{name} file {values[name]} does not exist")
-    seed = os.environ.get("SIGNOFF_SEED", "").strip()
-    if seed and not seed.isdigit():
-        raise MeasureError(f"SIGNOFF_SEED {seed!r} is not a whole number")
-    values["seed"] = int(seed) if seed else 0
-    values["corner"] = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    return values
-
-
-# ------------------------------------------------------------------------------
 # Simulators
 # ------------------------------------------------------------------------------
 
 def run_ngspice(env, name, fields, template=None):
-    """Run model/NAME.sp, or the template given, filled in, from the project root; the log stays in the run folder."""
-    folder = env["SIGNOFF_DIR"]
-    fields = dict(fields, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], DIR=folder)
-    if template is None:
-        template = (MODEL / f"{name}.sp").read_text()
-    deck = folder / f"{name}.sp"
-    deck.write_text(mm.render(template, fields))
-    log = folder / f"{name}.log"
-    errors = folder / f"{name}.err"
-    start = time.time()
-    # the project's .spiceinit is read from the working directory, and the
-    # levels above the cells include their children by paths from the root
-    with log.open("w") as out, errors.open("w") as err:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=out, stderr=err,
-                                    timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exit status {result.returncode}, see {log}")
-    mm.check_log(text, errors.read_text(errors="replace"), name)
-    note(f"{name} took {time.time() - start:.0f} s")
-    return text
+    """Run model/NAME.sp, or the template given, writing into the run folder."""
+    return deck_runner.run_deck(env, name, dict(fields, DIR=env["SIGNOFF_DIR"]), MODEL, template)
 
 
 def run_icarus(env, params, noise_seed):
@@ -139,12 +99,12 @@ def dac_setup(codes):
     return "\n".join(lines)
 
 
-def far_code_sources(code):
-    """Static lqf and lqr sources at one code, as benches/controls.spice holds them."""
-    if not 0 <= code < 32:
-        raise MeasureError(f"far-end code {code} is not a 5-bit code")
+def code_sources(codes):
+    """Static sources for 5-bit codes by name, as benches/controls.spice holds them."""
     lines = []
-    for name in ("lqf", "lqr"):
+    for name, code in codes.items():
+        if not 0 <= code < 32:
+            raise MeasureError(f"{name} code {code} is not a 5-bit code")
         for bit in range(5):
             level = "hi" if (code >> bit) & 1 else "0"
             lines.append(f"v{name}{bit}  {name}{bit}  {level}  0")
@@ -176,48 +136,73 @@ def drive_sources(levels_v):
 # Flow
 # ------------------------------------------------------------------------------
 
+def calibration(env):
+    """The corner's own zq, lq, lqf and lqr from the transistor calibration path.
+
+    A search that raises fault or ends at an end code describes a part that the
+    controller flags, so the model gets no codes from it and the run fails.
+    """
+    cal, fault = chain_bench.calibrate(env)
+    found = ", ".join(f"{name} {code}" for name, code in cal.items())
+    if fault:
+        raise MeasureError(f"the transistor calibration raised fault ({found})")
+    ends = [name for name, code in cal.items() if code in END_CODES]
+    if ends:
+        raise MeasureError(f"the transistor calibration ended {ends[0]} at an end code ({found})")
+    return cal
+
+
 def model_run(env):
     folder = env["SIGNOFF_DIR"]
 
+    # calibration codes of this corner and sample
+    cal = calibration(env)
+    controls = folder / "model_controls.spice"
+    controls.write_text(chain_bench.controls_at((BENCHES / "controls.spice").read_text(), cal))
+
     # gain table and line nodes
-    gain_log = run_ngspice(env, "core_gain", {})
+    gain_log = run_ngspice(env, "core_gain", {"CONTROLS": controls})
     gain = mm.parse_gain_log(gain_log)
     freq, vectors = measure.read_wrdata(folder / "line_nodes.dat", vectors=2 * mm.LINE_NODES + 1,
                                         complex_values=True, min_points=3)
     line = mm.line_delays(freq, vectors)
 
     # line constants and far ends
-    run_ngspice(env, "line_load", {"FAR_CODES": far_code_sources(FAR_CODE)})
+    run_ngspice(env, "line_load", {"CODES": code_sources({name: cal[name] for name in ("zq", "lqf", "lqr")})})
     load_freq, load_vectors = line_echo.read_load(folder / "line_load.dat")
     echo = line_echo.echo_model(freq, vectors, load_freq, load_vectors)
     # the balun's delay to node 0 holds that node's echo, which the line part carries
     common_ps = line["common_ps"] - echo["node0_echo_ps"]
 
     # own delay of each tap
-    run_ngspice(env, "tap_delay", {})
+    run_ngspice(env, "tap_delay", {"CODES": code_sources({"zq": cal["zq"]})})
     tap_delay = mm.tap_delay_table([folder / f"tap_delay_{code}.dat" for code in range(mm.CODES)])
 
     # detector around the target
     target_db = float(np.mean(gain[:, RESET_CODE]))
     target_mv = TONE_MV * 10 ** ((target_db - 3) / 20)
     levels = [target_mv * 1e-3 * 10 ** (step / 20) / line["output_gain"] for step in DETECTOR_STEPS_DB]
-    run_ngspice(env, "detector", {"DRIVE": drive_sources(levels), "STOP": f"{STOP_NS:g}n"})
+    run_ngspice(env, "detector", {"DRIVE": drive_sources(levels), "STOP": f"{STOP_NS:g}n",
+                                  "CODES": code_sources({"zq": cal["zq"]})})
     t, (level, vod) = measure.read_wrdata(folder / "detector.dat", vectors=2, min_points=100)
     detector = mm.detector_points(t, level, vod, [sample * 1e-9 for sample in SAMPLES_NS],
                                   AMPLITUDE_WINDOW_S)
 
     # detector and comparator offset of this sample, from the offset bench itself
-    run_ngspice(env, "offset", {}, template=mm.offset_deck((ROOT / "benches" / "offset.sp").read_text()))
-    offsets = offset_post.offsets(folder / "offset.dat")
+    offset_template = mm.offset_deck((BENCHES / "offset.sp").read_text())
+    run_ngspice(env, "offset", {}, template=chain_bench.controls_at(offset_template, cal, groups=("zq",)))
+    try:
+        offsets = offset_post.offsets(folder / "offset.dat")
+    except MeasureError as error:
+        raise MeasureError(f"offset bench at zq {cal['zq']}: {error}") from None
 
     # model trim
     params = folder / "model_params.txt"
     mm.write_params(params, NOISE_ESTIMATE_UV, common_ps, echo["line_ps"], gain, tap_delay, detector,
-                    offset_mv=offsets["offset_mv"])
+                    calibration=(cal["zq"], cal["lq"]), offset_mv=offsets["offset_mv"])
     bench = run_icarus(env, params, NOISE_SEED_BASE + env["seed"])
     codes = bench["codes"]
-    held = dict(zip(("zq", "lq"), mm.TYPICAL_CALIBRATION), lqf=FAR_CODE, lqr=FAR_CODE)
-    for name, code in held.items():
+    for name, code in cal.items():
         if bench[name] != code:
             raise MeasureError(f"controller loaded {name} = {bench[name]:g}; the block decks hold {code}")
     if bench["unmodelled_strobes"] != 0 or bench["strobes"] != TRIM_STROBES:
@@ -235,7 +220,8 @@ def model_run(env):
 
     # chain at the trimmed codes
     check_codes = [RESET_CODE] * 7 + [codes[7]]
-    chain_log = run_ngspice(env, "core_chain", {"CHECK_SETUP": dac_setup(check_codes),
+    chain_log = run_ngspice(env, "core_chain", {"CONTROLS": controls,
+                                                "CHECK_SETUP": dac_setup(check_codes),
                                                 "CHECK_CODE": codes[7],
                                                 "TRIM_SETUP": dac_setup(codes)})
     tap, code, check_db = mm.parse_check(chain_log)
@@ -251,13 +237,14 @@ def model_run(env):
 
     return {"spread_db": trimmed, "spread_untrimmed_db": untrimmed, "step_error_ps": errors,
             "target_db": target_db, "ref_mv": bench["ref_mv"], "codes": codes, "line": line, "echo": echo,
-            "model_delays": bench["delays"], "chain_delays": chain, "detector": detector, "offsets": offsets}
+            "model_delays": bench["delays"], "chain_delays": chain, "detector": detector, "offsets": offsets,
+            "calibration": cal}
 
 
 def main():
     start = time.time()
     try:
-        env = environment()
+        env = deck_runner.environment()
         result = model_run(env)
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         note(error)
@@ -266,8 +253,11 @@ def main():
     line = result["line"]
     echo = result["echo"]
     worst, index = mm.worst(result["step_error_ps"])
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    processor = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     note(f"corner {env['corner']}, seed {env['seed']}: worst step error {worst:.3f} ps on step {index}, "
-         f"{time.time() - start:.0f} s in all")
+         f"{time.time() - start:.0f} s in all, {processor:.0f} s of processor time")
     for k in range(mm.TAPS):
         print(f"tap {k}: code {result['codes'][k]}, model delay {result['model_delays'][k]:.3f} ps, "
               f"chain delay {result['chain_delays'][k]:.3f} ps")
@@ -283,6 +273,8 @@ def main():
         print(f"{name} = {value:.4f}")
     for code in result["codes"]:
         print(f"code = {code}")
+    for name, code in result["calibration"].items():
+        print(f"cal_{name} = {code}")
     print(f"section_ps = {line['section_ps']:.4f}")
     for name in ("forward", "return"):
         reflection = echo[f"reflection_{name}"]

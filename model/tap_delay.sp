@@ -16,12 +16,8 @@ vdd   vdd   0 {vdd}
 vhi   hi    0 {vdd}
 ven   en    0 {vdd}
 
-* zq at the nominal code 14
-vzq0  zq0   0  0
-vzq1  zq1   hi 0
-vzq2  zq2   hi 0
-vzq3  zq3   hi 0
-vzq4  zq4   0  0
+* zq at the code that the corner's calibration run found
+@CODES@
 
 * one code for all eight DACs
 vd0   d0    0  0
@@ -78,10 +74,11 @@ xarray fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rp0 rp1 r
 + i(vrp0) i(vrp1) i(vrp2) i(vrp3) i(vrp4) i(vrp5) i(vrp6) i(vrp7)
 + i(vrn0) i(vrn1) i(vrn2) i(vrn3) i(vrn4) i(vrn5) i(vrn6) i(vrn7)
 
+* the supply as a control vector, so that no operating point is spent on it
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
-op
-let supply = v(vdd)
 set hi = $&supply
 set wr_singlescale
 set wr_vecnames

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import chain_bench as cb  # noqa: E402
+import deck_runner  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CHAIN_LOG = """tap7_code8_db = -15.834
@@ -146,3 +147,88 @@ def test_the_committed_controls_hold_every_source():
     moved = cb.controls_at(text, {"zq": 0, "lq": 31, "lqf": 5, "lqr": 10})
     assert levels(moved, "lq") == ["hi"] * 5
     assert levels(moved, "lqr") == ["0", "hi", "0", "hi", "0"]
+
+
+def test_controls_move_only_the_groups_given():
+    text = controls_text()
+    moved = cb.controls_at(text, {"zq": 24}, groups=("zq",))
+    assert levels(moved, "zq") == ["0", "0", "0", "hi", "hi"]
+    assert levels(moved, "lq") == levels(text, "lq")
+    with pytest.raises(MeasureError):
+        cb.controls_at(text.replace("vzq2", "vxx2"), {"zq": 24}, groups=("zq",))
+
+
+# ------------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------------
+
+DIVIDER = """divider: known answer for the runner
+.include @HEADER@
+.include @NETLIST@
+v1  a  0  {vdd}
+r1  a  b  1k
+r2  b  0  3k
+.control
+set num_threads=1
+op
+echo "mid $&v(b)"
+wrdata @DIR@/divider.dat v(b)
+echo "divider finished"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def runner_env(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.spice").write_text(".param vdd=1.6\n")
+    (tmp_path / "netlist.spice").write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    return deck_runner.environment()
+
+
+def test_runner_environment(runner_env, monkeypatch):
+    assert (runner_env["seed"], runner_env["corner"], runner_env["times"]) == (3, "slow_cold", {})
+    monkeypatch.setenv("SIGNOFF_SEED", "x")
+    with pytest.raises(MeasureError, match="not a whole number"):
+        deck_runner.environment()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/netlist.spice")
+    with pytest.raises(MeasureError, match="does not exist"):
+        deck_runner.environment()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER is not set"):
+        deck_runner.environment()
+
+
+def test_runner_fills_the_template_from_its_folder(runner_env, tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    (templates / "divider.sp").write_text(DIVIDER)
+    run = runner_env["SIGNOFF_DIR"]
+    text = deck_runner.run_deck(runner_env, "divider", {"DIR": run}, templates)
+    # 1.6 V over 1k and 3k
+    mid = [float(line.split()[1]) for line in text.splitlines() if line.startswith("mid ")]
+    assert mid == [pytest.approx(1.2, abs=1e-6)]
+    assert (run / "divider.sp").read_text().startswith(f"divider: known answer for the runner\n.include {tmp_path}")
+    assert (run / "divider.dat").is_file()
+    assert not (templates / "divider.log").exists()
+    wall, processor = runner_env["times"]["divider"]
+    assert wall >= 0 and processor >= 0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('echo "divider finished"\n', ""), "did not finish"),
+    (lambda text: text.replace("r2  b  0  3k", "r2  b  0  3k  nosuchfield=1"), "divider"),
+    (lambda text: text.replace("@DIR@", "@FOLDER@"), "no field @DIR@"),
+])
+def test_runner_failures(runner_env, tmp_path, edit, message):
+    with pytest.raises(MeasureError, match=message):
+        deck_runner.run_deck(runner_env, "divider", {"DIR": runner_env["SIGNOFF_DIR"]}, tmp_path,
+                             template=edit(DIVIDER))

@@ -44,11 +44,12 @@ def linear_table(offsets=OFFSETS_DB):
     return np.array([-20.0 + SLOPE_DB * code + offset for offset in offsets])
 
 
-def write(folder, gain, noise_uv=0.0, detector=DETECTOR, offset_mv=0.0):
+def write(folder, gain, noise_uv=0.0, detector=DETECTOR, offset_mv=0.0, calibration=mm.TYPICAL_CALIBRATION):
     k, code = np.meshgrid(np.arange(mm.TAPS), np.arange(mm.CODES), indexing="ij")
     delays = 14.0 - 0.2 * code - 0.1 * k
     path = folder / "params.txt"
-    mm.write_params(path, noise_uv, 30.0, LINE_PS, gain, delays, detector, offset_mv=offset_mv)
+    mm.write_params(path, noise_uv, 30.0, LINE_PS, gain, delays, detector, calibration=calibration,
+                    offset_mv=offset_mv)
     return path
 
 
@@ -112,6 +113,18 @@ def test_trim_finds_the_codes(binary, tmp_path):
     # common + line + own delay: tap 4 at code 11, tap 5 at code 8
     assert bench["delays"][4] == pytest.approx(30.0 + 68.6 + 14.0 - 2.2 - 0.4, abs=1e-4)
     assert bench["delays"][5] == pytest.approx(30.0 + 85.0 + 14.0 - 1.6 - 0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("calibration, far", [((24, 23), (26, 26)), ((13, 19), (13, 13))])
+def test_controller_loads_the_corner_codes(binary, tmp_path, calibration, far):
+    # far-end codes from the controller's table, as the transistor calibration
+    # run loaded them at slow_cold (zq 24, lq 23) and tt (zq 13, lq 19)
+    status, output = run(binary, write(tmp_path, linear_table(), calibration=calibration))
+    assert status == 0, output
+    bench = mm.parse_bench(output)
+    assert (bench["zq"], bench["lq"]) == calibration
+    assert (bench["lqf"], bench["lqr"]) == far
+    assert (bench["done"], bench["fault"]) == (1, 0)
 
 
 def test_reference_is_the_detector_at_the_target(binary, tmp_path):

@@ -326,15 +326,18 @@ def test_params_need_eight_line_delays(tmp_path):
     assert "line_delay 0.000000 17.000000 34.000000" in (tmp_path / "p.txt").read_text()
 
 
-def test_far_code_sources():
-    lines = run_model.far_code_sources(16).splitlines()
+def test_code_sources():
+    lines = run_model.code_sources({"lqf": 16, "lqr": 16}).splitlines()
     assert lines == ["vlqf0  lqf0  0  0", "vlqf1  lqf1  0  0", "vlqf2  lqf2  0  0", "vlqf3  lqf3  0  0",
                      "vlqf4  lqf4  hi  0", "vlqr0  lqr0  0  0", "vlqr1  lqr1  0  0", "vlqr2  lqr2  0  0",
                      "vlqr3  lqr3  0  0", "vlqr4  lqr4  hi  0"]
-    assert run_model.far_code_sources(5).splitlines()[:3] == ["vlqf0  lqf0  hi  0", "vlqf1  lqf1  0  0",
-                                                              "vlqf2  lqf2  hi  0"]
+    # LSB first, each group at its own code
+    assert run_model.code_sources({"zq": 5, "lqf": 24}).splitlines()[:3] == ["vzq0  zq0  hi  0", "vzq1  zq1  0  0",
+                                                                           "vzq2  zq2  hi  0"]
+    assert run_model.code_sources({"zq": 5, "lqf": 24}).splitlines()[5:] == [
+        "vlqf0  lqf0  0  0", "vlqf1  lqf1  0  0", "vlqf2  lqf2  0  0", "vlqf3  lqf3  hi  0", "vlqf4  lqf4  hi  0"]
     with pytest.raises(MeasureError, match="not a 5-bit code"):
-        run_model.far_code_sources(32)
+        run_model.code_sources({"zq": 32})
 
 
 def test_params_refuse_bad_calibration(tmp_path):

@@ -51,9 +51,10 @@ def test_render_rejects_unknown_and_unfilled_fields():
 
 
 def test_templates_hold_their_fields():
-    for name, fields in (("core_gain", ()), ("tap_delay", ()), ("detector", ("DRIVE", "STOP")),
-                         ("core_chain", ("CHECK_SETUP", "CHECK_CODE", "TRIM_SETUP")),
-                         ("line_load", ("FAR_CODES",))):
+    for name, fields in (("core_gain", ("CONTROLS",)), ("tap_delay", ("CODES",)),
+                         ("detector", ("DRIVE", "STOP", "CODES")),
+                         ("core_chain", ("CONTROLS", "CHECK_SETUP", "CHECK_CODE", "TRIM_SETUP")),
+                         ("line_load", ("CODES",))):
         values = {key: "x" for key in ("HEADER", "NETLIST", "DIR") + tuple(fields)}
         mm.render((ROOT / "model" / f"{name}.sp").read_text(), values)
 
@@ -63,7 +64,7 @@ def test_offset_deck_from_the_bench():
     text = mm.render(template, {"HEADER": "/run/h.spice", "NETLIST": "/run/n.spice", "DIR": "/run"})
     lines = text.splitlines()
     assert lines[0].startswith("offset:")
-    assert lines[1:3] == [".include /run/h.spice", ".include /run/n.spice"]
+    assert lines[1:4] == [".include /run/h.spice", ".include /run/n.spice", ".options klu"]
     assert "wrdata /run/offset.dat level applied decision" in lines
     assert lines.index("echo offset finished") == lines.index(".endc") - 1
 
@@ -317,7 +318,17 @@ def test_drive_sources_add_up_to_each_level():
     assert halves["n"] == pytest.approx(-0.008)
     assert lines[0].split()[1:3] == ["rp", "sp1"]
     assert lines[2].split()[1:3] == ["sp2", "vdd"]
-    assert "140n" in lines[1] and "260n" in lines[2]
+    assert " 8n " in lines[0] and " 108n " in lines[1] and " 208n " in lines[2]
+
+
+def test_detector_levels_are_read_at_the_first_strobe():
+    # a level starts on a rising clk edge (8 ns + k 20 ns) and the first strobe
+    # after four quiet cycles fires 1.4 ns after the falling edge that follows
+    for start, sample in zip(run_model.LEVEL_STARTS_NS, run_model.SAMPLES_NS):
+        assert (start - 8.0) % 20.0 == 0
+        assert sample == start + 4 * 20.0 + 10.0 + 1.5 - 0.5
+    assert all(sample < start for sample, start in zip(run_model.SAMPLES_NS, run_model.LEVEL_STARTS_NS[1:]))
+    assert run_model.SAMPLES_NS[-1] < run_model.STOP_NS
 
 
 def test_drive_sources_need_whole_periods(monkeypatch):
@@ -429,5 +440,7 @@ def test_command_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "")
     assert run_model.main() == 1
     output = capsys.readouterr()
-    assert "core_gain" in output.err
+    # the calibration runs first, and no block deck runs after it fails
+    assert "chain_cal" in output.err
+    assert not (tmp_path / "core_gain.sp").exists()
     assert "spread_db" not in output.out

@@ -3,24 +3,19 @@
 # chain_bench.py    chain bench at the codes found at its corner
 # ------------------------------------------------------------------------------
 """Run the calibration path at the corner, then the chain at the codes it found."""
-import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-
-import chain_post  # noqa: E402
-from measure import MeasureError  # noqa: E402
-from model_measure import check_log, render  # noqa: E402
+import chain_post
+import deck_runner
+from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 TAPS = 8
-NGSPICE_TIMEOUT_S = 1200
 FAILED_STEP_PS = 99.0
+CAL_GROUPS = ("zq", "lq", "lqf", "lqr")
 
 CAL_LINE = re.compile(r"^cal_codes\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 CODE_LINE = re.compile(r"^trimmed_code\s+(\d)\s+(\S+)\s*$", re.MULTILINE)
@@ -107,19 +102,19 @@ def parse_chain(text, bases):
     return target_db, [codes[k] for k in range(TAPS)], tails
 
 
-def controls_at(text, codes):
-    """The static controls with every calibration source moved to the found codes."""
+def controls_at(text, codes, groups=CAL_GROUPS):
+    """The static controls with every calibration source of the groups given moved to the found codes."""
     lines = []
     moved = set()
     for line in text.splitlines():
         match = SOURCE_LINE.match(line)
-        if match:
+        if match and match.group(2) in groups:
             name, group, bit = match.group(1), match.group(2), int(match.group(3))
             level = "hi" if (codes[group] >> bit) & 1 else "0"
             line = f"{name:<7}{match.group(4):<7}{level:<3}0"
             moved.add(name)
         lines.append(line)
-    expected = {f"v{group}{bit}" for group in ("zq", "lq", "lqf", "lqr") for bit in range(5)}
+    expected = {f"v{group}{bit}" for group in groups for bit in range(5)}
     if moved != expected:
         raise MeasureError(f"controls hold calibration sources {sorted(moved)}, expected {sorted(expected)}")
     return "\n".join(lines) + "\n"
@@ -129,49 +124,17 @@ def controls_at(text, codes):
 # Runs
 # ------------------------------------------------------------------------------
 
-def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set")
-        values[name] = Path(value).resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not values[name].is_file():
-            raise MeasureError(f"{name} file {values[name]} does not exist")
-    if not values["SIGNOFF_DIR"].is_dir():
-        raise MeasureError(f"run folder {values['SIGNOFF_DIR']} does not exist")
-    return values
-
-
-def run_deck(env, name, fields):
-    folder = env["SIGNOFF_DIR"]
-    fields = dict(fields, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"])
-    deck = folder / f"{name}.sp"
-    deck.write_text(render((BENCHES / f"{name}.sp").read_text(), fields))
-    log = folder / f"{name}.log"
-    errors = folder / f"{name}.err"
-    start = time.time()
-    with log.open("w") as out, errors.open("w") as err:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=out, stderr=err,
-                                    timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exit status {result.returncode}, see {log}")
-    check_log(text, errors.read_text(errors="replace"), name)
-    note(f"{name} took {time.time() - start:.0f} s")
-    return text
+def calibrate(env):
+    """zq, lq, lqf and lqr of the transistor calibration path at the corner, and its fault bit."""
+    return parse_cal(deck_runner.run_deck(env, "chain_cal", {}, BENCHES))
 
 
 def main():
     try:
-        env = environment()
+        env = deck_runner.environment()
         folder = env["SIGNOFF_DIR"]
 
-        cal, fault = parse_cal(run_deck(env, "chain_cal", {}))
+        cal, fault = calibrate(env)
         for name, code in cal.items():
             print(f"cal_{name} = {code}")
         failed = []
@@ -182,7 +145,7 @@ def main():
         controls = folder / "chain_controls.spice"
         controls.write_text(controls_at((BENCHES / "controls.spice").read_text(), cal))
         bases = dac_bases((ROOT / "cells" / "tap_array.spice").read_text())
-        text = run_deck(env, "chain", {"CONTROLS": controls, "DIR": folder})
+        text = deck_runner.run_deck(env, "chain", {"CONTROLS": controls, "DIR": folder}, BENCHES)
         target_db, codes, tails = parse_chain(text, bases)
         print(f"tap7_code8_db = {target_db:.6g}")
         for tap in range(TAPS):
