@@ -127,7 +127,7 @@ def test_swapped_sign(tmp_path):
     fails(tmp_path, "sign is swapped")
 
 
-@pytest.mark.parametrize("comparator_mv, message", [(9.0, "below the staircase"), (-9.0, "above the staircase")])
+@pytest.mark.parametrize("comparator_mv, message", [(17.0, "below the staircase"), (-17.0, "above the staircase")])
 def test_trip_outside(tmp_path, comparator_mv, message):
     record(tmp_path / "offset.dat", 0.5, comparator_mv)
     fails(tmp_path, message)

@@ -10,9 +10,9 @@ import measure
 from measure import MeasureError
 
 # staircase of benches/offset.sp, on top of the balance that the deck sets
-STAIR_START = -8e-3
+STAIR_START = -16e-3
 STAIR_STEP = 0.5e-3
-STAIR_LEVELS = 33
+STAIR_LEVELS = 65
 FIRST_FALL = 38e-9
 PERIOD = 20e-9
 STAIR_TOLERANCE = 1e-6

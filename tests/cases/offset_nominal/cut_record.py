@@ -3,7 +3,8 @@
 # cut_record.py    offset bench record cut to its read points
 # ------------------------------------------------------------------------------
 # offset.dat here was cut from the record of benches/offset.sp at tt without
-# mismatch (signoff sim, --samples 0), 3 by 0.25 um followers:
+# mismatch, -16 to +16 mV staircase, 3 by 0.25 um followers, run by ngspice on
+# build/dev/header_tt.spice and the cells of a trim run on the merged array:
 #   python3 tests/cases/offset_nominal/cut_record.py RUN/offset.dat tests/cases/offset_nominal/offset.dat
 # Only the two points around each instant that offset_post reads are kept, so
 # the post reads the same values from the cut record as from the whole one.

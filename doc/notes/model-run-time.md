@@ -42,4 +42,4 @@ The deck times before are wall seconds, which stood within a few seconds of proc
 
 ## 5. slow_cold
 
-At slow_cold the run now stops at the offset bench. With zq at the corner's 24 the trim comparator decides low at every level of the staircase up to +8 mV, so no trip point is found and the run fails. A diagnostic copy of the bench with a staircase of -32 to +32 mV in 2 mV steps put the trip at an offset of -11.0 mV, against -0.75 mV at zq 14. The detector's common mode at the operating point falls from 674 to 653 mV as zq moves from 14 to 24. With the other block results of that run and that offset the model trims to a spread of 0.150 dB, so the offset bench's range, not the trim, stops the run. Neither the bench nor the comparator was changed.
+At slow_cold the run now stops at the offset bench. With zq at the corner's 24 the trim comparator decides low at every level of the staircase up to +8 mV, so no trip point is found and the run fails. A diagnostic copy of the bench with a staircase of -32 to +32 mV in 2 mV steps put the trip at an offset of -11.0 mV, against -0.75 mV at zq 14. The detector's common mode at the operating point falls from 674 to 653 mV as zq moves from 14 to 24. With the other block results of that run and that offset the model trims to a spread of 0.150 dB, so the offset bench's range, not the trim, stopped the run. The offset bench's staircase now runs from -16 to +16 mV by 0.5 mV, 65 levels in 1.3 us. Run alone through the slow_cold header at zq 24 it finds -9.25 mV (comparator -9.71 mV, detector 0.46 mV), and at tt 0.25 mV as before. The comparator's offset at the detector's low common mode at slow_cold stays a design matter.
