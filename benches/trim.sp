@@ -151,10 +151,10 @@ let gain_db = 20*log10(vod_pp/2/0.085) - 3
 echo gain_db = $&gain_db
 
 * detector against the scaled reference during the probe's first reading, at
-* the found code, from the end of its four settle cycles
+* the found code, from the end of its three settle cycles
 meas tran t_probe when v(xtop.tap0)=0.9 fall=1
-let read_from = t_probe + 80n
-let read_to = t_probe + 180n
+let read_from = t_probe + 60n
+let read_to = t_probe + 160n
 meas tran det_avg avg v(xtop.xcore.det) from=$&read_from to=$&read_to
 meas tran ref_avg avg v(xtop.xcore.detref) from=$&read_from to=$&read_to
 let det_minus_ref_mv = (det_avg - ref_avg)*1000

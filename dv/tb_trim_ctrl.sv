@@ -13,7 +13,7 @@ module tb_trim_ctrl;
     localparam real STEP_MV      = 2.5;     // detector change per DAC step
     localparam real STROBE_NS    = 2.0;     // falling clk edge to latched cmp_trim
     localparam int  WINDOW       = 5;
-    localparam int  SETTLE       = 4;
+    localparam int  SETTLE       = 3;
     localparam int  SCALE_SETTLE = 6;
     localparam int  SCALE_CYCLES = SCALE_SETTLE + SETTLE * 3 + WINDOW * 4;
     localparam int  TRIM_CYCLES  = (SETTLE + WINDOW) * 4 * 8;
@@ -215,8 +215,8 @@ module tb_trim_ctrl;
                 window_cycles++;
                 if (!last_trim_clk) begin
                     trim_windows++;
-                    rule(gap_cycles >= SETTLE, "trim_clk low for less than four cycles between windows");
-                    rule(quiet_cycles >= SETTLE + 1, "trim_clk rose less than four quiet cycles after a code change");
+                    rule(gap_cycles >= SETTLE, "trim_clk low for less than three cycles between windows");
+                    rule(quiet_cycles >= SETTLE + 1, "trim_clk rose less than three quiet cycles after a code change");
                 end
                 rule(quiet_cycles >= window_cycles + SETTLE, "codes moved inside a trim_clk window");
                 rule(window_cycles <= WINDOW, "trim_clk window longer than five cycles");

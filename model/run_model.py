@@ -37,12 +37,12 @@ TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
 
 # detector run: tone steps around the target. Each level starts on a rising
 # clk edge of detector.sp, as a code change does, and is read 0.5 ns before the
-# first strobe that the controller takes after it, four quiet cycles and half a
+# first strobe that the controller takes after it, three quiet cycles and half a
 # cycle later.
 DETECTOR_STEPS_DB  = (-2.0, 0.0, 2.0)
-LEVEL_STARTS_NS    = (8.0, 108.0, 208.0)
-SAMPLES_NS         = (99.0, 199.0, 299.0)
-STOP_NS            = 300.0
+LEVEL_STARTS_NS    = (8.0, 88.0, 168.0)
+SAMPLES_NS         = (79.0, 159.0, 239.0)
+STOP_NS            = 240.0
 CARRIER_HZ         = 4e9
 AMPLITUDE_WINDOW_S = 10e-9
 

@@ -219,7 +219,7 @@ module tap_model #(
     // Detector and trim comparator
     // ------------------------------------------------------------------------
 
-    // The detector output is its settled value. The controller waits four
+    // The detector output is its settled value. The controller waits three
     // cycles after each code change before its strobe window opens.
     function automatic int enabled_tap();
         int on_tap;

@@ -47,7 +47,7 @@ module trim_ctrl #(
     localparam logic [5:0] BIAS_TIMEOUT = 6'd63;  // last of 64 wait cycles
     localparam logic [3:0] CAL_STROBE   = 4'd3;   // three settle cycles, then cal_clk
     localparam logic [3:0] CAL_LOAD     = 4'd4;   // extra lq cycle that loads the far-end codes
-    localparam logic [3:0] TRIM_SETTLE  = 4'd4;   // quiet cycles after a code change
+    localparam logic [3:0] TRIM_SETTLE  = 4'd3;   // quiet cycles after a code change
     localparam logic [3:0] SCALE_SETTLE = 4'd6;   // first scale bit, detector starting
     localparam logic [3:0] TRIM_WINDOW  = 4'd5;   // trim_clk cycles, one strobe each
     localparam logic [4:0] CODE_MID     = 5'd16;
