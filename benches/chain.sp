@@ -17,6 +17,11 @@ vdd   vdd   0 {vdd}
 
 vsrc  src   0 dc 0 ac 1
 
+* At the cold corners Newton gives up on every operating point, and gmin
+* stepping in factors of 100 then finds the same point in about a third of
+* the time.
+.options klu gminfactor=100
+
 .control
 set num_threads=1
 op
