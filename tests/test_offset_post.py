@@ -103,11 +103,20 @@ def test_balance_off_the_detector(tmp_path):
 
 def test_trip_point_between_levels():
     inputs = np.array([-1.0, -0.5, 0.0, 0.5, 1.0, 1.5]) * 1e-3
-    trip, first = offset_post.trip_point(inputs, [False, False, False, True, True, True])
-    assert (trip, first) == (pytest.approx(0.25e-3), 3)
-    # one noisy decision next to the trip point is allowed
-    trip, first = offset_post.trip_point(inputs, [False, True, False, True, True, True])
-    assert (trip, first) == (pytest.approx(-0.75e-3), 1)
+    trip, first, top = offset_post.trip_point(inputs, [False, False, False, True, True, True])
+    assert (trip, first, top) == (pytest.approx(0.25e-3), 3, 3)
+    trip, first, top = offset_post.trip_point(inputs, [False, False, True, True, True, True])
+    assert (trip, first, top) == (pytest.approx(-0.25e-3), 2, 2)
+
+
+def test_trip_point_in_the_middle_of_a_band():
+    # decisions flip over -0.5 to +0.5 mV: the trip is the middle of -1.0 and +1.0 mV
+    inputs = np.array([-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5]) * 1e-3
+    trip, first, top = offset_post.trip_point(inputs, [False, False, True, True, False, True, True])
+    assert (trip, first, top) == (pytest.approx(0.0), 2, 5)
+    # the same band one level higher moves the trip by one level
+    trip, first, top = offset_post.trip_point(inputs, [False, False, False, True, True, False, True])
+    assert (trip, first, top) == (pytest.approx(0.5e-3), 3, 6)
 
 
 def test_nominal_case():
@@ -134,9 +143,13 @@ def test_trip_outside(tmp_path, comparator_mv, message):
 
 
 def test_decisions_fall_back():
-    inputs = np.arange(6) * 0.5e-3
+    # high at 0.5 mV and low again at 3.0 mV: a band of 3.5 mV
+    inputs = np.arange(9) * 0.5e-3
     with pytest.raises(MeasureError, match="low again"):
-        offset_post.trip_point(inputs, [False, True, True, True, False, True])
+        offset_post.trip_point(inputs, [False, True, True, True, True, True, False, True, True])
+    # a last level that decides low leaves no end to the band
+    with pytest.raises(MeasureError, match="last level"):
+        offset_post.trip_point(inputs[:4], [False, True, True, False])
 
 
 def test_wrong_step(tmp_path):

@@ -23,9 +23,10 @@ STAIR_TOLERANCE = 1e-6
 READ_AFTER_FALL = 9e-9
 SETTLED_SWING = 1.0
 
-# Noise can flip one decision next to the trip point; two levels above it
-# every decision must be high.
-NOISE_LEVELS = 2
+# The comparator's last decision can tip the next one near the trip point,
+# so decisions may flip back and forth over a band of levels. The trip is
+# the middle of that band, and a band wider than 3 mV is a fault.
+MAX_BAND = 3e-3
 
 
 def levels(t, level, applied, decision):
@@ -52,7 +53,8 @@ def levels(t, level, applied, decision):
 
 
 def trip_point(inputs, high):
-    """Midpoint between the last low decision and the first high one, and the first high level."""
+    """Middle of the band between the last level below it that decides low and the first above it
+    that decides high, and the first and last levels of the band (equal ends for a clean step)."""
     inputs = np.asarray(inputs, dtype=float)
     high = np.asarray(high, dtype=bool)
     if inputs.size < 2 or inputs.shape != high.shape or np.any(np.diff(inputs) <= 0):
@@ -64,21 +66,25 @@ def trip_point(inputs, high):
         raise MeasureError(f"no level up to {inputs[-1] * 1e3:g} mV decides high; "
                            "the trip point lies above the staircase")
     first = int(np.argmax(high))
-    if not np.all(high[first + NOISE_LEVELS:]):
-        back = first + NOISE_LEVELS + int(np.argmin(high[first + NOISE_LEVELS:]))
+    last = high.size - 1 - int(np.argmin(high[::-1]))
+    if last == high.size - 1:
+        raise MeasureError(f"decisions turn high at {inputs[first] * 1e3:g} mV and the last level, "
+                           f"{inputs[last] * 1e3:g} mV, decides low again")
+    if last > first and inputs[last + 1] - inputs[first - 1] > MAX_BAND + 1e-9:
         raise MeasureError(f"decisions turn high at {inputs[first] * 1e3:g} mV and low again at "
-                           f"{inputs[back] * 1e3:g} mV")
-    return (inputs[first - 1] + inputs[first]) / 2, first
+                           f"{inputs[last] * 1e3:g} mV, a band wider than {MAX_BAND * 1e3:g} mV")
+    top = max(first, last + 1)
+    return (inputs[first - 1] + inputs[top]) / 2, first, top
 
 
 def offsets(path):
     """Detector offset at the trip and the offsets that the comparator sees, in mV."""
     t, (level, applied, decision) = measure.read_wrdata(path, vectors=3, min_points=100)
     detector, inputs, high = levels(t, level, applied, decision)
-    trip, first = trip_point(inputs, high)
+    trip, first, top = trip_point(inputs, high)
     # the comparator balances det + trip against detref
     total = -float(trip)
-    detector = float(np.mean(detector[first - 1:first + 1]))
+    detector = float(np.mean(detector[first - 1:top + 1]))
     return {"det_offset_mv": detector * 1e3, "cmp_offset_mv": (total - detector) * 1e3, "offset_mv": total * 1e3}
 
 
