@@ -70,7 +70,7 @@ shell ln -sfn $ROOT/build/cosim cosim
 * decision at tt went the wrong way, three codes off.
 *
 * The run pauses when the scale phase starts, turns the tone and the pacer on
-* from that instant, and ends 60 ns after the probe is done, with tap 7 at its
+* from that instant, and ends 100 ns after the probe is done, with tap 7 at its
 * found code and the detector off. 3.4 us is the bound for a controller or
 * probe that never gets there.
 stop when v(xtop.phase2) > 0.9
@@ -82,7 +82,7 @@ alter @vsrc[sin] = [ 0 0.17 4e9 $&tone_start ]
 alter @vpace[pulse] = [ 0 1 $&tone_start 20p 20p 0 40p ]
 resume
 let probe_end = time[length(time) - 1]
-let t_stop = probe_end + 60n
+let t_stop = probe_end + 100n
 delete all
 stop when time > $&t_stop
 resume
@@ -144,7 +144,8 @@ echo code_error = $&code_error
 * ------------------------------------------------------------------------------
 * Gain at the trimmed code
 * ------------------------------------------------------------------------------
-let gain_from = probe_end + 20n
+* the preamp's tail settles for 60 ns once the detector is off
+let gain_from = probe_end + 60n
 let vod = v(out_p) - v(out_n)
 meas tran vod_pp pp vod from=$&gain_from to=$&t_end
 let gain_db = 20*log10(vod_pp/2/0.085) - 3

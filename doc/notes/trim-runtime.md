@@ -12,4 +12,4 @@ The largest cost turned out to be ngspice itself: with any XSPICE device in the 
 
 On the extracted array each trim run took 48 to 60 minutes of one core in a whole CI run. Magic extracts every finger of a transistor as its own device, 607 of them in the array where the schematic has 181 distinct ones, and the shorted dummies on vss add 78 more. The array's netlist is now written with the fingers that share all four nets and their size as one instance with m and mult set to the count (tools/merge_fingers.py, run by make layout). The simulator solves this exactly as before: a 1.1 us run of the trim deck at tt went from 444 to 240 s of analysis with det within 0.03 mV and the output swing within 0.3%, at the same number of time points (17923 and 17900).
 
-The tone now starts when the scale phase starts, and the run ends 60 ns after the probe is done, through ngspice's stop and resume, where it used to run a fixed tone from 0.9 to 3.1 us. The controller waits three quiet cycles after a code change in place of four; at tt the run with three found the same scale (6), code (9) and threshold (10) as the run with four, and the detector read 0.16 mV under the reference against 0.22 mV. Single trim runs at tt on a machine shared with other runs (load average 5 to 20 on 8 cores) took 28.3 minutes of user time with four quiet cycles and 25.7 minutes with three, both with code_error 0 and -15.96 dB, against about 55 minutes in the last CI run. A pacer with corners every 25 ps gave the same number of time points as the one at 20 ps, so the truncation error, not the pacer, sets the step under the tone, about 22 ps on average.
+The tone now starts when the scale phase starts, and the run ends 100 ns after the probe is done, through ngspice's stop and resume, where it used to run a fixed tone from 0.9 to 3.1 us. The controller waits three quiet cycles after a code change in place of four; at tt the run with three found the same scale (6), code (9) and threshold (10) as the run with four, and the detector read 0.16 mV under the reference against 0.22 mV. Single trim runs at tt on a machine shared with other runs (load average 5 to 20 on 8 cores) took 28.3 minutes of user time with four quiet cycles and 25.7 minutes with three, both with code_error 0 and -15.96 dB, against about 55 minutes in the last CI run. A pacer with corners every 25 ps gave the same number of time points as the one at 20 ps, so the truncation error, not the pacer, sets the step under the tone, about 22 ps on average.
