@@ -117,3 +117,16 @@ layout-png: build/gds/tap_array.gds
 
 # The array's configuration judges the GDS that this makes.
 signoff: layout
+
+# ------------------------------------------------------------------------------
+# Tap margins and DAC span at the five corners, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: tap-margins
+
+# The chain bench at each corner gives the calibration codes that the tap
+# bench then runs at. The tables go to $(TAP_RUNS)/summary.md.
+TAP_RUNS ?= build/tap_margins
+
+tap-margins: headers cosim layout
+	python3 tools/tap_margins.py --out $(TAP_RUNS)

@@ -19,4 +19,4 @@ The 3 mV of the architecture cannot be reached by the followers alone. Operating
 
 Over seeds 1 to 30 the threshold draws of the detector and replica followers correlate at -0.1 to -0.4 and those on one side at +0.1 to +0.4, which widens det - detref by about a third against independent draws. Over seeds 1 to 80 the same correlations were about -0.1 and +0.1.
 
-The longer followers also lower det by about 30 mV, to 0.69 V at slow_cold in the core. The trim runs on the extracted array then ended tap 7 at code 15 after a scale of 8 at slow_cold, and the scale at 0 at slow_hot, where the schematic runs with the first-cut followers had trimmed both corners (code_error 0). Below 0.75 V the StrongARM is too slow at slow_cold, so the common mode is the likely cause; raising the follower gate bias vbd by the added threshold is the next step, and it has not been tried.
+The longer followers also lower det by about 30 mV, to 0.69 V at slow_cold in the core. The trim runs on the extracted array then ended tap 7 at code 15 after a scale of 8 at slow_cold, and the scale at 0 at slow_hot, where the schematic runs with the first-cut followers had trimmed both corners (code_error 0). Below 0.75 V the StrongARM is too slow at slow_cold, so the common mode is the likely cause; raising the follower gate bias vbd by the added threshold was tried in a copy of the detector, and the trim bench with a corrected read instant later trimmed slow_cold without it (see "trim: the slow corners").
