@@ -146,9 +146,18 @@ echo code_error = $&code_error
 * ------------------------------------------------------------------------------
 * the preamp's tail settles for 60 ns once the detector is off
 let gain_from = probe_end + 60n
+* The 4 GHz amplitude is the fundamental over 160 carrier periods. The peak
+* to peak of the time points, which fall about 22 ps apart on a 250 ps period,
+* reads up to 4% low, and counts the harmonics of the output.
+let gain_to = gain_from + 40n
 let vod = v(out_p) - v(out_n)
-meas tran vod_pp pp vod from=$&gain_from to=$&t_end
-let gain_db = 20*log10(vod_pp/2/0.085) - 3
+let phase = 2*pi*4e9*time
+let vod_cos = vod*cos(phase)
+let vod_sin = vod*sin(phase)
+meas tran vod_c integ vod_cos from=$&gain_from to=$&gain_to
+meas tran vod_s integ vod_sin from=$&gain_from to=$&gain_to
+let vod_amp = 2*sqrt(vod_c^2 + vod_s^2)/40n
+let gain_db = 20*log10(vod_amp/0.085) - 3
 echo gain_db = $&gain_db
 
 * detector against the scaled reference during the probe's first reading, at
