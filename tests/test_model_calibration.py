@@ -15,17 +15,9 @@ import deck_runner  # noqa: E402
 import model_measure as mm  # noqa: E402
 import run_model  # noqa: E402
 from model_measure import MeasureError  # noqa: E402
+from test_chain_bench import levels  # noqa: E402
 
 SLOW = {"zq": 24, "lq": 23, "lqf": 26, "lqr": 26}
-
-
-def levels(text, group):
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].startswith(f"v{group}") and fields[0][len(group) + 1:].isdigit():
-            found[int(fields[0][len(group) + 1:])] = fields[2]
-    return [found[bit] for bit in range(5)]
 
 
 # ------------------------------------------------------------------------------

@@ -4,12 +4,13 @@
 # ------------------------------------------------------------------------------
 """Run the chain bench for each corner's codes, then the tap bench at them, and tabulate."""
 import argparse
-import math
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import crossed_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tsuru_tap.toml"
@@ -20,8 +21,6 @@ PARAM_LINE = re.compile(r"^\.param\s+zq=\d+\s+lq=\d+\s+lqf=\d+\s+lqr=\d+\s*$")
 GROUPS = ("zq", "lq", "lqf", "lqr")
 TAPS = 8
 RUN_LIMIT_S = 30 * 60
-
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 # floor of each figure, in its own unit; the DAC's base device is judged as a
 # DAC unit
@@ -42,22 +41,14 @@ class RunError(Exception):
 
 def parse_figures(text):
     """{name: value} from the "name = number" lines of a log; a name may appear once."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise RunError(f"line {number}: {name} = {field!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RunError(f"line {number}: {name} = {field} is not finite")
-        if name in figures:
-            raise RunError(f"line {number}: {name} appears twice")
-        figures[name] = value
-    return figures
+    try:
+        lists = crossed_corners.parse_figures(text)
+    except crossed_corners.RunError as error:
+        raise RunError(str(error)) from None
+    twice = sorted(name for name, values in lists.items() if len(values) > 1)
+    if twice:
+        raise RunError(f"{twice[0]} appears {len(lists[twice[0]])} times")
+    return {name: values[0] for name, values in lists.items()}
 
 
 def calibration_codes(text):
