@@ -290,8 +290,10 @@ layout of the tap array.
      - serious
      - In part. The model runs the scale search with the controller, uses
        the datasheet's 170 mV tone, and draws each sample's detector and
-       comparator offset from the offset bench. It still holds the typical
-       calibration codes and sets its reference from its own gain.
+       comparator offset from the offset bench. It runs the transistor
+       calibration at its corner first and gives the codes found to every
+       block deck, and a calibration at fault fails the run. It still sets
+       its reference from its own gain.
      - model at every corner
      - open
    * - C10
@@ -391,4 +393,35 @@ layout of the tap array.
      - None yet. Removing the excess from F7 in a scratch run tightened the
        steps at tt from 16.0 to 18.5 ps to 16.5 to 18.0 ps.
      - node capacitance bench; chain
+     - open
+   * - T4
+     - On the extracted array a trim run took 48 to 60 minutes a corner and
+       the whole CI 546 core-minutes, against 20 minutes and 200.
+     - serious
+     - Each device's fingers are merged into one instance of the extracted
+       netlist, which the simulator solves exactly as before in a little
+       over half the time. The tone runs from the scale phase to 100 ns
+       after the probe, and the controller waits three quiet cycles after a
+       code change instead of four (the same codes at tt). The core decks
+       use gmin stepping in factors of 100, because Newton fails at every
+       operating point at the cold corners.
+     - trim at tt with three and with four cycles; whole CI
+     - CI in 37 minutes and 191 core-minutes; trim up to 21.3 minutes, open
+   * - T5
+     - The trim bench that stops when probe_done rises read its results
+       0.5 ns earlier, before the threshold was written, and printed
+       code_error 99 at every corner.
+     - serious
+     - The bench reads 10 ns after probe_done.
+     - trim at tt and slow_cold
+     - every corner in CI
+   * - T6
+     - At slow_hot the scale search and tap 7's search end at code 0, and
+       tap 7 gives -18.09 dB after the trim. One scale code at the bottom of
+       the range moves the reference by a quarter, while tap 7's DAC moves
+       the output by 0.65 dB with its units in triode.
+     - serious
+     - None yet. Finer scale steps at the low end, and more headroom for
+       the DAC units at the hot corners.
+     - trim; tap block bench
      - open

@@ -31,62 +31,71 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit 3dc1954 on
-2026-12-20 with an empty HOME (signoff 1.6c, verdict SIGNOFF OPEN for tsuru_tap and SIGNOFF PASS for tap_array). It took
-84 minutes on 8 cores and 546 core-minutes of user and system time. The tap
-array (slices, DACs and bias) is drawn, and every row whose bench holds it
-comes from its extracted netlist (capacitance only); the other blocks are
-schematic netlists with estimated wire loads, so the From column reads
-schematic for a mixed netlist too. Rows marked model come from the
-real-number model, whose parameters come from block simulations at the same
-corner. The table was written by tools/results_table.py from that run's
+.ci/run` (which calls `make test`) in a clean clone of commit 3317469 on
+2026-12-20 with an empty HOME (signoff 1.6c). Its verdicts are SIGNOFF PASS for
+tap_array and SIGNOFF FAIL for tsuru_tap, so CI failed: insertion_gain, met
+in the run before at -17.97 dB, read -18.09 dB at slow_hot, and every other
+row that failed stands in signoff/pending. The run took 37 minutes on 8 cores
+and 191 core-minutes of user and system time. The tap array (slices, DACs and
+bias) is drawn, and every row whose bench holds it comes from its extracted
+netlist (capacitance only, with each device's fingers merged into one
+instance); the other blocks are schematic netlists with estimated wire loads,
+so the From column reads schematic for a mixed netlist too. Rows marked model
+come from the real-number model, whose parameters come from block simulations
+at the same corner, on the calibration codes that the transistors find there.
+The table was written by tools/results_table.py from that run's
 spec/values.csv and report.json.
 
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
-| delay_step | >= 15 and <= 19 | ps | 16.35 to 18.96 | 15.56 to 20.89 | schematic | pending |
+| delay_step | >= 15 and <= 19 | ps | 16.35 to 18.96 | 15.53 to 20.89 | schematic | pending |
 | delay_ripple | <= 5 | ps | 0.6232 to 2.614 | 0.2242 to 3.62 | schematic | pass |
 | isolation | >= 35 | dB | 53.81 to 54.12 | 53.04 to 54.87 | schematic | pass |
-| insertion_gain | >= -18 | dB | -15.97 | -17.97 to -13.89 | schematic | pass |
+| insertion_gain | >= -18 | dB | -16.09 | -18.09 to -14.11 | schematic | fail |
 | port_cap_change | <= 4 | fF | 0.03655 to 1.672 | 0.02633 to 2.12 | schematic | pass |
-| port_shunt_resistance | >= 4.7 | kOhm | 16.94 to 527.8 | -696.2 to 575.6 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1134 | 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.0861 to 0.2224 | model | pass |
-| gain_spread_untrimmed | <= 0.5 | dB | 0.569 | 2.697 to 3.35 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.0013 to 0.101 | 0.0013 to 0.1677 | model | pass |
-| function_typical | >= 15 and <= 19 | ps | 16.09 to 18.69 | - | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 16.94 to 527.8 | -696.1 to 575.6 | schematic | pending |
+| gain_spread | <= 0.5 | dB | 0.1177 | 0.0728 to 0.133 | model | pass |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1166 to 0.2033 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.7723 | 0.6257 to 1.163 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.0052 to 0.0928 | 0.0021 to 0.1308 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 16.09 to 18.7 | - | schematic | pass |
 | function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
-| power | <= 60 | mW | 44.56 | - | schematic | pass |
-| settling | <= 20 | ns | 10.83 | 8.555 to 18.34 | schematic | printed (stretch) |
+| power | <= 60 | mW | 44.57 | - | schematic | pass |
+| settling | <= 20 | ns | 10.83 | 8.555 to 18.59 | schematic | printed (stretch) |
 | startup | <= 10 | us | 0.3059 to 3.694 | 0 to 8.813 | schematic | pass |
 | stability | >= 3 | dB | 5.557 | 5.083 to 5.958 | schematic | pass |
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
-| flow_slack | >= 0 | ns | 0.142 to 14.17 | - | OpenROAD flow | pass |
+| flow_slack | >= 0 | ns | 0.14 to 14.44 | - | OpenROAD flow | pass |
 
 Rows marked pending stand in signoff/pending with their reasons. The start-up
 trim works from power-up at tt (zq 13, lq 19, reference scale 6, tap 7 at code 9
-against the comparator's threshold at 10, -16.0 dB) and at fast_hot (scale 2,
--17.1 dB). It raises fault at fast_cold, where the chain's gain at a fixed
-code is 4.7 dB above tt and the scale search ends at 15, at slow_hot, where
-the scale search ends at 0, and at slow_cold, where tap 7 ends at code 15. The
-chain bench calibrates itself at every corner and finds codes inside their
-ranges everywhere (for example zq 5 to 24 and lq 6 to 27); the steps miss only
-at the slow corners. The drawn array alone passes its own configuration,
+against the comparator's threshold at 10, -16.1 dB), at slow_cold (zq 24, scale
+6, -15.4 dB) and at fast_hot (scale 3, -16.5 dB). It raises fault at fast_cold, where the
+chain's gain at a fixed code is 4.7 dB above tt and the scale search ends at
+15, and at slow_hot, where the scale search and then tap 7's search end at 0.
+There tap 7 stays at code 0, which gives the -18.09 dB that fails
+insertion_gain ("trim: insertion gain at slow_hot under -18 dB" in doc/notes
+gives the cause). The chain bench calibrates itself at every corner and finds
+codes inside their ranges everywhere (zq 5 to 24 and lq 6 to 27); the steps
+miss only at the slow corners. The model trims every corner to a spread of 0.07
+to 0.13 dB. The drawn array alone passes its own configuration,
 signoff/tap_array.toml (DRC in KLayout and Magic, LVS, extraction, and a port
 capacitance change of at most 2.0 fF).
 
-The trim bench took the run times below in that run, each on one core while
-the other benches shared the machine.
+The trim and model benches took the run times below in that run, each on one
+core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 54 | 57 | 48 | 60 | 50 |
+| Trim run time (min) | 20.0 | 21.3 | 16.6 | 19.9 | 17.7 |
+| Model run time (min) | 2.7 | 2.8 | 3.6 | 4.8 | 3.5 |
 
-These run times and the whole run's 546 core-minutes are far over the budget
-of 20 minutes a trim run and 200 core-minutes a CI run; ci_time stands in
-signoff/pending.
+The ten mismatch samples of the model at tt took 2.2 to 3.0 minutes each. The
+whole run is inside its budget of 60 minutes on 8 cores and 200 core-minutes,
+but the slowest trim run is over its 20 minutes and three model runs over their
+3 minutes; ci_time stands in signoff/pending.
 
 ## 2. Ports
 
@@ -168,8 +177,9 @@ change of the extracted array (bench array_ports).
 | model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | block simulations at the corner, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
 | logic, flow | logic_bench, logic_reset, flow_routing, flow_slack | self-checking controller benches and reset test in Icarus; the stock OpenROAD flow on sky130hd with slack at the slow and fast corners |
 
-The trim bench is the longest run, because the whole core runs with a 4 GHz
-tone for 2.2 us; it is allowed 60 minutes at each corner. The planted faults in
+The trim bench is the longest run, because the whole core runs from power-up
+and carries the 4 GHz tone from the start of the scale search to 100 ns after
+the probe, about 1.8 us; it is allowed 60 minutes at each corner. The planted faults in
 tests/faults are a tap with its steering cascodes swapped and a layout whose
 return tracks trade places in every slice's cascode row, which the isolation
 row must catch, and a controller that keeps a bit one strobe past the majority,
@@ -191,6 +201,8 @@ Two commands do all the set-up on a fresh machine:
     make test   # what CI runs: unit tests, controller benches and signoff run
 
 `make blocks` runs the block benches in benches/blocks at the typical corner,
+`make tap-margins` runs the tap block bench at the five corners with each
+corner's calibration codes (DAC spans and saturation margins),
 `make layout` draws the tap array into build/gds, and `make crossed` runs each
 block's shortest bench at the crossed corners (doc/crossed_corners.rst).
 Design failures met on the way are kept in doc/notes/, and the review of the
