@@ -73,3 +73,7 @@ The unit margins are lost in two places. At full scale the bit switches of tap 7
 ## 5. Not run
 
 The extracted array, mismatch samples and the crossed corners were not run with this bench. The margins are taken at full scale only, and the gains with the other DACs at full scale.
+
+## Recorded attempt: wider bit switches
+
+A scratch copy of tap_dac with bit switches eight times wider (8, 16, 32 and 64 um) was run through the tap block bench at slow_hot with the chain bench's codes there (zq 24, lq 27, lqf 27, lqr 28), beside the design as it stands. The DAC unit margin of tap 7 went from -11.9 to +63.5 mV and that of tap 0 from 16.9 to 99.7 mV, while the pair margin of tap 7 fell from 100.8 to 97.8 mV. The spans did not move: tap 7 spans 0.74 dB and tap 0 2.44 dB either way. The switches therefore mend the units' headroom but not the span, which the graded base sets against a fixed LSB. Bits scaled with each tap's base would give tap 7 about tap 0's span, which the trim at slow_hot needs to cross one scale code (see "trim: insertion gain at slow_hot under -18 dB"). Neither change is in the design.
