@@ -11,6 +11,8 @@ import sys
 from pathlib import Path
 
 import crossed_corners
+import deck_runner
+from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tsuru_tap.toml"
@@ -202,12 +204,10 @@ def run_tap(corner, codes, folder):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"ngspice exited with {result.returncode} at {corner}, see {log}")
-    errors = [line.strip() for line in (text + notes.read_text(errors="replace")).splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line)]
-    if errors:
-        raise RunError(f"ngspice at {corner}: {errors[0]}")
-    if not re.search(r"^tap finished\s*$", text, re.MULTILINE):
-        raise RunError(f"the tap bench at {corner} did not finish, see {log}")
+    try:
+        deck_runner.check_log(text, notes.read_text(errors="replace"), "tap")
+    except MeasureError as error:
+        raise RunError(f"at {corner}, see {log}: {error}") from None
     return parse_figures(text)
 
 
