@@ -31,12 +31,15 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit 3317469 on
-2026-12-20 with an empty HOME (signoff 1.6c). Its verdicts are SIGNOFF PASS for
+.ci/run` (which calls `make test`) in a clean clone of commit aed741d on
+2026-12-20 with an empty HOME (signoff 1.6c). An earlier run of 3317469, which
+differs only in tools, tests and documents outside the benches, gave the same
+figures. Its verdicts are SIGNOFF PASS for
 tap_array and SIGNOFF FAIL for tsuru_tap, so CI failed: insertion_gain, met
 in the run before at -17.97 dB, read -18.09 dB at slow_hot, and every other
-row that failed stands in signoff/pending. The run took 37 minutes on 8 cores
-and 191 core-minutes of user and system time. The tap array (slices, DACs and
+row that failed stands in signoff/pending. The run took 40 minutes on 8 cores
+and 205 core-minutes of user and system time (the earlier run 37 minutes and
+191 core-minutes). The tap array (slices, DACs and
 bias) is drawn, and every row whose bench holds it comes from its extracted
 netlist (capacitance only, with each device's fingers merged into one
 instance); the other blocks are schematic netlists with estimated wire loads,
@@ -89,13 +92,13 @@ core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 20.0 | 21.3 | 16.6 | 19.9 | 17.7 |
-| Model run time (min) | 2.7 | 2.8 | 3.6 | 4.8 | 3.5 |
+| Trim run time (min) | 21.2 | 22.4 | 18.5 | 21.4 | 19.1 |
+| Model run time (min) | 3.5 | 3.4 | 4.6 | 6.6 | 4.5 |
 
-The ten mismatch samples of the model at tt took 2.2 to 3.0 minutes each. The
-whole run is inside its budget of 60 minutes on 8 cores and 200 core-minutes,
-but the slowest trim run is over its 20 minutes and three model runs over their
-3 minutes; ci_time stands in signoff/pending.
+The ten mismatch samples of the model at tt took 2.2 to 3.2 minutes each. The
+run is inside its 60 minutes on 8 cores but 5 core-minutes over its 200, four
+trim runs are over their 20 minutes and most model runs over their 3 minutes;
+ci_time stands in signoff/pending.
 
 ## 2. Ports
 
