@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_measure as mm  # noqa: E402
 from model_measure import MeasureError  # noqa: E402
 
-KEYS = ("noise_uv", "common_ps", "line_ps", "gain", "tap_delay", "detector")
+KEYS = ("noise_uv", "common_ps", "line_ps", "gain", "tap_delay", "detector", "reference")
 
 
 # ------------------------------------------------------------------------------
@@ -82,6 +82,14 @@ def read_params(path):
     points = tokens.whole("detector points")
     table["detector"] = [[tokens.number("detector amplitude"), tokens.number("detector output")]
                          for _ in range(points)]
+    if tokens.words[tokens.index:tokens.index + 1] == ["reference"]:
+        tokens.word()
+        source = []
+        while tokens.words[tokens.index:tokens.index + 1] not in (["shift_mv"], []):
+            source.append(tokens.word())
+        tokens.word("shift_mv")
+        shifts = [tokens.number("shift_mv") for _ in range(mm.SCALE_CODES)]
+        table["reference"] = {"run": " ".join(source), "shift_mv": [float(value) for value in mm.check_reference(shifts)]}
     tokens.word("end")
     return table
 
@@ -92,9 +100,12 @@ def write_table(table, path):
     missing = [key for key in KEYS if key not in table]
     if missing:
         raise MeasureError(f"table lacks {', '.join(missing)}")
+    reference = table["reference"]
+    if not isinstance(reference, dict) or set(reference) != {"run", "shift_mv"}:
+        raise MeasureError("table's reference is not a run and its shift_mv")
     mm.write_params(path, table["noise_uv"], table["common_ps"], table["line_ps"], table["gain"],
                     table["tap_delay"], [tuple(point) for point in table["detector"]],
-                    offset_mv=table.get("offset_mv", 0.0))
+                    offset_mv=table.get("offset_mv", 0.0), reference=(reference["run"], reference["shift_mv"]))
 
 
 def main(argv):
@@ -102,6 +113,8 @@ def main(argv):
         if len(argv) == 5 and argv[1] == "--store":
             table = {"generated": f"dv/model_params.py --store from {argv[4]}"}
             table.update(read_params(argv[2]))
+            if "reference" not in table:
+                raise MeasureError(f"{Path(argv[2]).name} holds no reference table")
             Path(argv[3]).write_text(json.dumps(table, indent=1) + "\n")
         elif len(argv) == 3:
             if not Path(argv[1]).is_file():

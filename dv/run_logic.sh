@@ -65,8 +65,8 @@ run_bench tb_reset     reset_unknowns reset_unknowns \
 run_bench tb_probe     failures       failures \
     "$root/dv/code_probe.sv" "$root/dv/tb_probe.sv"
 
-# The model runs on block values of the typical corner, kept in
-# dv/model_tt.json and written out in the model's own file format.
+# The model runs on block values and the reference table of the typical
+# corner, kept in dv/model_tt.json and written out in the model's own file format.
 if python3 "$root/dv/model_params.py" "$root/dv/model_tt.json" "$out/model_params.txt"; then
     run_bench tb_model_logic failures failures \
         "$root/rtl/trim_ctrl.sv" "$root/model/tap_model.sv" "$root/dv/tb_model_logic.sv" \

@@ -9,7 +9,6 @@ module tb_model_logic;
     localparam int  TAPS          = 8;
     localparam int  MAX_CYCLES    = 3000;
     localparam int  RESET_CODE    = 8;
-    localparam int  NOMINAL_SCALE = 6;
     localparam int  LOWEST_CODE   = 2;
     localparam int  HIGHEST_CODE  = 13;
     localparam int  TRIM_STROBES  = (1 + 8) * 4 * 5;   // scale search, then eight taps
@@ -43,7 +42,6 @@ module tb_model_logic;
     logic [2:0]  tap;
 
     real tone_mv = TONE_MV;
-    real ref_mv = 0.0;
 
     // 50 MHz
     always #10 clk = !clk;
@@ -56,7 +54,7 @@ module tb_model_logic;
 
     tap_model core (
         .clk, .zq, .lq, .lqf, .lqr, .scale, .tap_en, .dac, .cal_mode, .cal_clk, .trim_clk, .det_en,
-        .tone_mv, .ref_mv, .bgood, .cmp_cal, .cmp_trim
+        .tone_mv, .bgood, .cmp_cal, .cmp_trim
     );
 
     // ------------------------------------------------------------------------
@@ -134,18 +132,12 @@ module tb_model_logic;
 
     initial begin
         int  strobes;
-        real target_db;
         real spread_db;
 
         wait (core.loaded);
         for (int i = 0; i < core.det_points; i++)
             detector_out[i] = core.det_out_mv[i];
-
-        // nominal reference, at the mean reset-code gain once scaled at the nominal code
-        target_db = 0.0;
-        for (int k = 0; k < TAPS; k++)
-            target_db += core.gain_db(k, RESET_CODE) / TAPS;
-        ref_mv = core.detector_mv(core.output_mv(TONE_MV, target_db)) / core.scaled_ref_mv(1.0, NOMINAL_SCALE);
+        $display("reference: %s", core.reference_run);
 
         // nominal trim
         run_trim("nominal", strobes);
@@ -162,8 +154,8 @@ module tb_model_logic;
         spread_db = spread_at(dac);
         check("nominal", spread_db <= MAX_SPREAD_DB,
               $sformatf("trimmed spread %.3f dB, at most %.1f dB", spread_db, MAX_SPREAD_DB));
-        $display("nominal: target %.3f dB, trimmed spread %.4f dB, untrimmed %.4f dB", target_db, spread_db,
-                 spread_at({TAPS{4'(RESET_CODE)}}));
+        $display("nominal: reference %.3f mV at scale %0d, trimmed spread %.4f dB, untrimmed %.4f dB",
+                 core.scaled_ref_mv(int'(scale)), scale, spread_db, spread_at({TAPS{4'(RESET_CODE)}}));
 
         // detector far above and far below its conversion
         set_detector_gain(RAISED_GAIN);

@@ -17,8 +17,9 @@ from measure import MeasureError  # noqa: E402
 
 TAPS = 8
 CODES = 16
+SCALE_CODES = 16
 LINE_NODES = 8
-PARAMS_FORMAT = 4
+PARAMS_FORMAT = 5
 # zq and lq of benches/controls.spice, for parameter files written without a
 # calibration run of their own
 TYPICAL_CALIBRATION = (14, 18)
@@ -218,6 +219,63 @@ def detector_points(t, level, vod, samples, window, freq=measure.CENTER):
 
 
 # ------------------------------------------------------------------------------
+# Comparator reference
+# ------------------------------------------------------------------------------
+
+def check_reference(shifts):
+    """The shifts must be positive and rise with the scale code.
+
+    A negative shift means that ref_p lowers detref, the sign the comparator
+    line of tap_model does not take.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.shape != (SCALE_CODES,) or not np.all(np.isfinite(shifts)):
+        raise MeasureError(f"{shifts.size} reference shifts, expected {SCALE_CODES} finite values")
+    if shifts[0] <= 0:
+        raise MeasureError(f"the reference shift at scale code 0 is {shifts[0]:g} mV, not above zero")
+    falling = np.flatnonzero(np.diff(shifts) <= 0)
+    if falling.size:
+        code = int(falling[0]) + 1
+        raise MeasureError(f"the reference shift does not rise from scale code {code - 1} "
+                           f"({shifts[code - 1]:g} mV) to {code} ({shifts[code]:g} mV)")
+    return shifts
+
+
+def parse_reference_log(text):
+    """Reference shift in mV at each scale code from the 'reference' lines of reference.sp.
+
+    Each shift is detref - det at that code with the reference applied, less
+    the same difference with equal pins at code 6.
+    """
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["reference"] or fields == ["reference", "finished"]:
+            continue
+        if len(fields) != 3 or not (fields[1] == "zero" or fields[1].isdigit()):
+            raise MeasureError(f"reference line {line.strip()!r} is garbled")
+        key = fields[1] if fields[1] == "zero" else int(fields[1])
+        if key != "zero" and key >= SCALE_CODES:
+            raise MeasureError(f"reference line {line.strip()!r} is out of range")
+        if key in values:
+            raise MeasureError(f"reference point {key} appears twice")
+        values[key] = _number(fields[2], f"reference point {key}")
+    missing = [str(key) for key in ["zero"] + list(range(SCALE_CODES)) if key not in values]
+    if missing:
+        raise MeasureError(f"reference points {', '.join(missing)} are missing")
+    return check_reference([values[code] - values["zero"] for code in range(SCALE_CODES)])
+
+
+def reference_lines(source, shifts):
+    """The parameter file's reference section: the run that made it, then the shifts."""
+    source = " ".join(str(source).split())
+    if not source:
+        raise MeasureError("the reference table names no run")
+    shifts = check_reference(shifts)
+    return [f"reference {source}", "shift_mv " + " ".join(f"{value:.6f}" for value in shifts)]
+
+
+# ------------------------------------------------------------------------------
 # Spread
 # ------------------------------------------------------------------------------
 
@@ -247,8 +305,12 @@ def gains_at(table, codes):
 # ------------------------------------------------------------------------------
 
 def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector, calibration=TYPICAL_CALIBRATION,
-                 offset_mv=0.0):
-    """offset_mv is the detector and comparator offset referred to det - detref."""
+                 offset_mv=0.0, reference=None):
+    """offset_mv is the detector and comparator offset referred to det - detref.
+
+    reference is the run's name and its 16 reference shifts. A file written
+    without one lacks the table that tap_model reads, and the model stops on it.
+    """
     line_ps = np.asarray(line_ps, dtype=float)
     if line_ps.shape != (TAPS,) or not np.all(np.isfinite(line_ps)):
         raise MeasureError(f"line delays {line_ps.tolist()} are not {TAPS} finite values")
@@ -268,6 +330,8 @@ def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector, 
         lines.append(f"tap_delay {k} " + " ".join(f"{value:.6f}" for value in tap_delay[k]))
     lines.append(f"detector {len(detector)}")
     lines += [f"{vod:.6f} {det:.6f}" for vod, det in detector]
+    if reference is not None:
+        lines += reference_lines(*reference)
     lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -278,10 +342,11 @@ def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector, 
 
 BENCH_VALUES = ("target_db", "ref_mv", "zq", "lq", "lqf", "lqr", "cycles", "strobes",
                 "unmodelled_strobes", "done", "fault", "spread_untrimmed_db", "spread_db")
+TRIM_VALUES = BENCH_VALUES + ("scale",)
 TAP_LINE = re.compile(r"^tap (\d) code (\d+) gain_db (\S+) delay_ps (\S+)$")
 
 
-def parse_bench(text):
+def parse_bench(text, names=BENCH_VALUES):
     """Values and per-tap lines that tb_model prints; each exactly once."""
     values = {}
     taps = {}
@@ -297,11 +362,11 @@ def parse_bench(text):
                        _number(match.group(4), f"tap {k} delay"))
             continue
         name, separator, value = line.partition(" = ")
-        if separator and name in BENCH_VALUES:
+        if separator and name in names:
             if name in values:
                 raise MeasureError(f"model bench printed {name} twice")
             values[name] = _number(value, name)
-    missing = [name for name in BENCH_VALUES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"model bench printed no {', '.join(missing)}")
     if sorted(taps) != list(range(TAPS)):
@@ -310,3 +375,4 @@ def parse_bench(text):
     values["gains"] = [taps[k][1] for k in range(TAPS)]
     values["delays"] = [taps[k][2] for k in range(TAPS)]
     return values
+

@@ -35,10 +35,10 @@ NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
 TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
 
-# detector run: tone steps around the target. Each level starts on a rising
-# clk edge of detector.sp, as a code change does, and is read 0.5 ns before the
-# first strobe that the controller takes after it, three quiet cycles and half a
-# cycle later.
+# detector run: tone steps around the mean gain at the reset code. Each level
+# starts on a rising clk edge of detector.sp, as a code change does, and is read
+# 0.5 ns before the first strobe that the controller takes after it, three quiet
+# cycles and half a cycle later.
 DETECTOR_STEPS_DB  = (-2.0, 0.0, 2.0)
 LEVEL_STARTS_NS    = (8.0, 88.0, 168.0)
 SAMPLES_NS         = (79.0, 159.0, 239.0)
@@ -82,7 +82,7 @@ def run_icarus(env, params, noise_seed):
     (folder / "tb_model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"model bench exit status {result.returncode}: {result.stdout + result.stderr}")
-    return mm.parse_bench(result.stdout)
+    return mm.parse_bench(result.stdout, mm.TRIM_VALUES)
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +108,18 @@ def code_sources(codes):
         for bit in range(5):
             level = "hi" if (code >> bit) & 1 else "0"
             lines.append(f"v{name}{bit}  {name}{bit}  {level}  0")
+    return "\n".join(lines)
+
+
+def scale_points():
+    """One operating point per scale code with the reference applied."""
+    lines = []
+    for code in range(mm.SCALE_CODES):
+        lines += [f"alter vsc{bit} dc = {'$hi' if (code >> bit) & 1 else '0'}" for bit in range(4)]
+        lines += ["op",
+                  "let difference = 1000 * (v(detref) - v(det))",
+                  f"echo reference {code} $&difference",
+                  "destroy all"]
     return "\n".join(lines)
 
 
@@ -160,6 +172,17 @@ def model_run(env):
     controls = folder / "model_controls.spice"
     controls.write_text(chain_bench.controls_at((BENCHES / "controls.spice").read_text(), cal))
 
+    # comparator reference at each scale code
+    reference_log = deck_runner.run_deck(env, "reference", {"POINTS": scale_points(),
+                                                            "CODES": code_sources({"zq": cal["zq"]})}, MODEL)
+    try:
+        shifts = mm.parse_reference_log(reference_log)
+    except MeasureError as error:
+        raise MeasureError(f"reference deck at zq {cal['zq']}: {error}") from None
+    reference = (f"model/reference.sp run by model/run_model.py at {env['corner']}, seed {env['seed']}, "
+                 f"zq {cal['zq']}", shifts)
+    (folder / "reference.txt").write_text("\n".join(mm.reference_lines(*reference)) + "\n")
+
     # gain table and line nodes
     gain_log = run_ngspice(env, "core_gain", {"CONTROLS": controls})
     gain = mm.parse_gain_log(gain_log)
@@ -178,10 +201,10 @@ def model_run(env):
     run_ngspice(env, "tap_delay", {"CODES": code_sources({"zq": cal["zq"]})})
     tap_delay = mm.tap_delay_table([folder / f"tap_delay_{code}.dat" for code in range(mm.CODES)])
 
-    # detector around the target
-    target_db = float(np.mean(gain[:, RESET_CODE]))
-    target_mv = TONE_MV * 10 ** ((target_db - 3) / 20)
-    levels = [target_mv * 1e-3 * 10 ** (step / 20) / line["output_gain"] for step in DETECTOR_STEPS_DB]
+    # detector around the mean gain at the reset code, where the searches work
+    mean_db = float(np.mean(gain[:, RESET_CODE]))
+    mean_mv = TONE_MV * 10 ** ((mean_db - 3) / 20)
+    levels = [mean_mv * 1e-3 * 10 ** (step / 20) / line["output_gain"] for step in DETECTOR_STEPS_DB]
     run_ngspice(env, "detector", {"DRIVE": drive_sources(levels), "STOP": f"{STOP_NS:g}n",
                                   "CODES": code_sources({"zq": cal["zq"]})})
     t, (level, vod) = measure.read_wrdata(folder / "detector.dat", vectors=2, min_points=100)
@@ -199,7 +222,7 @@ def model_run(env):
     # model trim
     params = folder / "model_params.txt"
     mm.write_params(params, NOISE_ESTIMATE_UV, common_ps, echo["line_ps"], gain, tap_delay, detector,
-                    calibration=(cal["zq"], cal["lq"]), offset_mv=offsets["offset_mv"])
+                    calibration=(cal["zq"], cal["lq"]), offset_mv=offsets["offset_mv"], reference=reference)
     bench = run_icarus(env, params, NOISE_SEED_BASE + env["seed"])
     codes = bench["codes"]
     for name, code in cal.items():
@@ -214,9 +237,9 @@ def model_run(env):
         trimmed = 99.0
     untrimmed = mm.spread(gain[:, RESET_CODE])
     for name, value in (("spread_db", trimmed), ("spread_untrimmed_db", untrimmed),
-                        ("target_db", target_db)):
+                        ("ref_mv", shifts[int(bench["scale"])])):
         if abs(bench[name] - value) > 1e-3:
-            raise MeasureError(f"model bench gives {name} = {bench[name]:g}, the gain table {value:g}")
+            raise MeasureError(f"model bench gives {name} = {bench[name]:g}, the block results {value:g}")
 
     # chain at the trimmed codes
     check_codes = [RESET_CODE] * 7 + [codes[7]]
@@ -236,7 +259,8 @@ def model_run(env):
     errors = mm.step_errors(bench["delays"], chain)
 
     return {"spread_db": trimmed, "spread_untrimmed_db": untrimmed, "step_error_ps": errors,
-            "target_db": target_db, "ref_mv": bench["ref_mv"], "codes": codes, "line": line, "echo": echo,
+            "target_db": bench["target_db"], "ref_mv": bench["ref_mv"], "scale": int(bench["scale"]),
+            "reference_mv": shifts, "codes": codes, "line": line, "echo": echo,
             "model_delays": bench["delays"], "chain_delays": chain, "detector": detector, "offsets": offsets,
             "calibration": cal}
 
@@ -269,6 +293,9 @@ def main():
         print(f"step_error_ps = {error:.4f}")
     print(f"target_db = {result['target_db']:.4f}")
     print(f"ref_mv = {result['ref_mv']:.4f}")
+    print(f"scale = {result['scale']}")
+    for shift in result["reference_mv"]:
+        print(f"reference_mv = {shift:.4f}")
     for name, value in result["offsets"].items():
         print(f"{name} = {value:.4f}")
     for code in result["codes"]:

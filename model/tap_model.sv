@@ -22,7 +22,6 @@ module tap_model #(
     input  logic        trim_clk,
     input  logic        det_en,
     input  real         tone_mv,   // bench tone at 4 GHz, peak EMF
-    input  real         ref_mv,    // ref_p - ref_n, nominal
     output logic        bgood,
     output logic        cmp_cal,
     output logic        cmp_trim
@@ -31,7 +30,7 @@ module tap_model #(
     localparam int TAPS       = 8;
     localparam int CODES      = 16;
     localparam int MAX_POINTS = 16;
-    localparam int FORMAT     = 4;
+    localparam int FORMAT     = 5;
 
     // The calibration searches are not modelled. The comparator answers so that
     // each search ends at the code given in the parameter file.
@@ -51,6 +50,8 @@ module tap_model #(
     int  cal_lq;
     real noise_uv;                    // comparator noise, an estimate from .noise
     real offset_mv;                   // detector and comparator offset, referred to det - detref
+    real shift_mv    [CODES];         // reference shift of detref - det per scale code
+    string reference_run;             // the run that measured shift_mv
 
     bit  loaded = 1'b0;
     int  noise_seed;
@@ -74,9 +75,10 @@ module tap_model #(
         return emf_mv * $pow(10.0, (gain - 3.0) / 20.0);
     endfunction
 
-    // The reference current is set by a conductance of (4 + code) units, nominal at code 6
-    function automatic real scaled_ref_mv(input real nominal_mv, input int code);
-        return nominal_mv * (4 + code) / 10.0;
+    // The datasheet's reference as the comparator sees it at a scale code,
+    // from the reference deck of the circuit
+    function automatic real scaled_ref_mv(input int code);
+        return shift_mv[code];
     endfunction
 
     // Piecewise linear between the points; the end segments are extended.
@@ -89,6 +91,19 @@ module tap_model #(
             i++;
         return det_out_mv[i] - det_out_mv[0] + (vod_mv - det_vod_mv[i]) * (det_out_mv[i + 1] - det_out_mv[i])
                                               / (det_vod_mv[i + 1] - det_vod_mv[i]);
+    endfunction
+
+    // Output amplitude at which the detector gives the level; the inverse of
+    // detector_mv, with the same extended end segments
+    function automatic real detector_vod_mv(input real level_mv);
+        int i;
+        real base;
+        base = level_mv + det_out_mv[0];
+        i = 0;
+        while (i < det_points - 2 && base > det_out_mv[i + 1])
+            i++;
+        return det_vod_mv[i] + (base - det_out_mv[i]) * (det_vod_mv[i + 1] - det_vod_mv[i])
+                                                    / (det_out_mv[i + 1] - det_out_mv[i]);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -111,12 +126,28 @@ module tap_model #(
             $fatal(1, "tap_model: parameter file has no integer for %s", what);
     endtask
 
+    function automatic string trimmed(input string text);
+        int first;
+        int last;
+        first = 0;
+        last = text.len() - 1;
+        while (first <= last && (text[first] == " " || text[first] == "\t"))
+            first++;
+        while (last >= first && (text[last] == "\n" || text[last] == "\r" || text[last] == " "
+                                 || text[last] == "\t"))
+            last--;
+        if (first > last)
+            return "";
+        return text.substr(first, last);
+    endfunction
+
     // Icarus crashes on an indexed array element as a task output, so every
     // value goes through a local first.
     task automatic read_params(input string path);
-        int  fd;
-        int  number;
-        real value;
+        int    fd;
+        int    number;
+        real   value;
+        string line;
 
         fd = $fopen(path, "r");
         if (fd == 0)
@@ -181,6 +212,22 @@ module tap_model #(
         end
         if (det_vod_mv[0] != 0.0)
             $fatal(1, "tap_model: the first detector point is at %f mV, not the no-tone point", det_vod_mv[0]);
+
+        expect_word(fd, "reference");
+        if ($fgets(line, fd) == 0)
+            line = "";
+        reference_run = trimmed(line);
+        if (reference_run.len() == 0)
+            $fatal(1, "tap_model: the reference table names no run");
+        expect_word(fd, "shift_mv");
+        for (int code = 0; code < CODES; code++) begin
+            read_real(fd, "shift_mv", value);
+            shift_mv[code] = value;
+            if (code == 0 && value <= 0.0)
+                $fatal(1, "tap_model: reference shift %f mV at scale code 0, not above zero", value);
+            if (code > 0 && value <= shift_mv[code - 1])
+                $fatal(1, "tap_model: reference shift does not rise at scale code %0d", code);
+        end
 
         expect_word(fd, "end");
         $fclose(fd);
@@ -251,7 +298,7 @@ module tap_model #(
             end
             noise_mv = noise_uv * 1.0e-3 * real'($dist_normal(noise_seed, 0, 1_000_000)) / 1.0e6;
             cmp_trim <= #(STROBE_DELAY_NS + CMP_DELAY_NS)
-                (level + offset_mv - scaled_ref_mv(ref_mv, int'(scale)) + noise_mv > 0.0);
+                (level + offset_mv - scaled_ref_mv(int'(scale)) + noise_mv > 0.0);
         end
     end
 

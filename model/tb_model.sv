@@ -9,7 +9,6 @@ module tb_model;
     localparam int  TAPS          = 8;
     localparam int  MAX_CYCLES    = 3000;
     localparam int  RESET_CODE    = 8;
-    localparam int  NOMINAL_SCALE = 6;
     localparam real TONE_MV       = 170.0;   // bench tone, peak EMF at 4 GHz, as in the trim bench
     localparam real FAILED_DB     = 99.0;
 
@@ -38,7 +37,6 @@ module tb_model;
     logic [2:0]  tap;
 
     real tone_mv = TONE_MV;
-    real ref_mv = 0.0;
 
     // 50 MHz
     always #10 clk = !clk;
@@ -51,7 +49,7 @@ module tb_model;
 
     tap_model core (
         .clk, .zq, .lq, .lqf, .lqr, .scale, .tap_en, .dac, .cal_mode, .cal_clk, .trim_clk, .det_en,
-        .tone_mv, .ref_mv, .bgood, .cmp_cal, .cmp_trim
+        .tone_mv, .bgood, .cmp_cal, .cmp_trim
     );
 
     // ------------------------------------------------------------------------
@@ -74,6 +72,17 @@ module tb_model;
         return high - low;
     endfunction
 
+    // Gain at which the bench tone meets the reference at a scale code. A
+    // reference at or below the detector's no-tone level meets no gain, and
+    // the bench prints -FAILED_DB.
+    function automatic real target_at(input int code);
+        real vod_mv;
+        vod_mv = core.detector_vod_mv(core.scaled_ref_mv(code) - core.offset_mv);
+        if (vod_mv <= 0.0)
+            return -FAILED_DB;
+        return 20.0 * $log10(vod_mv / TONE_MV) + 3.0;
+    endfunction
+
     // ------------------------------------------------------------------------
     // Trim run
     // ------------------------------------------------------------------------
@@ -82,17 +91,9 @@ module tb_model;
         int          cycles;
         logic [31:0] trimmed;
         logic [31:0] untrimmed;
-        real         target_db;
         real         spread_db;
 
         wait (core.loaded);
-
-        // nominal reference, at the mean reset-code gain once scaled at the nominal code
-        target_db = 0.0;
-        for (int k = 0; k < TAPS; k++)
-            target_db += core.gain_db(k, RESET_CODE) / TAPS;
-        ref_mv = core.detector_mv(core.output_mv(TONE_MV, target_db)) / core.scaled_ref_mv(1.0, NOMINAL_SCALE);
-
         #107 rst_n = 1'b1;
 
         cycles = 0;
@@ -112,8 +113,9 @@ module tb_model;
         if (done !== 1'b1 || fault !== 1'b0)
             spread_db = FAILED_DB;
 
-        $display("target_db = %.4f", target_db);
-        $display("ref_mv = %.4f", ref_mv);
+        $display("reference: %s", core.reference_run);
+        $display("target_db = %.4f", target_at(int'(scale)));
+        $display("ref_mv = %.4f", core.scaled_ref_mv(int'(scale)));
         $display("zq = %0d", zq);
         $display("lq = %0d", lq);
         $display("lqf = %0d", lqf);

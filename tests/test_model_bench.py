@@ -24,6 +24,10 @@ TONE_MV = 170.0
 # 17 ps a tap, with a 0.6 ps echo on tap 4
 LINE_PS = [17.0 * k for k in range(8)]
 LINE_PS[4] += 0.6
+# A compressed scale law, as the reference pair's 1/gm in series gives, with
+# 17.2 mV at code 6. No (4 + code) / 10 law would give these steps.
+SHIFTS_MV = [17.2 * 1.8 * (4 + code) / (12 + code) for code in range(mm.SCALE_CODES)]
+REFERENCE = ("from a unit test", SHIFTS_MV)
 
 
 @pytest.fixture(scope="module")
@@ -44,12 +48,13 @@ def linear_table(offsets=OFFSETS_DB):
     return np.array([-20.0 + SLOPE_DB * code + offset for offset in offsets])
 
 
-def write(folder, gain, noise_uv=0.0, detector=DETECTOR, offset_mv=0.0, calibration=mm.TYPICAL_CALIBRATION):
+def write(folder, gain, noise_uv=0.0, detector=DETECTOR, offset_mv=0.0, calibration=mm.TYPICAL_CALIBRATION,
+          reference=REFERENCE):
     k, code = np.meshgrid(np.arange(mm.TAPS), np.arange(mm.CODES), indexing="ij")
     delays = 14.0 - 0.2 * code - 0.1 * k
     path = folder / "params.txt"
     mm.write_params(path, noise_uv, 30.0, LINE_PS, gain, delays, detector, calibration=calibration,
-                    offset_mv=offset_mv)
+                    offset_mv=offset_mv, reference=reference)
     return path
 
 
@@ -69,23 +74,29 @@ def detector_level(gain_db):
     return y0 + (vod - x0) * (y1 - y0) / (x1 - x0)
 
 
-def expected_trim(gain, offset_mv=0.0):
+def expected_trim(gain, offset_mv=0.0, shifts=SHIFTS_MV):
     """Scale and codes that the searches reach without noise.
 
-    The nominal reference is the detector at the mean code-8 gain. The scale
-    search ends at the largest scale whose reference tap 7 at code 10 plus the
-    offset still exceeds, and each tap search at the largest code whose level
-    plus the offset is at or below that reference; either ends at 0 when no
-    trial qualifies.
+    The scale search ends at the largest scale whose reference shift tap 7 at
+    code 10 plus the offset still exceeds, and each tap search at the largest
+    code whose level plus the offset is at or below that shift; either ends at
+    0 when no trial qualifies.
     """
-    target = np.mean(gain[:, 8])
-    nominal = detector_level(target)
     tap_7 = detector_level(gain[7, 10]) + offset_mv
-    scale = max((s for s in range(1, 16) if tap_7 > nominal * (4 + s) / 10), default=0)
-    reference = nominal * (4 + scale) / 10
-    codes = [max((c for c in range(1, mm.CODES) if detector_level(gain[k, c]) + offset_mv <= reference),
+    scale = max((s for s in range(1, 16) if tap_7 > shifts[s]), default=0)
+    codes = [max((c for c in range(1, mm.CODES) if detector_level(gain[k, c]) + offset_mv <= shifts[scale]),
                  default=0) for k in range(mm.TAPS)]
-    return scale, codes, target
+    return scale, codes
+
+
+def target_of(level_mv):
+    """Gain at which the bench tone gives the detector level, the inverse of detector_level."""
+    i = 0
+    while i < len(DETECTOR) - 2 and level_mv > DETECTOR[i + 1][1]:
+        i += 1
+    (x0, y0), (x1, y1) = DETECTOR[i], DETECTOR[i + 1]
+    vod = x0 + (level_mv - y0) * (x1 - x0) / (y1 - y0)
+    return 20 * np.log10(vod / TONE_MV) + 3
 
 
 def printed_scale(output):
@@ -98,21 +109,20 @@ def test_trim_finds_the_codes(binary, tmp_path):
     gain = linear_table()
     status, output = run(binary, write(tmp_path, gain))
     assert status == 0, output
-    bench = mm.parse_bench(output)
-    scale, codes, target = expected_trim(gain)
-    assert (scale, codes) == (7, [9, 8, 10, 9, 11, 8, 10, 9])
-    assert printed_scale(output) == scale
+    bench = mm.parse_bench(output, mm.TRIM_VALUES)
+    scale, codes = expected_trim(gain)
+    assert (scale, codes) == (9, [10, 8, 10, 9, 11, 9, 10, 9])
+    assert bench["scale"] == scale
     assert bench["codes"] == codes
-    assert bench["target_db"] == pytest.approx(target, abs=1e-4)
     assert bench["spread_db"] == pytest.approx(mm.spread(mm.gains_at(gain, codes)), abs=1e-4)
-    assert bench["spread_db"] == pytest.approx(0.15, abs=1e-4)
+    assert bench["spread_db"] == pytest.approx(0.2, abs=1e-4)
     assert bench["spread_untrimmed_db"] == pytest.approx(0.7, abs=1e-4)
     assert (bench["done"], bench["fault"]) == (1, 0)
     assert (bench["zq"], bench["lq"], bench["lqf"], bench["lqr"]) == (14, 18, 14, 14)
     assert (bench["strobes"], bench["unmodelled_strobes"]) == (180, 0)
-    # common + line + own delay: tap 4 at code 11, tap 5 at code 8
+    # common + line + own delay: tap 4 at code 11, tap 5 at code 9
     assert bench["delays"][4] == pytest.approx(30.0 + 68.6 + 14.0 - 2.2 - 0.4, abs=1e-4)
-    assert bench["delays"][5] == pytest.approx(30.0 + 85.0 + 14.0 - 1.6 - 0.5, abs=1e-4)
+    assert bench["delays"][5] == pytest.approx(30.0 + 85.0 + 14.0 - 1.8 - 0.5, abs=1e-4)
 
 
 @pytest.mark.parametrize("calibration, far", [((24, 23), (26, 26)), ((13, 19), (13, 13))])
@@ -127,25 +137,50 @@ def test_controller_loads_the_corner_codes(binary, tmp_path, calibration, far):
     assert (bench["done"], bench["fault"]) == (1, 0)
 
 
-def test_reference_is_the_detector_at_the_target(binary, tmp_path):
+@pytest.mark.parametrize("offset_mv", [0.0, 1.2])
+def test_reference_is_the_table_at_the_scale(binary, tmp_path, offset_mv):
     gain = linear_table()
-    status, output = run(binary, write(tmp_path, gain))
+    status, output = run(binary, write(tmp_path, gain, offset_mv=offset_mv))
     assert status == 0, output
-    # -18 dB: 100 mV * 10^(-21/20) = 8.9125 mV, between the 8 and 10 mV points
-    expected = 14.0 + (100 * 10 ** (-21 / 20) - 8.0) * (21.0 - 14.0) / 2.0
-    assert mm.parse_bench(output)["ref_mv"] == pytest.approx(expected, abs=1e-3)
+    bench = mm.parse_bench(output, mm.TRIM_VALUES)
+    scale = expected_trim(gain, offset_mv)[0]
+    assert bench["scale"] == scale
+    assert bench["ref_mv"] == pytest.approx(SHIFTS_MV[scale], abs=1e-3)
+    # at code 9, 19.166 mV lies between the 14 and 21 mV points: 15.79 mV
+    # peak, -17.468 dB; the offset lowers the level that meets it
+    assert bench["target_db"] == pytest.approx(target_of(SHIFTS_MV[scale] - offset_mv), abs=1e-3)
+    if offset_mv == 0:
+        assert bench["target_db"] == pytest.approx(-17.4676, abs=1e-3)
+    assert "reference: from a unit test" in output
+
+
+def test_trim_reads_the_table(binary, tmp_path):
+    # the (4 + code) / 10 law through the same code-6 value stops two codes lower
+    gain = linear_table()
+    law = [detector_level(-18.0) * (4 + code) / 10 for code in range(mm.SCALE_CODES)]
+    assert law[6] == pytest.approx(SHIFTS_MV[6], abs=0.01)
+    scales = []
+    for shifts in (SHIFTS_MV, law):
+        folder = tmp_path / f"table_{len(scales)}"
+        folder.mkdir()
+        status, output = run(binary, write(folder, gain, reference=("from a unit test", shifts)))
+        assert status == 0, output
+        bench = mm.parse_bench(output, mm.TRIM_VALUES)
+        assert (bench["scale"], bench["codes"]) == tuple(expected_trim(gain, shifts=shifts))
+        scales.append(bench["scale"])
+    assert scales == [9, 7]
 
 
 def test_scale_follows_tap_7(binary, tmp_path):
-    # tap 7 0.8 dB above the rest raises the reference one step, and every tap follows it
+    # tap 7 0.3 dB above the rest raises the reference two steps, and every tap follows it
     offsets = list(OFFSETS_DB)
-    offsets[7] += 0.8
+    offsets[7] += 0.3
     gain = linear_table(offsets)
     status, output = run(binary, write(tmp_path, gain))
     assert status == 0, output
     bench = mm.parse_bench(output)
-    scale, codes, _ = expected_trim(gain)
-    assert (scale, codes) == (8, [12, 10, 12, 11, 13, 11, 12, 8])
+    scale, codes = expected_trim(gain)
+    assert (scale, codes) == (11, [11, 9, 11, 10, 12, 10, 11, 9])
     assert printed_scale(output) == scale
     assert bench["codes"] == codes
     assert (bench["done"], bench["fault"]) == (1, 0)
@@ -153,16 +188,16 @@ def test_scale_follows_tap_7(binary, tmp_path):
 
 
 def test_offset_moves_the_trim(binary, tmp_path):
-    # 4 mV is about four steps of the detector at the trim level; the scale
+    # 1.2 mV is about a step of the detector at the trim level; the scale
     # search takes up most of it, and some taps end a code lower
     gain = linear_table()
-    status, output = run(binary, write(tmp_path, gain, offset_mv=4.0))
+    status, output = run(binary, write(tmp_path, gain, offset_mv=1.2))
     assert status == 0, output
     bench = mm.parse_bench(output)
-    scale, codes, _ = expected_trim(gain, offset_mv=4.0)
-    assert (scale, codes) == (9, [9, 8, 10, 8, 10, 8, 9, 9])
-    assert expected_trim(gain)[:2] != (scale, codes)
-    assert expected_trim(gain, offset_mv=-4.0)[:2] != (scale, codes)
+    scale, codes = expected_trim(gain, offset_mv=1.2)
+    assert (scale, codes) == (11, [9, 8, 10, 9, 11, 8, 10, 9])
+    assert expected_trim(gain) != (scale, codes)
+    assert expected_trim(gain, offset_mv=-1.2) != (scale, codes)
     assert printed_scale(output) == scale
     assert bench["codes"] == codes
     assert (bench["done"], bench["fault"]) == (1, 0)
@@ -177,7 +212,7 @@ def test_detector_curve_from_its_no_tone_point(binary, tmp_path):
     assert mm.parse_bench(output)["codes"] == expected_trim(gain)[1]
 
 
-@pytest.mark.parametrize("shift_db, scale", [(6.0, 15), (-20.0, 0)])
+@pytest.mark.parametrize("shift_db, scale", [(2.0, 15), (-20.0, 0)])
 def test_scale_at_an_end_raises_fault(binary, tmp_path, shift_db, scale):
     offsets = list(OFFSETS_DB)
     offsets[7] += shift_db
@@ -222,10 +257,16 @@ def test_noise_is_seeded(binary, tmp_path):
     (lambda text: text.replace("17.000000 21.000000", "17.000000 12.000000"), "does not rise"),
     (lambda text: text.replace("\nend\n", "\n"), "'end' belongs"),
     (lambda text: text.split("tap_delay 4")[0], "tap_delay"),
-    (lambda text: text.replace("tap_model_params 4", "tap_model_params 3"), "format 3"),
+    (lambda text: text.replace("tap_model_params 5", "tap_model_params 4"), "format 4"),
     (lambda text: text.replace("offset_mv 0.000000\n", ""), "'common_ps' where 'offset_mv' belongs"),
     (lambda text: text.replace("offset_mv 0.000000", "offset_mv -"), "no number for offset_mv"),
     (lambda text: text.replace("\n0.000000 0.000000\n", "\n0.500000 0.000000\n"), "not the no-tone point"),
+    (lambda text: re.sub(r"reference .*\nshift_mv .*\n", "", text), "'end' where 'reference' belongs"),
+    (lambda text: text.replace("reference from a unit test", "reference "), "names no run"),
+    (lambda text: re.sub(r" \S+\nend\n", "\nend\n", text), "no number for shift_mv"),
+    (lambda text: text.replace("shift_mv 10.320000", "shift_mv ten"), "no number for shift_mv"),
+    (lambda text: text.replace("shift_mv 10.320000", "shift_mv -10.320000"), "not above zero"),
+    (lambda text: text.replace(" 18.576000 ", " 17.000000 "), "does not rise at scale code 8"),
 ])
 def test_garbled_parameters_fail(binary, tmp_path, edit, message):
     params = write(tmp_path, linear_table())
@@ -245,3 +286,53 @@ def test_missing_parameters_fail(binary, tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "noise_seed" in result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Reference table
+# ------------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def reference_log(zero, shifts, skip=()):
+    lines = [f"reference zero {zero}"]
+    lines += [f"reference {code} {zero + shift}" for code, shift in enumerate(shifts) if code not in skip]
+    return "\n".join(lines + ["reference finished"]) + "\n"
+
+
+def test_reference_log_parses():
+    # the reference deck at tt on the schematic, zq 13
+    shifts = mm.parse_reference_log((CASES / "model_reference.log").read_text())
+    assert shifts[0] == pytest.approx(29.0917, abs=1e-4)
+    assert shifts[6] == pytest.approx(61.1348, abs=1e-4)
+    assert shifts[15] == pytest.approx(89.5308, abs=1e-4)
+
+
+def test_reference_log_takes_the_zero_off():
+    shifts = mm.parse_reference_log(reference_log(2.5, SHIFTS_MV))
+    assert shifts == pytest.approx(SHIFTS_MV, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (reference_log(0.0, SHIFTS_MV, skip=(7,)), "points 7 are missing"),
+    (reference_log(0.0, SHIFTS_MV).replace("reference zero 0.0\n", ""), "points zero are missing"),
+    ("", "points zero, 0, 1"),
+    (reference_log(0.0, SHIFTS_MV) + "reference 3 14.0\n", "point 3 appears twice"),
+    (reference_log(0.0, SHIFTS_MV) + "reference 16 30.0\n", "out of range"),
+    (reference_log(0.0, SHIFTS_MV).replace("reference 4 ", "reference 4 x"), "not a number"),
+    (reference_log(0.0, SHIFTS_MV).replace("reference 4 ", "reference 4 nan "), "garbled"),
+    (reference_log(0.0, SHIFTS_MV).replace(f"reference 5 {SHIFTS_MV[5]}", "reference 5 inf"), "not finite"),
+    (reference_log(0.0, [-shift for shift in SHIFTS_MV]), "not above zero"),
+    (reference_log(0.0, SHIFTS_MV[::-1]), "does not rise from scale code 0"),
+])
+def test_reference_log_rejects(text, message):
+    with pytest.raises(MeasureError, match=message):
+        mm.parse_reference_log(text)
+
+
+def test_file_without_reference_fails(binary, tmp_path):
+    params = write(tmp_path, linear_table(), reference=None)
+    status, output = run(binary, params)
+    assert status != 0
+    assert "'end' where 'reference' belongs" in output
