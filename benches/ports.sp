@@ -77,8 +77,8 @@ va_inp7 fp7 p_inp7 0
 va_inn7 fn7 p_inn7 0
 va_outp7 rp7 p_outp7 0
 va_outn7 rn7 p_outn7 0
-xtffp fp7 vdd 0 0 hi hi hi 0 term_far
-xtffn fn7 vdd 0 0 hi hi hi 0 term_far
+xtffp fp7 vdd 0 0 hi hi hi 0 term_far_strap
+xtffn fn7 vdd 0 0 hi hi hi 0 term_far_strap
 xtfrp rp7 vdd 0 0 hi hi hi 0 term_far
 xtfrn rn7 vdd 0 0 hi hi hi 0 term_far
 xtnp  rp0 vdd 0 0 hi hi hi 0 term_near

@@ -13,3 +13,4 @@ xcs   node mid sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
 xr    mid vdd vss c0 c1 c2 c3 c4 parray_dn rnom=100
 
 .ends term_far
+

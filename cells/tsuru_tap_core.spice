@@ -28,8 +28,8 @@ xarray fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rp0 rp1 r
 * ------------------------------------------------------------------------------
 * Terminations
 * ------------------------------------------------------------------------------
-xtffp fp7 vdd vss lqf0 lqf1 lqf2 lqf3 lqf4 term_far
-xtffn fn7 vdd vss lqf0 lqf1 lqf2 lqf3 lqf4 term_far
+xtffp fp7 vdd vss lqf0 lqf1 lqf2 lqf3 lqf4 term_far_strap
+xtffn fn7 vdd vss lqf0 lqf1 lqf2 lqf3 lqf4 term_far_strap
 xtfrp rp7 vdd vss lqr0 lqr1 lqr2 lqr3 lqr4 term_far
 xtfrn rn7 vdd vss lqr0 lqr1 lqr2 lqr3 lqr4 term_far
 xtnp  rp0 vdd vss zq0 zq1 zq2 zq3 zq4 term_near

@@ -292,8 +292,13 @@ layout of the tap array.
        the datasheet's 170 mV tone, and draws each sample's detector and
        comparator offset from the offset bench. It runs the transistor
        calibration at its corner first and gives the codes found to every
-       block deck, and a calibration at fault fails the run. It still sets
-       its reference from its own gain.
+       block deck, and a calibration at fault fails the run. Its trim
+       comparator decides against the bench reference of 200 mV, read from
+       the circuit at every scale code by operating points of the detector
+       at the corner, and its noise from .noise of the detector and the
+       trim comparator at the corner. It does not reproduce the trim
+       bench's fault at slow_hot, where the transistors compress at the
+       bench tone and the model's small-signal gain table does not.
      - model at every corner
      - open
    * - C10

@@ -79,8 +79,8 @@ xfwd fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7
 + en en en en en en en en
 + d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3 d0 d1 d2 d3
 + zq0 zq1 zq2 zq3 zq4 fnb fvgp fvcas fbgood vdd 0 tap_array
-xffp  fp7   vdd 0 lqf0 lqf1 lqf2 lqf3 lqf4 term_far
-xffn  fn7   vdd 0 lqf0 lqf1 lqf2 lqf3 lqf4 term_far
+xffp  fp7   vdd 0 lqf0 lqf1 lqf2 lqf3 lqf4 term_far_strap
+xffn  fn7   vdd 0 lqf0 lqf1 lqf2 lqf3 lqf4 term_far_strap
 
 vhfp0 hfp0  vdd 0
 vhfn0 hfn0  vdd 0

@@ -276,6 +276,148 @@ def reference_lines(source, shifts):
 
 
 # ------------------------------------------------------------------------------
+# Noise at the comparator input
+# ------------------------------------------------------------------------------
+
+def _named_values(text, prefix, names):
+    """Values of the 'PREFIX NAME value' lines of a deck log, each exactly once."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != [prefix] or fields == [prefix, "finished"]:
+            continue
+        if len(fields) != 3 or fields[1] not in names:
+            raise MeasureError(f"{prefix} line {line.strip()!r} is garbled")
+        if fields[1] in values:
+            raise MeasureError(f"{prefix} {fields[1]} appears twice")
+        values[fields[1]] = _number(fields[2], f"{prefix} {fields[1]}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{prefix} {', '.join(missing)} missing")
+    return values
+
+
+def parse_noise_log(text):
+    """detref in mV from noise.sp, the level where det stands when a search trips."""
+    level = _named_values(text, "noise", ("detref_mv",))["detref_mv"]
+    if level <= 0:
+        raise MeasureError(f"detref of {level:g} mV is not above zero")
+    return level
+
+
+def parse_comparator_log(text):
+    """Integration time, input density and rms noise from comparator_noise.sp.
+
+    The rms is the white density over a noise bandwidth of 1 / (2 Tint).
+    """
+    values = _named_values(text, "comparator", ("tint_s", "density"))
+    for name, value in values.items():
+        if value <= 0:
+            raise MeasureError(f"comparator {name} of {value:g} is not above zero")
+    values["noise_uv"] = values["density"] / math.sqrt(2 * values["tint_s"]) * 1e6
+    return values
+
+
+def band_rms(freq, density, low, high):
+    """rms in uV of a density in V/sqrt(Hz) from low to high.
+
+    The density is interpolated log-log at the band edges, and its square is
+    integrated over ln f, which suits a logarithmic sweep.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise MeasureError("a noise spectrum needs two or more points with one density each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise MeasureError("the noise spectrum is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the noise spectrum's frequencies do not rise from above zero")
+    if np.any(density <= 0):
+        raise MeasureError("the noise spectrum has a density at or below zero")
+    if not (math.isfinite(low) and math.isfinite(high) and freq[0] <= low < high <= freq[-1]):
+        raise MeasureError(f"band {low:g} to {high:g} Hz lies outside the sweep, "
+                           f"{freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (freq > low) & (freq < high)
+    edges = np.exp(np.interp(np.log([low, high]), np.log(freq), np.log(density)))
+    points = np.concatenate([[low], freq[inside], [high]])
+    values = np.concatenate([edges[:1], density[inside], edges[1:]])
+    power = values ** 2 * points
+    return float(math.sqrt(np.sum(np.diff(np.log(points)) * (power[1:] + power[:-1]) / 2)) * 1e6)
+
+
+def noise_total(detector_uv, comparator_uv):
+    """The two parts add as independent noises."""
+    for name, value in (("detector", detector_uv), ("comparator", comparator_uv)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} noise of {value} uV is not a finite value above zero")
+    return math.hypot(detector_uv, comparator_uv)
+
+
+def pair_replica(netlist, cell="strongarm"):
+    """Input pairs and tails of the comparator cell, in evaluation and wired as the trim comparator.
+
+    The cell's ports run clk, inp, inn, refp, refn, outp, outn, vdd, vss. det
+    drives inp and refn through det_ac, detref drives inn and refp, the tails'
+    gates sit at vdd, and the integration nodes become pair_n (det side) and
+    pair_p.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist holds {len(starts)} subcircuits {cell}, expected one")
+    ports = lines[starts[0]].split()[2:]
+    if len(ports) != 9:
+        raise MeasureError(f"{cell} has {len(ports)} ports, expected 9")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line.split())
+    else:
+        raise MeasureError(f"{cell} has no .ends")
+
+    clk, inp, inn, refp, refn, _, _, vdd, vss = ports
+    side = {inp: "det_ac", refn: "det_ac", inn: "detref", refp: "detref"}
+    fets = [fields for fields in body if fields[0].lower().startswith("x") and len(fields) > 5
+            and "fet" in fields[5]]
+    pairs = [fields for fields in fets if fields[2] in side]
+    drains = {}
+    for fields in pairs:
+        drains.setdefault(side[fields[2]], set()).add(fields[1])
+    if sorted(drains) != ["det_ac", "detref"] or any(len(nodes) != 1 for nodes in drains.values()):
+        raise MeasureError(f"{cell}: the input pairs do not discharge one node per side")
+    names = {vss: "0", vdd: "vdd", clk: "vdd", drains["det_ac"].pop(): "pair_n",
+             drains["detref"].pop(): "pair_p"}
+    if len(set(names.values()) - {"vdd"}) != 3:
+        raise MeasureError(f"{cell}: both sides of the input pairs discharge one node")
+    sources = {fields[3] for fields in pairs}
+    tails = [fields for fields in fets if fields[1] in sources]
+    if not tails or any(fields[2] != clk or fields[3] != vss for fields in tails):
+        raise MeasureError(f"{cell}: the input pairs' sources have no clocked tail to {vss}")
+
+    replica = []
+    for fields in pairs + tails:
+        nodes = []
+        for node in fields[1:5]:
+            if node in side:
+                nodes.append(side[node])
+            elif node in names:
+                nodes.append(names[node])
+            elif node in sources:
+                nodes.append(f"pair_{node}")
+            else:
+                raise MeasureError(f"{cell}: {fields[0]} connects to {node}, outside the input pairs")
+        replica.append(" ".join([f"xpair_{fields[0][1:]}"] + nodes + fields[5:]))
+    return "\n".join(replica)
+
+
+# ------------------------------------------------------------------------------
 # Spread
 # ------------------------------------------------------------------------------
 
@@ -318,6 +460,8 @@ def write_params(path, noise_uv, common_ps, line_ps, gain, tap_delay, detector, 
         raise MeasureError(f"calibration codes {calibration} are not two codes of 0 to 31")
     if not math.isfinite(offset_mv):
         raise MeasureError(f"offset of {offset_mv} mV is not finite")
+    if not math.isfinite(noise_uv) or noise_uv < 0:
+        raise MeasureError(f"noise of {noise_uv} uV is not a finite value of zero or more")
     lines = [f"tap_model_params {PARAMS_FORMAT}",
              f"calibration {calibration[0]:d} {calibration[1]:d}",
              f"noise_estimate_uv {noise_uv:.6g}",

@@ -30,7 +30,6 @@ BENCHES = ROOT / "benches"
 TONE_MV            = 170.0    # bench tone, peak EMF at 4 GHz, as in the trim bench
 RESET_CODE         = 8
 END_CODES          = (0, 31)
-NOISE_ESTIMATE_UV  = 200.0    # strongarm input noise, an estimate from .noise
 NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
 TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
@@ -47,6 +46,12 @@ CARRIER_HZ         = 4e9
 AMPLITUDE_WINDOW_S = 10e-9
 
 ICARUS_TIMEOUT_S   = 300
+
+# Noise slower than a whole trim, nine searches of four bits at three quiet
+# and five strobe cycles of 20 ns, moves every decision of it alike, as an
+# offset does, so the detector's noise band starts there.
+TRIM_SECONDS       = (1 + 8) * 4 * (3 + 5) * 20e-9
+NOISE_LOW_HZ       = 1 / TRIM_SECONDS
 
 
 def note(message):
@@ -164,6 +169,26 @@ def calibration(env):
     return cal
 
 
+def input_noise(env, cal):
+    """Detector and comparator noise at the trim comparator input, in uV rms.
+
+    The detector's band ends at the comparator's noise bandwidth, 1 / (2 Tint),
+    from the same corner.
+    """
+    folder = env["SIGNOFF_DIR"]
+    log = run_ngspice(env, "noise", {"CODES": code_sources({"zq": cal["zq"]})})
+    detref_mv = mm.parse_noise_log(log)
+    replica = mm.pair_replica(env["SIGNOFF_NETLIST"].read_text(errors="replace"))
+    log = deck_runner.run_deck(env, "comparator_noise", {"COMMON": f"{detref_mv / 1000:.6f}",
+                                                         "REPLICA": replica}, MODEL)
+    comparator = mm.parse_comparator_log(log)
+    freq, (density,) = measure.read_wrdata(folder / "noise.dat", vectors=1, min_points=20)
+    detector_uv = mm.band_rms(freq, density, NOISE_LOW_HZ, 1 / (2 * comparator["tint_s"]))
+    return {"detector_uv": detector_uv, "comparator_uv": comparator["noise_uv"],
+            "total_uv": mm.noise_total(detector_uv, comparator["noise_uv"]),
+            "tint_ps": comparator["tint_s"] * 1e12, "detref_mv": detref_mv}
+
+
 def model_run(env):
     folder = env["SIGNOFF_DIR"]
 
@@ -182,6 +207,12 @@ def model_run(env):
     reference = (f"model/reference.sp run by model/run_model.py at {env['corner']}, seed {env['seed']}, "
                  f"zq {cal['zq']}", shifts)
     (folder / "reference.txt").write_text("\n".join(mm.reference_lines(*reference)) + "\n")
+
+    # noise at the trim comparator input
+    noise = input_noise(env, cal)
+    note(f"noise at the comparator input: detector {noise['detector_uv']:.1f} uV, comparator "
+         f"{noise['comparator_uv']:.1f} uV (Tint {noise['tint_ps']:.0f} ps at {noise['detref_mv']:.1f} mV), "
+         f"total {noise['total_uv']:.1f} uV rms")
 
     # gain table and line nodes
     gain_log = run_ngspice(env, "core_gain", {"CONTROLS": controls})
@@ -221,7 +252,7 @@ def model_run(env):
 
     # model trim
     params = folder / "model_params.txt"
-    mm.write_params(params, NOISE_ESTIMATE_UV, common_ps, echo["line_ps"], gain, tap_delay, detector,
+    mm.write_params(params, noise["total_uv"], common_ps, echo["line_ps"], gain, tap_delay, detector,
                     calibration=(cal["zq"], cal["lq"]), offset_mv=offsets["offset_mv"], reference=reference)
     bench = run_icarus(env, params, NOISE_SEED_BASE + env["seed"])
     codes = bench["codes"]
@@ -262,7 +293,7 @@ def model_run(env):
             "target_db": bench["target_db"], "ref_mv": bench["ref_mv"], "scale": int(bench["scale"]),
             "reference_mv": shifts, "codes": codes, "line": line, "echo": echo,
             "model_delays": bench["delays"], "chain_delays": chain, "detector": detector, "offsets": offsets,
-            "calibration": cal}
+            "calibration": cal, "noise": noise}
 
 
 def main():
@@ -298,6 +329,8 @@ def main():
         print(f"reference_mv = {shift:.4f}")
     for name, value in result["offsets"].items():
         print(f"{name} = {value:.4f}")
+    for name in ("detector_uv", "comparator_uv", "total_uv"):
+        print(f"noise_{name} = {result['noise'][name]:.2f}")
     for code in result["codes"]:
         print(f"code = {code}")
     for name, code in result["calibration"].items():

@@ -48,7 +48,7 @@ module tap_model #(
     int  det_points;
     int  cal_zq;                      // codes at which the calibration searches end
     int  cal_lq;
-    real noise_uv;                    // comparator noise, an estimate from .noise
+    real noise_uv;                    // detector and comparator noise, rms at det - detref
     real offset_mv;                   // detector and comparator offset, referred to det - detref
     real shift_mv    [CODES];         // reference shift of detref - det per scale code
     string reference_run;             // the run that measured shift_mv

@@ -54,9 +54,11 @@ def test_templates_hold_their_fields():
     for name, fields in (("core_gain", ("CONTROLS",)), ("tap_delay", ("CODES",)),
                          ("detector", ("DRIVE", "STOP", "CODES")),
                          ("core_chain", ("CONTROLS", "CHECK_SETUP", "CHECK_CODE", "TRIM_SETUP")),
-                         ("line_load", ("CODES",))):
+                         ("line_load", ("CODES",)), ("noise", ("CODES",))):
         values = {key: "x" for key in ("HEADER", "NETLIST", "DIR") + tuple(fields)}
         mm.render((ROOT / "model" / f"{name}.sp").read_text(), values)
+    mm.render((ROOT / "model" / "comparator_noise.sp").read_text(),
+              {key: "x" for key in ("HEADER", "NETLIST", "COMMON", "REPLICA")})
 
 
 def test_offset_deck_from_the_bench():
@@ -408,6 +410,158 @@ def test_bench_output_rejects(edit, message):
     text = (CASES / "model_bench.log").read_text()
     with pytest.raises(MeasureError, match=message):
         mm.parse_bench(edit(text))
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_noise_log_from_a_real_run():
+    assert mm.parse_noise_log((CASES / "model_noise.log").read_text()) == pytest.approx(789.909)
+
+
+def test_comparator_log_from_a_real_run():
+    values = mm.parse_comparator_log((CASES / "model_comparator_noise.log").read_text())
+    assert values["tint_s"] == pytest.approx(6.97863e-10)
+    # 3.84007 nV/sqrt(Hz) over 1 / (2 * 697.863 ps) = 716.5 MHz
+    assert values["noise_uv"] == pytest.approx(102.787, abs=0.01)
+
+
+COMPARATOR_LOG = "comparator tint_s 5e-10\ncomparator density 4e-09\ncomparator_noise finished\n"
+
+
+def test_comparator_rms_scales_with_time_and_density():
+    assert mm.parse_comparator_log(COMPARATOR_LOG)["noise_uv"] == pytest.approx(126.491, abs=1e-3)
+    longer = COMPARATOR_LOG.replace("5e-10", "2e-09")
+    assert mm.parse_comparator_log(longer)["noise_uv"] == pytest.approx(63.246, abs=1e-3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("comparator density 4e-09\n", ""), "density missing"),
+    (lambda text: text.replace("4e-09", ""), "garbled"),
+    (lambda text: text.replace("4e-09", "4e-09 V"), "garbled"),
+    (lambda text: text.replace("4e-09", "four"), "not a number"),
+    (lambda text: text.replace("4e-09", "nan"), "not finite"),
+    (lambda text: text.replace("5e-10", "inf"), "not finite"),
+    (lambda text: text.replace("5e-10", "-5e-10"), "not above zero"),
+    (lambda text: text.replace("4e-09", "0"), "not above zero"),
+    (lambda text: text + "comparator tint_s 6e-10\n", "twice"),
+    (lambda text: text.replace("tint_s", "tint"), "garbled"),
+    (lambda text: "", "tint_s, density missing"),
+])
+def test_comparator_log_rejects(edit, message):
+    with pytest.raises(MeasureError, match=message):
+        mm.parse_comparator_log(edit(COMPARATOR_LOG))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("noise finished\n", "detref_mv missing"),
+    ("noise detref_mv\nnoise finished\n", "garbled"),
+    ("noise detref_mv -790\nnoise finished\n", "not above zero"),
+    ("noise detref_mv nan\nnoise finished\n", "not finite"),
+])
+def test_noise_log_rejects(text, message):
+    with pytest.raises(MeasureError, match=message):
+        mm.parse_noise_log(text)
+
+
+SWEEP = np.logspace(3, 10, 141)
+
+
+def test_band_rms_of_a_white_density():
+    density = np.full(SWEEP.size, 10e-9)
+    # edges between sweep points
+    assert mm.band_rms(SWEEP, density, 1.3e5, 7.7e6) == pytest.approx(10e-3 * math.sqrt(7.7e6 - 1.3e5), rel=1e-3)
+    assert mm.band_rms(SWEEP, density, 1e3, 1e10) == pytest.approx(10e-3 * math.sqrt(1e10 - 1e3), rel=1e-3)
+
+
+def test_band_rms_of_a_flicker_density():
+    density = 1e-6 / np.sqrt(SWEEP)
+    assert mm.band_rms(SWEEP, density, 2e4, 2e6) == pytest.approx(1.0 * math.sqrt(math.log(100)), rel=1e-3)
+
+
+def test_band_rms_follows_the_band():
+    density = np.where(SWEEP < 1e6, 100e-9, 1e-9)
+    low = mm.band_rms(SWEEP, density, 1e4, 5e5)
+    high = mm.band_rms(SWEEP, density, 2e6, 1e8)
+    assert low == pytest.approx(100e-3 * math.sqrt(5e5 - 1e4), rel=1e-3)
+    assert high == pytest.approx(1e-3 * math.sqrt(1e8 - 2e6), rel=1e-3)
+
+
+def test_band_rms_agrees_with_ngspice():
+    freq, (density,) = mm.measure.read_wrdata(CASES / "model_noise.dat", vectors=1)
+    # onoise_total of the same noise.sp run over its whole sweep, 1 kHz to 10 GHz
+    assert mm.band_rms(freq, density, 1e3, 1e10) == pytest.approx(241.8786, rel=2e-3)
+
+
+@pytest.mark.parametrize("edit, low, high, message", [
+    (lambda density: density, 500.0, 1e6, "outside the sweep"),
+    (lambda density: density, 1e4, 2e10, "outside the sweep"),
+    (lambda density: density, 1e6, 1e4, "outside the sweep"),
+    (lambda density: density, float("nan"), 1e6, "outside the sweep"),
+    (lambda density: -density, 1e4, 1e6, "at or below zero"),
+    (lambda density: np.where(SWEEP > 1e5, np.nan, density), 1e4, 1e6, "not finite"),
+    (lambda density: density[:-1], 1e4, 1e6, "one density each"),
+])
+def test_band_rms_rejects(edit, low, high, message):
+    with pytest.raises(MeasureError, match=message):
+        mm.band_rms(SWEEP, edit(np.full(SWEEP.size, 1e-8)), low, high)
+
+
+def test_band_rms_needs_rising_frequencies():
+    with pytest.raises(MeasureError, match="do not rise"):
+        mm.band_rms(SWEEP[::-1], np.full(SWEEP.size, 1e-8), 1e4, 1e6)
+
+
+@pytest.mark.parametrize("parts", [(300.0, 400.0), (400.0, 300.0)])
+def test_noise_total_either_order(parts):
+    assert mm.noise_total(*parts) == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("parts", [(-230.0, 100.0), (230.0, -100.0), (0.0, 100.0), (float("nan"), 100.0),
+                                   (230.0, float("inf"))])
+def test_noise_total_rejects(parts):
+    with pytest.raises(MeasureError, match="not a finite value"):
+        mm.noise_total(*parts)
+
+
+@pytest.mark.parametrize("noise_uv", [-250.0, float("nan"), float("inf")])
+def test_params_reject_a_bad_noise(tmp_path, noise_uv):
+    table = known_table()
+    with pytest.raises(MeasureError, match="noise of"):
+        mm.write_params(tmp_path / "params.txt", noise_uv, 30.0, np.full(mm.TAPS, 17.0), table,
+                        np.full((mm.TAPS, mm.CODES), 20.0), [(0.0, 0.0), (10.0, 20.0)])
+
+
+def test_pair_replica_from_the_cell():
+    lines = mm.pair_replica((ROOT / "cells" / "strongarm.spice").read_text()).splitlines()
+    devices = {line.split()[0]: line.split()[1:5] for line in lines}
+    assert devices == {"xpair_in1": ["pair_n", "det_ac", "pair_ts", "0"],
+                       "xpair_in2": ["pair_p", "detref", "pair_ts", "0"],
+                       "xpair_rf1": ["pair_n", "det_ac", "pair_tr", "0"],
+                       "xpair_rf2": ["pair_p", "detref", "pair_tr", "0"],
+                       "xpair_ts": ["pair_ts", "vdd", "0", "0"],
+                       "xpair_tr": ["pair_tr", "vdd", "0", "0"]}
+    assert "w=32 l=0.3 nf=8" in lines[0]
+
+
+def strongarm_text():
+    return (ROOT / "cells" / "strongarm.spice").read_text()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".subckt strongarm", ".subckt other"), "0 subcircuits strongarm"),
+    (lambda text: text + text, "2 subcircuits strongarm"),
+    (lambda text: text.replace(".ends strongarm", ""), "no .ends"),
+    (lambda text: text.replace("outn vdd vss", "vdd vss"), "8 ports"),
+    (lambda text: text.replace("xin2  xp  inn", "xin2  xn  inn"), "one node"),
+    (lambda text: text.replace("xrf1  xn  refn", "xrf1  outp refn"), "one node per side"),
+    (lambda text: text.replace("xts   ts  clk", "xts   ts  vdd"), "no clocked tail"),
+    (lambda text: text.replace("xtr   tr  clk  vss", "xtr   tr  clk  outn"), "no clocked tail"),
+])
+def test_pair_replica_rejects(edit, message):
+    with pytest.raises(MeasureError, match=message):
+        mm.pair_replica(edit(strongarm_text()))
 
 
 # ------------------------------------------------------------------------------

@@ -15,6 +15,7 @@ tap block bench
 .include cells/balun.spice
 .include cells/out_stage.spice
 .include cells/term_far.spice
+.include cells/term_far_strap.spice
 .include cells/term_near.spice
 .include cells/detector.spice
 .include cells/strongarm.spice

@@ -177,7 +177,7 @@ change of the extracted array (bench array_ports).
 | pulse | function_typical | a 1 ns Gaussian pulse at 4 GHz through each tap |
 | trim | function, insertion_gain | power-up, zq and lq calibration, the reference-scale search and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
 | power, settle, startup, loop | power, settling, startup, stability | supply current after start-up, a tap change under a tone, two supply ramps on the bias, the bias loop gain |
-| model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | block simulations at the corner, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
+| model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | the transistor calibration and block simulations at the corner, among them the bench reference at every scale code, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
 | logic, flow | logic_bench, logic_reset, flow_routing, flow_slack | self-checking controller benches and reset test in Icarus; the stock OpenROAD flow on sky130hd with slack at the slow and fast corners |
 
 The trim bench is the longest run, because the whole core runs from power-up
