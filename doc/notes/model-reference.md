@@ -34,4 +34,4 @@ The shift also moves a little with the tone. A copy of the detector deck at tt w
 
 ## 4. Logic bench
 
-The logic bench runs the model on the block values and the shift table of the typical corner, both kept in dv/model_tt.json, which dv/model_params.py stored from the parameter file of the tt run in the table above. With them the nominal trim ends at scale 4 with codes 7 to 11 and a spread of 0.176 dB, and the raised and lowered detector cases end at scale 15 and 0 with fault high. A parameter file without a reference table is refused by dv/model_params.py when it stores it, and by the model when it loads it.
+The logic bench runs the model on the block values, the reference table and the noise of the typical corner, all kept in dv/model_tt.json, which dv/model_params.py stored from the parameter file of one model run at tt on the extracted array (the file names the commit of its circuit). With them the nominal trim ends at scale 4 with codes 7 to 10 and a spread of 0.129 dB, and the raised and lowered detector cases end at scale 15 and 0 with fault high. A parameter file without a reference table is refused by dv/model_params.py when it stores it, and by the model when it loads it.
