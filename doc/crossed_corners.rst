@@ -210,24 +210,24 @@ date. Start-up times count from the end of the 10 ns and 100 us supply ramps.
      - missed (search of tap 0 ended at code 15)
    * - chain
      - fast_hot_low_supply
-     - step 15.83 to 18.40 ps, ripple up to 2.82 ps, isolation 52.9 dB, tap 7
-       at code 8 -18.88 dB (zq 7, lq 7, lqf 5, lqr 4)
+     - step 16.47 to 17.56 ps, ripple up to 2.44 ps, isolation 52.7 dB, tap 7
+       at code 8 -18.88 dB
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - fast_hot: 15.56 to 18.35 ps, -17.43 dB
+     - fast_hot: 16.52 to 17.49 ps, -17.43 dB
      - met
    * - chain
      - res_high_cap_low
-     - codes zq 21, lq 7, lqf 18, lqr 18, tap 7 at code 8 -15.56 dB, tap codes
-       15 15 15 15 14 13 10 8, no step, ripple or isolation
+     - codes zq 21, lq 7, lqf 18, lqr 18, tap 7 at code 8 -15.55 dB, tap
+       0's search at code 15, no step
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 16.35 to 18.96 ps, 2.61 ps, 53.8 dB, -16.86 dB
+     - tt: 17.28 to 18.15 ps, 2.23 ps, -16.85 dB
      - missed (search of tap 0 ended at code 15)
    * - chain
      - res_low_cap_high
-     - step 16.71 to 20.21 ps, ripple up to 3.80 ps, isolation 54.1 dB, tap 7
-       at code 8 -17.00 dB (zq 5, lq 28, lqf 8, lqr 8)
+     - step 18.20 to 19.28 ps, ripple up to 2.30 ps, isolation 54.1 dB, tap 7
+       at code 8 -16.99 dB (zq 5, lq 28, lqf 8, lqr 8)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 16.35 to 18.96 ps, 2.61 ps, 53.8 dB, -16.86 dB
+     - tt: 17.28 to 18.15 ps, 2.23 ps, -16.85 dB
      - missed (step)
    * - loop
      - slow_cold_fast_rc
@@ -320,10 +320,11 @@ tt), while taps 0 to 3 reach only -16.13 to -15.87 dB at code 15 with 1.294 to
 1.416 mA of tail, below the 1.423 mA of tap 7 at code 8, so the DAC range of
 the low-numbered taps falls short and the search of tap 0 ends at code 15.
 
-At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and four
-of the seven steps exceed 19 ps (19.46 to 20.21 ps, the longest 1.25 ps above
-that of tt), because the calibration sets only the far-end terminations and
-leaves the line's delay untrimmed.
+At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and the
+steps run 18.20 to 19.28 ps, the longest 1.13 ps above that of tt, because the
+calibration sets only the far-end terminations and leaves the line's delay
+untrimmed. Before the forward far ends got their strap (see "line: a strap at
+the forward far end") they ran 16.71 to 20.21 ps.
 
 At fast_hot_low_supply the range of steps follows that of fast_hot within
 0.3 ps, while tap 7 at code 8 sets a level 1.45 dB lower (-18.88 against
@@ -345,8 +346,10 @@ and function rows have no figures at these corners on the present tree.
 
 The run of all benches took 34 minutes of wall time on a shared 8-core
 machine, two simulations at a time. The chain was then rerun alone at the four
-crossings (``--bench chain --no-locked``) to read the command bench's log, and
-its figures above come from that rerun. The table below gives the time of one
+crossings (``--bench chain --no-locked``) to read the command bench's log.
+After the forward far ends got their strap the chain was rerun the same way,
+and its figures above come from that last rerun; the other benches' figures
+come from the first run, before the strap, which does not touch them. The table below gives the time of one
 run of each bench, least and most over the four crossings.
 
 .. list-table::
