@@ -22,6 +22,10 @@ vsrc  src   0 dc 0 ac 1
 * the time.
 .options klu gminfactor=100
 
+* Every analysis keeps only what the deck reads. Building plots of all the
+* core's vectors cost more than solving them.
+.save v(out_p) v(out_n) v(vdd) i(vdd)
+
 .control
 set num_threads=1
 op
