@@ -148,6 +148,7 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 | bias | cells/bias.spice | constant-gm core with a zq-coded resistor, start-up, vgp and vcas, bias-good |
 | parray_up, parray_dn | cells/parray_*.spice | 5-bit poly arrays, conductance 0.75 + 0.018 code of nominal |
 | term_far | cells/term_far.spice | far-end poly array in series with 16 pF of MIM |
+| term_far_strap | cells/term_far_strap.spice | forward far end: a 240 pH strap before term_far, which takes up the end node's excess capacitance |
 | term_near | cells/term_near.spice | return-line near end, 100 ohm to vdd |
 | out_stage | cells/out_stage.spice | cascoded open-drain pair, 2 mA a side |
 | detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector, replica, reference pair and its 4-bit scale array |
