@@ -34,3 +34,7 @@ A copy of tap_dac gave every unit a width of 4 um times base/14, so that tap 7's
 The scaled bits raise the gain at tt by about 1.4 dB at the same codes, but at slow_hot tap 7 again runs to code 0 with fault, although its current at code 10 is 23% higher than before. The DAC moves the output too little there because its units run at the edge of triode on a tail of about 0.32 V, so the bits change the tail's voltage more than its current. The change is not in the design.
 
 The baseline row shows that the schematic array trims at slow_hot without fault and to -16.76 dB, where the extracted array gives -18.09 dB with the scale search at 0. The extracted array's capacitance therefore costs about 1.3 dB at this corner, enough to push tap 7's level below what one scale step and tap 7's DAC can meet. A repair must win back that loss in the drawn array or give the DAC units headroom at the hot corners (a higher tail, or units and mirror with a lower Vdsat). insertion_gain and function at slow_hot stay pending after these attempts.
+
+## Where the drawn array loses its gain
+
+The chain bench at slow_hot gives tap 7 at code 8 -15.98 dB on the schematic array and -17.20 dB on the extracted array, so the loss is a small-signal one of 1.2 dB. The extracted netlist hangs these wiring capacitances on tap 7's pair gate gp (gn alike within 2.3 fF): 10.4 fF to vss, 1.6 fF to gn, 1.1 fF to the tail, 0.7 fF to nb and about 1.5 fF to the cascode nodes and DAC nets, and 5.0 fF to fp7 across the coupling MIM, which Magic counts from the plate overlap. Against a pair gate of about 45 fF behind the 96 fF coupling MIM, the shunt share alone takes the divider from about 0.68 to 0.62, near 0.8 dB. Each cascode node (xp, xn) carries another 25 to 28 fF of wiring. The gate spine runs from the pair row up through the bus band to the coupling MIM above the shield, and that run is the first place to win the loss back, for example with the coupling MIM beside the pair or a larger coupling MIM whose extra port load comes off the node MIMs.
