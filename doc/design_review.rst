@@ -395,10 +395,13 @@ layout of the tap array.
        of a half section even with the smallest MIM, because the tap's input
        port alone is 35 fF.
      - minor
-     - None yet. Removing the excess from F7 in a scratch run tightened the
-       steps at tt from 16.0 to 18.5 ps to 16.5 to 18.0 ps.
-     - node capacitance bench; chain
-     - open
+     - A 240 pH strap (Q of 10) between F7 and the forward far-end
+       termination takes up F7's excess. The steps at tt went from 16.35 to
+       18.96 ps to 17.28 to 18.15 ps, and at fast_cold and fast_hot the bow
+       closed to about 1 ps; at the slow corners the steps now fall toward
+       the far end. F0's excess is left, since a strap there moved no step.
+     - chain at tt with straps of 120 to 300 pH, and at four corners
+     - tt and fast corners in part; slow corners open
    * - T4
      - On the extracted array a trim run took 48 to 60 minutes a corner and
        the whole CI 546 core-minutes, against 20 minutes and 200.
@@ -420,13 +423,26 @@ layout of the tap array.
      - The bench reads 10 ns after probe_done.
      - trim at tt and slow_cold
      - every corner in CI
+   * - T7
+     - The output ports of the on taps showed a negative conductance at the
+       slow corners (down to -1/42 kohm), through common mode on the tail,
+       the DAC gates and the shared nb.
+     - serious
+     - Each DAC takes its gates from nb through 10 kohm, and every slice
+       holds 1 pF of MIM on nb. Every port stays above 9.6 kohm at the five
+       corners, with no loss of gain.
+     - ports at five corners; chain, loop, startup and settle
+     - five corners
    * - T6
      - At slow_hot the scale search and tap 7's search end at code 0, and
        tap 7 gives -18.09 dB after the trim. One scale code at the bottom of
        the range moves the reference by a quarter, while tap 7's DAC moves
        the output by 0.65 dB with its units in triode.
      - serious
-     - None yet. Finer scale steps at the low end, and more headroom for
-       the DAC units at the hot corners.
-     - trim; tap block bench
-     - open
+     - Three attempts did not mend it: finer scale steps at the low end (an
+       eighth and a sixth), DAC bits scaled with the base with wider
+       switches, and a higher follower bias. The schematic array trims there
+       without fault to -16.76 dB, and the drawn array loses 1.2 dB at the
+       pair gates and cascode nodes.
+     - trim at slow_hot and tt per attempt; chain on both arrays
+     - open, pending with its best figure
