@@ -423,16 +423,6 @@ layout of the tap array.
      - The bench reads 10 ns after probe_done.
      - trim at tt and slow_cold
      - every corner in CI
-   * - T7
-     - The output ports of the on taps showed a negative conductance at the
-       slow corners (down to -1/42 kohm), through common mode on the tail,
-       the DAC gates and the shared nb.
-     - serious
-     - Each DAC takes its gates from nb through 10 kohm, and every slice
-       holds 1 pF of MIM on nb. Every port stays above 9.6 kohm at the five
-       corners, with no loss of gain.
-     - ports at five corners; chain, loop, startup and settle
-     - five corners
    * - T6
      - At slow_hot the scale search and tap 7's search end at code 0, and
        tap 7 gives -18.09 dB after the trim. One scale code at the bottom of
@@ -446,3 +436,13 @@ layout of the tap array.
        pair gates and cascode nodes.
      - trim at slow_hot and tt per attempt; chain on both arrays
      - open, pending with its best figure
+   * - T7
+     - The output ports of the on taps showed a negative conductance at the
+       slow corners (down to -1/42 kohm), through common mode on the tail,
+       the DAC gates and the shared nb.
+     - serious
+     - Each DAC takes its gates from nb through 10 kohm, and every slice
+       holds 1 pF of MIM on nb. Every port stays above 9.6 kohm at the five
+       corners, with no loss of gain.
+     - ports at five corners; chain, loop, startup and settle
+     - five corners
