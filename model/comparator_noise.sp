@@ -52,11 +52,15 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Integration time
 * ------------------------------------------------------------------------------
-tran 5p 6n
+* The record runs to just before clk rises again. At slow_cold, with det near
+* 0.68 V, one decision takes about 4 ns from the strobe.
+tran 5p 18n
+* either internal output may be the one that falls, with the sample's offset
+let lower = (v(xcmp.on) + v(xcmp.op)) / 2 - abs(v(xcmp.on) - v(xcmp.op)) / 2
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] - fall_v
 let tint = -1
-meas tran tint trig v(trim_stb) val=$&half rise=1 targ v(xcmp.on) val=$&low fall=1
+meas tran tint trig v(trim_stb) val=$&half rise=1 targ lower val=$&low fall=1
 echo comparator tint_s $&tint
 
 * ------------------------------------------------------------------------------

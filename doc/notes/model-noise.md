@@ -15,7 +15,7 @@ Most of the detector's noise lies below 10 MHz, set by the followers, sinks and 
 
 ## 2. Comparator
 
-The comparator deck wires the trim strobe and the strongarm as the core does, det on inp and refn and detref on inn and refp, with detref at the level that the noise deck finds and det 1 mV above it. One decision in a 6 ns transient gives Tint, from the strobe's rising edge until the internal output on has fallen by 0.5 V. A replica of the cell's input pairs and tails, copied from the netlist by run_model.py, sits in evaluation with its tails on and its drains held half way through that fall. Its .noise at the frequency 1/(2 Tint) gives the white input-referred density of both pairs, referred to det - detref by a source in series with the det gates. The comparator's noise is that density over a noise bandwidth of 1/(2 Tint).
+The comparator deck wires the trim strobe and the strongarm as the core does, det on inp and refn and detref on inn and refp, with detref at the level that the noise deck finds and det 1 mV above it. One decision in an 18 ns transient, which ends before clk rises again, gives Tint, from the strobe's rising edge until the lower of the internal outputs on and op has fallen by 0.5 V. A replica of the cell's input pairs and tails, copied from the netlist by run_model.py, sits in evaluation with its tails on and its drains held half way through that fall. Its .noise at the frequency 1/(2 Tint) gives the white input-referred density of both pairs, referred to det - detref by a source in series with the det gates. The comparator's noise is that density over a noise bandwidth of 1/(2 Tint).
 
 The note strongarm: input-referred noise refers its 0.20 mV at tt to one input of one pair. The trim comparator takes det - detref on both pairs, which halves the same density at det - detref, hence about 0.10 mV here.
 
@@ -40,3 +40,9 @@ Every run ended with done high and fault low. The run times are the processor se
 ## 4. Limits
 
 The model draws the noise afresh at each strobe. The five strobes of a window lie 20 ns apart, and the detector's noise at tt, from the same spectrum, correlates by about 0.6 between adjacent strobes and 0.3 two strobes apart. The model's five-strobe vote therefore averages the detector's part more than the circuit does. The tone is absent from both decks, since ngspice runs no periodic noise analysis, and the flicker noise of the input pairs is left out, as in strongarm: input-referred noise.
+
+## 4. Long decisions at slow_cold
+
+The first comparator deck recorded 6 ns. At slow_cold, where noise.sp puts detref at 0.683 V, the internal output had not fallen by 0.5 V within it, the measure of Tint failed and the model run stopped, so the whole CI run of the model at that corner gave no figures. A copy of that deck with an 18 ns record gave Tint = 4.16 ns from the strobe and a density of 6.45 nV/sqrt(Hz) at 1/(2 Tint). The deck now records 18 ns, up to the next rising clk edge.
+
+In the same CI run two mismatch samples at tt (seeds 5 and 9) failed the same measure at the typical common mode, because their comparator offset sent the decision the other way, and on rose back before it had fallen by 0.5 V. Tint is now taken on the lower of on and op. A copy of seed 5's deck read Tint = 0.71 ns and 3.85 nV/sqrt(Hz) that way.
