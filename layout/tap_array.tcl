@@ -396,7 +396,7 @@ proc slice {k x0} {
     # stands 1.8 um in, clear of the previous slice's capacitor floor.
     set ::spine {}
     set column [expr {$x0 + 1.8}]
-    foreach net {rn vss vdd vcas gon goff on rp nb gate vgp tail xp xn u0 u1 u2 u3} {
+    foreach net {rn vss vdd vcas gon goff on rp nb vgp tail xp xn u0 u1 u2 u3} {
         dict set ::spine $net $column
         set column [expr {$column + 1.0}]
     }
@@ -423,11 +423,10 @@ proc slice {k x0} {
         dict set ::spine $net [expr {[dict get $place $part] + [dict get $side $part] / 2.0}]
     }
 
-    # Rows, the DAC's gate resistor beside the pair's
+    # Rows
     set y 0
-    set gate [lindex [nets tap_dac xrg {}] 1]
-    set entries [list [poly tap xrbp $tap] [poly tap xrbn $tap] [poly tap_dac xrg $dac]]
-    lassign [row $start $y 1.5 vss {vgp nb} [list gp gn $gate] $entries] y right
+    set entries [list [poly tap xrbp $tap] [poly tap xrbn $tap]]
+    lassign [row $start $y 1.5 vss {vgp} {gp gn} $entries] y right
 
     set unit [dict create - [dummy [unit tap_dac xu0 $dac] vss]]
     foreach part [dict keys [dict get $::cells tap_dac parts] xu*] {
@@ -438,7 +437,7 @@ proc slice {k x0} {
         lappend entries [dict get $unit [expr {$bit eq "-" ? "-" : "u$bit"}]]
     }
     lappend entries [dict get $unit -]
-    lassign [row $start $y 0.5 vss {vss u0 u1 u2 u3} [list $gate vss] $entries] y end
+    lassign [row $start $y 0.5 vss {vss u0 u1 u2 u3} {nb vss} $entries] y end
     set right [expr {max($right, $end)}]
 
     set base [fingers tap_dac xmb $dac]
@@ -446,7 +445,7 @@ proc slice {k x0} {
     foreach bit {0 1 2 3} {
         lappend entries [unit tap_dac xs$bit $dac]
     }
-    lassign [row $start $y 0.6 vss {tail vss u0 u1 u2 u3} [list $gate vss d0 d1 d2 d3] $entries] y end
+    lassign [row $start $y 0.6 vss {tail vss u0 u1 u2 u3} {nb vss d0 d1 d2 d3} $entries] y end
     set right [expr {max($right, $end)}]
     foreach bit {0 1 2 3} {
         lassign [dict get $::track_at d$bit] x level
@@ -521,21 +520,6 @@ proc slice {k x0} {
         set lowest [expr {min($lowest, $top + 2.5)}]
     }
     set column_right [expr {$mim_column + [dict get $side xcdon] + 1.66}]
-
-    # nb capacitor in a column of its own, right of every row. Its top plate
-    # rises on m3 straight to the nb bus, so that nothing of nb runs near the
-    # return tracks.
-    set net [lindex [nets tap_dac xcnb {}] 0]
-    set s [snap5 [size tap_dac xcnb w $dac]]
-    set cap [mim $s [expr {$column_right + 2.5}] [expr {$column_top - $s}]]
-    lassign [dict get $cap top] cx cy
-    set foot [expr {$column_top + 2.0}]
-    vwire m4 $cx $cy $foot 0.6
-    via 3 $cx $foot
-    vwire m3 $cx $foot [dict get $::bus_y $net] 0.4
-    via 3 $cx [dict get $::bus_y $net]
-    set lowest [expr {min($lowest, $column_top - $s)}]
-    set column_right [dict get $cap right]
     rect m3 [dict get $::spine vss] [expr {$lowest - 0.2}] $column_right [expr {$return_top + 0.2}]
     rect m3 [expr {$mim_column - 0.2}] [expr {$lowest - 0.2}] $column_right [expr {$column_top + 0.2}]
     reach vss [expr {$lowest}]

@@ -22,5 +22,3 @@ The table below gives the MIM values in fF and the node capacitance in fF at tt 
 Every interior node and both end return nodes hold their value within 0.6 fF with the tap off. The forward end nodes F0 and F7 stay 11 to 13 fF above 42.5 fF with the kit's smallest MIM, 2 um square (9.25 fF). The pair's input port alone shows 34.9 fF in antiphase on the schematic and the drawn wiring adds about 10 fF, so no node MIM can meet the half-section there. F0 may exceed it, but F7 may not, and a scratch chain run at tt with 11.7 fF taken off F7 narrowed the steps from 16.0 to 18.5 ps to 16.5 to 18.0 ps.
 
 The MIM share of the interior nodes, cf or cr over the off-state node capacitance, is 467 per mille forward and 715 per mille return. Runs with every MIM scaled by 0.85 and 1.15 show that the forward node moves with 684 per mille of its capacitance, because the coupling capacitor sets a third of the input port, while the return node moves with 715 per mille.
-
-The DAC gate resistor and the 1 pF MIM on nb in every slice (see "tap: negative conductance at the return ports") added 0.26 to 0.29 fF to the return nodes and 0.07 to 0.19 fF to the forward nodes at tt. The node MIMs now stand at cf = 39.7, 39.65, 39.55, 39.35, 39.3 and 39.2 fF for slices 1 to 6 (9.25 fF at both ends) and cr = 60.35 fF inside and 17.95 fF at the ends, which brings every interior node back within 0.11 fF of the table above.
