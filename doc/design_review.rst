@@ -441,8 +441,10 @@ layout of the tap array.
        slow corners (down to -1/42 kohm), through common mode on the tail,
        the DAC gates and the shared nb.
      - serious
-     - Each DAC takes its gates from nb through 10 kohm, and every slice
-       holds 1 pF of MIM on nb. Every port stays above 9.6 kohm at the five
-       corners, with no loss of gain.
-     - ports at five corners; chain, loop, startup and settle
-     - five corners
+     - Not mended. A 10 kohm resistor to each DAC's gates with 1 pF of MIM
+       on nb in every slice kept every port above 9.6 kohm at the five
+       corners, but cost 0.6 to 1.3 dB of trimmed gain under the bench tone;
+       a bleed on each return node costs 0.13 dB; nb capacitors alone left
+       slow_cold at -0.08 uS.
+     - ports at five corners; trim at tt and fast_hot; whole CI
+     - open, pending
