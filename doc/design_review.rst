@@ -414,7 +414,7 @@ layout of the tap array.
        use gmin stepping in factors of 100, because Newton fails at every
        operating point at the cold corners.
      - trim at tt with three and with four cycles; whole CI
-     - CI in 37 to 40 minutes and 191 to 205 core-minutes; trim up to 22.4 minutes, open
+     - CI in 37 to 44 minutes and 191 to 215 core-minutes; trim up to 23.4 minutes, open
    * - T5
      - The trim bench that stops when probe_done rises read its results
        0.5 ns earlier, before the threshold was written, and printed

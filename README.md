@@ -31,40 +31,36 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit aed741d on
-2026-12-20 with an empty HOME (signoff 1.6c). An earlier run of 3317469, which
-differs only in tools, tests and documents outside the benches, gave the same
-figures. Its verdicts are SIGNOFF PASS for
-tap_array and SIGNOFF FAIL for tsuru_tap, so CI failed: insertion_gain, met
-in the run before at -17.97 dB, read -18.09 dB at slow_hot, and every other
-row that failed stands in signoff/pending. The run took 40 minutes on 8 cores
-and 205 core-minutes of user and system time (the earlier run 37 minutes and
-191 core-minutes). The tap array (slices, DACs and
-bias) is drawn, and every row whose bench holds it comes from its extracted
-netlist (capacitance only, with each device's fingers merged into one
-instance); the other blocks are schematic netlists with estimated wire loads,
-so the From column reads schematic for a mixed netlist too. Rows marked model
-come from the real-number model, whose parameters come from block simulations
-at the same corner, on the calibration codes that the transistors find there.
-The table was written by tools/results_table.py from that run's
-spec/values.csv and report.json.
+.ci/run` (which calls `make test`) in a clean clone of commit 4941b04 on
+2026-12-21 with an empty HOME (signoff 1.6c). Its verdicts are SIGNOFF PASS
+for tap_array and SIGNOFF OPEN for tsuru_tap: every row that failed stands in
+signoff/pending, and CI passed. The run took 43.6 minutes on 8 cores and 215
+core-minutes of user and system time. The tap array (slices, DACs and bias) is
+drawn, and every row whose bench holds it comes from its extracted netlist
+(capacitance only, with each device's fingers merged into one instance); the
+other blocks are schematic netlists with estimated wire loads, so the From
+column reads schematic for a mixed netlist too. Rows marked model come from
+the real-number model, whose parameters come from block simulations at the
+same corner, on the calibration codes that the transistors find there. The
+table was written by tools/results_table.py from that run's spec/values.csv
+and report.json.
 
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
-| delay_step | >= 15 and <= 19 | ps | 16.35 to 18.96 | 15.53 to 20.89 | schematic | pending |
-| delay_ripple | <= 5 | ps | 0.6232 to 2.614 | 0.2242 to 3.62 | schematic | pass |
-| isolation | >= 35 | dB | 53.81 to 54.12 | 53.04 to 54.87 | schematic | pass |
-| insertion_gain | >= -18 | dB | -16.09 | -18.09 to -14.11 | schematic | fail |
-| port_cap_change | <= 4 | fF | 0.03655 to 1.672 | 0.02633 to 2.12 | schematic | pass |
-| port_shunt_resistance | >= 4.7 | kOhm | 16.94 to 527.8 | -696.1 to 575.6 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1177 | 0.0728 to 0.133 | model | pass |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1166 to 0.2033 | model | pass |
-| gain_spread_untrimmed | <= 0.5 | dB | 0.7723 | 0.6257 to 1.163 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.0052 to 0.0928 | 0.0021 to 0.1308 | model | pass |
-| function_typical | >= 15 and <= 19 | ps | 16.09 to 18.7 | - | schematic | pass |
+| delay_step | >= 15 and <= 19 | ps | 17.28 to 18.15 | 16.37 to 20.91 | schematic | pending |
+| delay_ripple | <= 5 | ps | 0.7766 to 2.23 | 0.1104 to 3.445 | schematic | pass |
+| isolation | >= 35 | dB | 53.75 to 53.9 | 52.91 to 54.63 | schematic | pass |
+| insertion_gain | >= -18 | dB | -16.2 | -18.07 to -14.02 | schematic | pending |
+| port_cap_change | <= 4 | fF | 0.0367 to 1.67 | 0.02654 to 2.114 | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 16.95 to 528 | -764.6 to 575.6 | schematic | pending |
+| gain_spread | <= 0.5 | dB | 0.1292 | 0.1136 to 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1007 to 0.2261 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.7175 | 0.5243 to 1.128 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.0086 to 0.0847 | 0.0011 to 0.1222 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 17.15 to 17.63 | - | schematic | pass |
 | function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
 | power | <= 60 | mW | 44.57 | - | schematic | pass |
-| settling | <= 20 | ns | 10.83 | 8.555 to 18.59 | schematic | printed (stretch) |
+| settling | <= 20 | ns | 10.83 | 8.805 to 18.59 | schematic | printed (stretch) |
 | startup | <= 10 | us | 0.3059 to 3.694 | 0 to 8.813 | schematic | pass |
 | stability | >= 3 | dB | 5.557 | 5.083 to 5.958 | schematic | pass |
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
@@ -73,30 +69,35 @@ spec/values.csv and report.json.
 | flow_slack | >= 0 | ns | 0.14 to 14.44 | - | OpenROAD flow | pass |
 
 Rows marked pending stand in signoff/pending with their reasons. The start-up
-trim works from power-up at tt (zq 13, lq 19, reference scale 6, tap 7 at code 9
-against the comparator's threshold at 10, -16.1 dB), at slow_cold (zq 24, scale
-6, -15.4 dB) and at fast_hot (scale 3, -16.5 dB). It raises fault at fast_cold, where the
-chain's gain at a fixed code is 4.7 dB above tt and the scale search ends at
-15, and at slow_hot, where the scale search and then tap 7's search end at 0.
-There tap 7 stays at code 0, which gives the -18.09 dB that fails
-insertion_gain ("trim: insertion gain at slow_hot under -18 dB" in doc/notes
-gives the cause). The chain bench calibrates itself at every corner and finds
-codes inside their ranges everywhere (zq 5 to 24 and lq 6 to 27); the steps
-miss only at the slow corners. The model trims every corner to a spread of 0.07
-to 0.13 dB. The drawn array alone passes its own configuration,
+trim works from power-up at tt (zq 13, lq 19, reference scale 6, tap 7 at code 8
+against the comparator's threshold at 9, -16.2 dB), at slow_cold (zq 24, scale
+6, -15.3 dB) and at fast_hot (scale 3, tap 7 at code 9 against a threshold of
+11, code_error 1, -16.5 dB). It raises fault at fast_cold, where the chain's
+gain at a fixed code is 4.7 dB above tt and the scale search ends at 15, and
+at slow_hot, where the scale search and then tap 7's search end at 0. There
+tap 7 stays at code 0, which gives the -18.07 dB that misses insertion_gain
+("trim: insertion gain at slow_hot under -18 dB" in doc/notes gives the cause
+and three attempts). The chain bench calibrates itself at every corner and
+finds codes inside their ranges everywhere (zq 5 to 24 and lq 6 to 27); the
+steps miss only at the slow corners. The model decides against the bench
+reference read from the circuit at every scale code, with its noise from
+.noise at the corner, and trims tt, both slow corners and fast_hot to a
+spread of 0.11 to 0.15 dB and its ten mismatch samples at tt to 0.10 to 0.23
+dB; at fast_cold its scale search ends at 15 with fault, as the trim bench's
+does. The drawn array alone passes its own configuration,
 signoff/tap_array.toml (DRC in KLayout and Magic, LVS, extraction, and a port
-capacitance change of at most 2.0 fF).
+capacitance change of at most 2.34 fF).
 
 The trim and model benches took the run times below in that run, each on one
 core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 21.2 | 22.4 | 18.5 | 21.4 | 19.1 |
-| Model run time (min) | 3.5 | 3.4 | 4.6 | 6.6 | 4.5 |
+| Trim run time (min) | 22.1 | 23.4 | 18.6 | 22.0 | 22.1 |
+| Model run time (min) | 3.6 | 3.6 | 4.7 | 6.0 | 4.3 |
 
-The ten mismatch samples of the model at tt took 2.2 to 3.2 minutes each. The
-run is inside its 60 minutes on 8 cores but 5 core-minutes over its 200, four
+The ten mismatch samples of the model at tt took 2.6 to 3.3 minutes each. The
+run is inside its 60 minutes on 8 cores but 15 core-minutes over its 200, four
 trim runs are over their 20 minutes and most model runs over their 3 minutes;
 ci_time stands in signoff/pending.
 
