@@ -276,3 +276,15 @@ def test_crossed_header_file(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RunError, match="PDK_ROOT"):
         crossed.write_header(tmp_path / "headers", "tt")
+
+
+def test_typical_crossing_keeps_nominal_passives(tmp_path, monkeypatch):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = crossed.write_header(tmp_path / "headers", "typical_hot_low_supply").read_text()
+    assert text.startswith("* typical_hot_low_supply: tt, 1.7 V, 85 C\n")
+    assert "rescap/res_typical__cap_typical.spice" in text
+    assert text.endswith(".temp 85\n.param vdd=1.7\n")
+    table = tomllib.loads(crossed.scratch_config(["trim", "model"]))
+    typical = table["corner"][-1]
+    assert typical["name"] == "typical_hot_low_supply" and "res" not in typical and "cap" not in typical

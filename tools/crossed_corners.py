@@ -28,22 +28,24 @@ RUN_LIMIT_S = 90 * 60
 # ------------------------------------------------------------------------------
 
 CROSSINGS = [
-    {"name": "slow_cold_fast_rc",   "process": "ss", "vdd": 1.7, "temp": -20, "res": "low",  "cap": "low"},
-    {"name": "fast_hot_low_supply", "process": "ff", "vdd": 1.7, "temp": 85,  "res": "low",  "cap": "low"},
-    {"name": "res_high_cap_low",    "process": "tt", "vdd": 1.8, "temp": 27,  "res": "high", "cap": "low"},
-    {"name": "res_low_cap_high",    "process": "tt", "vdd": 1.8, "temp": 27,  "res": "low",  "cap": "high"},
+    {"name": "slow_cold_fast_rc",      "process": "ss", "vdd": 1.7, "temp": -20, "res": "low",  "cap": "low"},
+    {"name": "fast_hot_low_supply",    "process": "ff", "vdd": 1.7, "temp": 85,  "res": "low",  "cap": "low"},
+    {"name": "res_high_cap_low",       "process": "tt", "vdd": 1.8, "temp": 27,  "res": "high", "cap": "low"},
+    {"name": "res_low_cap_high",       "process": "tt", "vdd": 1.8, "temp": 27,  "res": "low",  "cap": "high"},
+    {"name": "typical_hot_low_supply", "process": "tt", "vdd": 1.7, "temp": 85},
 ]
 
-NEAREST = {"slow_cold_fast_rc":   "slow_cold",
-           "fast_hot_low_supply": "fast_hot",
-           "res_high_cap_low":    "tt",
-           "res_low_cap_high":    "tt"}
+NEAREST = {"slow_cold_fast_rc":      "slow_cold",
+           "fast_hot_low_supply":    "fast_hot",
+           "res_high_cap_low":       "tt",
+           "res_low_cap_high":       "tt",
+           "typical_hot_low_supply": "tt"}
 
 BLOCK_BENCHES = {"strongarm": "benches/blocks/strongarm.sp",
                  "detector":  "benches/blocks/detector.sp",
                  "cal_ref":   "benches/blocks/cal_ref.sp"}
 CORE_BENCHES = ("chain", "loop", "startup", "power")
-EXTRA_BENCHES = ("trim",)
+EXTRA_BENCHES = ("trim", "model")
 
 EXPECTED = {
     "strongarm": {"decision_1": 1, "decision_2": 1, "decision_3": 1, "decision_4": 1, "decision_5": 1,
@@ -58,6 +60,7 @@ EXPECTED = {
     "startup":   {"time_us": 2, "bgood_us": 2},
     "power":     {"total_mw": 1},
     "trim":      {"scale_code": 1, "code_error": 1, "gain_db": 1, "det_minus_ref_mv": 1},
+    "model":     {"spread_db": 1, "spread_untrimmed_db": 1, "scale": 1, "code": 8},
 }
 
 # cycles 1 to 5 of the comparator bench drive in-ref at +1, -1, +10, -1 and +1 mV
@@ -359,7 +362,8 @@ def write_header(folder, name):
     try:
         if corner:
             text = kit_header.build(kit_header.explicit(name, corner["process"], str(corner["vdd"]),
-                                                        str(corner["temp"]), corner["res"], corner["cap"]), root)
+                                                        str(corner["temp"]), corner.get("res", "nom"),
+                                                        corner.get("cap", "nom")), root)
         else:
             text = kit_header.header(name, root)
     except SystemExit as error:
