@@ -68,6 +68,10 @@ and report.json.
 | flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
 | flow_slack | >= 0 | ns | 0.14 to 14.44 | - | OpenROAD flow | pass |
 
+The calibration and trim run once, after rst_n is released. Every figure holds
+at the supply and temperature of that start-up, and a reset repeats both after
+either has moved.
+
 Rows marked pending stand in signoff/pending with their reasons. The start-up
 trim works from power-up at tt (zq 13, lq 19, reference scale 6, tap 7 at code 8
 against the comparator's threshold at 9, -16.2 dB), at slow_cold (zq 24, scale
@@ -112,7 +116,7 @@ The IP has the ports below. Digital ports are 1.8 V CMOS.
 | ref_p, ref_n | input | bench reference level, 200 mV between the pins at a common mode of 1.0 V, for a 4 GHz tone of 170 mV peak EMF behind 50 ohm (-11.4 dBm available) |
 | rext | analog | external 1.00 kohm reference resistor to vss |
 | clk | input | controller clock and calibration time base, 50 MHz |
-| rst_n | input | reset, low active; its synchronised release starts the calibration |
+| rst_n | input | reset, low active; its synchronised release starts the calibration and trim, which run once and hold at the supply and temperature of that start-up |
 | en | input | low turns every tap off once done is high; ignored before |
 | sel0 to sel2 | input | selected tap after calibration |
 | done | output | high once calibration and trim have ended |
