@@ -130,3 +130,44 @@ TAP_RUNS ?= build/tap_margins
 
 tap-margins: headers cosim layout
 	python3 tools/tap_margins.py --out $(TAP_RUNS)
+
+# ------------------------------------------------------------------------------
+# Code law of the poly arrays, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: parray-law
+
+# The array bench at the five corners and at typical transistors, 1.7 V and
+# 85 C. Every run must give all its figures and no law miss. The table of bit
+# weights, steps and law error goes to $(LAW_RUNS)/summary.md.
+LAW_RUNS    ?= build/parray_law
+LAW_CROSSED := typical_hot_low_supply
+LAW_FIGURES := 343
+LAW_FATAL   := ^Error|aborted|no simulations run|[Cc]annot open|could not find|[Tt]imestep too small
+
+parray-law: headers
+	@mkdir -p $(LAW_RUNS)
+	@python3 tools/kit_header.py --corner $(LAW_CROSSED) tt 1.7 85 nom nom > $(LAW_RUNS)/header_$(LAW_CROSSED).spice
+	@status=0; \
+	summary=$(LAW_RUNS)/summary.md; \
+	echo '| Corner | Array | Bit 0 | Bit 1 | Bit 2 | Bit 3 | Bit 4 | Step 16 | Step min | Step max | Own step min | Own step max | Law error (%) | Scale |' > $$summary; \
+	echo '|---|---|---|---|---|---|---|---|---|---|---|---|---|---|' >> $$summary; \
+	for corner in $(CORNERS) $(LAW_CROSSED); do \
+	    header=build/dev/header_$$corner.spice; \
+	    [ $$corner = $(LAW_CROSSED) ] && header=$(LAW_RUNS)/header_$$corner.spice; \
+	    deck=$(LAW_RUNS)/$$corner.sp; \
+	    log=$(LAW_RUNS)/$$corner.log; \
+	    sed 's|^\.include build/dev/header_tt\.spice$$|.include '"$$header"'|' benches/blocks/parray.sp > $$deck; \
+	    if [ "$$(grep -Fcx ".include $$header" $$deck)" != 1 ]; then \
+	        echo "$$corner: the deck's header line was not replaced"; status=1; continue; \
+	    fi; \
+	    ngspice -b $$deck > $$log 2>&1 || echo "$$corner: ngspice exited with $$?" >> $$log; \
+	    figures=$$({ grep -E '^[a-z_0-9]+ = -?[0-9]+(\.[0-9]+)?(e[-+][0-9]+)?$$' $$log || true; } | cut -d' ' -f1 | sort -u | wc -l); \
+	    misses=$$(sed -n 's/^law_misses = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	    echo "$$corner: $$figures of $(LAW_FIGURES) figures, law_misses = $${misses:-missing}"; \
+	    if grep -E '$(LAW_FATAL)' $$log; then status=1; fi; \
+	    if [ $$figures != $(LAW_FIGURES) ] || [ "$$misses" != 0 ]; then status=1; fi; \
+	    awk -v corner=$$corner -f benches/blocks/parray_table.awk $$log >> $$summary; \
+	done; \
+	cat $$summary; \
+	exit $$status
