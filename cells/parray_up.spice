@@ -2,14 +2,21 @@
 * parray_up.spice    zq-coded poly pull-up array
 * ------------------------------------------------------------------------------
 * Conductance is Gnom*(gbase + gstep*code), 0.75 to 1.31 of Gnom by default,
-* which spans the poly's drift over the corners. Each switched leg carries a PMOS
-* switch of about a fifth of its resistance on the vdd side, so an off leg
-* hangs on the node only through its switch's small drain junction. Narrow
-* legs, and a narrow fixed leg above 300 ohm, keep the poly-to-substrate
-* capacitance off the nodes.
+* which spans the poly's drift over the corners. Each switched leg carries a
+* PMOS switch on the vdd side, so an off leg hangs on the node only through
+* its switch's drain junction.
 * Leg lengths follow res_high_po: a head of 345.8/(w+0.156) ohm plus 325 ohm/sq
-* over l+0.247. Ron*W of the PMOS switch is about 3700 ohm*um at full drive, which
-* holds down to a width of 1 um; narrower switches are weaker than that.
+* over l+0.247, less the switch's on-resistance. Ron*W of the PMOS switch at
+* full drive is 3240 + 380/W ohm*um with W in um, 3620 at the 1 um minimum.
+* A leg is widened until its heads take about 0.4 of it, close to their share
+* in the 100 ohm fixed leg. The heads have no temperature coefficient and move
+* less than the body over the corners, so an equal share keeps the legs
+* drifting together. Legs above about 1 kohm stay 0.69 um wide, which keeps
+* their poly-to-substrate capacitance off the node.
+* The PMOS switch follows the poly within about 10% over the corners. Below
+* rnom = 300 ohm it takes about a sixth of its leg. Above, it takes about a
+* ninth, because the detector loads drop most of a volt and a switch with a
+* larger share of that drop sits well above its zero-bias resistance.
 * Sizes are written out in each instance because a .param inside a subcircuit
 * breaks when the subcircuit is defined twice in one deck under ngbehavior=hsa.
 
@@ -18,33 +25,33 @@
 * ------------------------------------------------------------------------------
 * Fixed leg
 * ------------------------------------------------------------------------------
-xrf   node vdd  vss sky130_fd_pr__res_high_po w={(rnom < 300 ? 5.73 : 1.41)}
-+ l={max(0.5, (rnom/gbase - 345.8/((rnom < 300 ? 5.73 : 1.41) + 0.156))*(rnom < 300 ? 5.73 : 1.41)/325 - 0.247)}
+xrf   node vdd  vss sky130_fd_pr__res_high_po w={(1.41 + 4.32*min(1, max(0, ceil(300 - rnom))))}
++ l={max(0.5, (rnom/gbase - 345.8/((1.41 + 4.32*min(1, max(0, ceil(300 - rnom)))) + 0.156))*(1.41 + 4.32*min(1, max(0, ceil(300 - rnom))))/325 - 0.247)}
 
 * ------------------------------------------------------------------------------
 * Switched legs
 * ------------------------------------------------------------------------------
-xr0   node s0 vss sky130_fd_pr__res_high_po w={(rnom/(1*gstep) < 300 ? 5.73 : (rnom/(1*gstep) < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/(1*gstep) - 3700/max(1.0, 18500*1*gstep/rnom)) - 345.8/((rnom/(1*gstep) < 300 ? 5.73 : (rnom/(1*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(1*gstep) < 300 ? 5.73 : (rnom/(1*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr1   node s1 vss sky130_fd_pr__res_high_po w={(rnom/(2*gstep) < 300 ? 5.73 : (rnom/(2*gstep) < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/(2*gstep) - 3700/max(1.0, 18500*2*gstep/rnom)) - 345.8/((rnom/(2*gstep) < 300 ? 5.73 : (rnom/(2*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(2*gstep) < 300 ? 5.73 : (rnom/(2*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr2   node s2 vss sky130_fd_pr__res_high_po w={(rnom/(4*gstep) < 300 ? 5.73 : (rnom/(4*gstep) < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/(4*gstep) - 3700/max(1.0, 18500*4*gstep/rnom)) - 345.8/((rnom/(4*gstep) < 300 ? 5.73 : (rnom/(4*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(4*gstep) < 300 ? 5.73 : (rnom/(4*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr3   node s3 vss sky130_fd_pr__res_high_po w={(rnom/(8*gstep) < 300 ? 5.73 : (rnom/(8*gstep) < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/(8*gstep) - 3700/max(1.0, 18500*8*gstep/rnom)) - 345.8/((rnom/(8*gstep) < 300 ? 5.73 : (rnom/(8*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(8*gstep) < 300 ? 5.73 : (rnom/(8*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
-xr4   node s4 vss sky130_fd_pr__res_high_po w={(rnom/(16*gstep) < 300 ? 5.73 : (rnom/(16*gstep) < 1500 ? 1.41 : 0.69))}
-+ l={max(0.5, ((rnom/(16*gstep) - 3700/max(1.0, 18500*16*gstep/rnom)) - 345.8/((rnom/(16*gstep) < 300 ? 5.73 : (rnom/(16*gstep) < 1500 ? 1.41 : 0.69)) + 0.156))*(rnom/(16*gstep) < 300 ? 5.73 : (rnom/(16*gstep) < 1500 ? 1.41 : 0.69))/325 - 0.247)}
+xr0   node s0 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rnom/(1*gstep)) - 0.156))/200)}
++ l={max(0.5, (rnom/(1*gstep) - (3240 + 380/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom))/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom) - 345.8/(max(0.69, ceil(200*(345.8/(0.4*rnom/(1*gstep)) - 0.156))/200) + 0.156))*max(0.69, ceil(200*(345.8/(0.4*rnom/(1*gstep)) - 0.156))/200)/325 - 0.247)}
+xr1   node s1 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rnom/(2*gstep)) - 0.156))/200)}
++ l={max(0.5, (rnom/(2*gstep) - (3240 + 380/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom))/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom) - 345.8/(max(0.69, ceil(200*(345.8/(0.4*rnom/(2*gstep)) - 0.156))/200) + 0.156))*max(0.69, ceil(200*(345.8/(0.4*rnom/(2*gstep)) - 0.156))/200)/325 - 0.247)}
+xr2   node s2 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rnom/(4*gstep)) - 0.156))/200)}
++ l={max(0.5, (rnom/(4*gstep) - (3240 + 380/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom))/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom) - 345.8/(max(0.69, ceil(200*(345.8/(0.4*rnom/(4*gstep)) - 0.156))/200) + 0.156))*max(0.69, ceil(200*(345.8/(0.4*rnom/(4*gstep)) - 0.156))/200)/325 - 0.247)}
+xr3   node s3 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rnom/(8*gstep)) - 0.156))/200)}
++ l={max(0.5, (rnom/(8*gstep) - (3240 + 380/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom))/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom) - 345.8/(max(0.69, ceil(200*(345.8/(0.4*rnom/(8*gstep)) - 0.156))/200) + 0.156))*max(0.69, ceil(200*(345.8/(0.4*rnom/(8*gstep)) - 0.156))/200)/325 - 0.247)}
+xr4   node s4 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rnom/(16*gstep)) - 0.156))/200)}
++ l={max(0.5, (rnom/(16*gstep) - (3240 + 380/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom))/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom) - 345.8/(max(0.69, ceil(200*(345.8/(0.4*rnom/(16*gstep)) - 0.156))/200) + 0.156))*max(0.69, ceil(200*(345.8/(0.4*rnom/(16*gstep)) - 0.156))/200)/325 - 0.247)}
 
-xm0   s0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*1*gstep/rnom)} l=0.15
-+ ad={max(1.0, 18500*1*gstep/rnom)*0.29} as={max(1.0, 18500*1*gstep/rnom)*0.29} pd={2*max(1.0, 18500*1*gstep/rnom)+0.58} ps={2*max(1.0, 18500*1*gstep/rnom)+0.58}
-xm1   s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*2*gstep/rnom)} l=0.15
-+ ad={max(1.0, 18500*2*gstep/rnom)*0.29} as={max(1.0, 18500*2*gstep/rnom)*0.29} pd={2*max(1.0, 18500*2*gstep/rnom)+0.58} ps={2*max(1.0, 18500*2*gstep/rnom)+0.58}
-xm2   s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*4*gstep/rnom)} l=0.15
-+ ad={max(1.0, 18500*4*gstep/rnom)*0.29} as={max(1.0, 18500*4*gstep/rnom)*0.29} pd={2*max(1.0, 18500*4*gstep/rnom)+0.58} ps={2*max(1.0, 18500*4*gstep/rnom)+0.58}
-xm3   s3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*8*gstep/rnom)} l=0.15
-+ ad={max(1.0, 18500*8*gstep/rnom)*0.29} as={max(1.0, 18500*8*gstep/rnom)*0.29} pd={2*max(1.0, 18500*8*gstep/rnom)+0.58} ps={2*max(1.0, 18500*8*gstep/rnom)+0.58}
-xm4   s4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, 18500*16*gstep/rnom)} l=0.15
-+ ad={max(1.0, 18500*16*gstep/rnom)*0.29} as={max(1.0, 18500*16*gstep/rnom)*0.29} pd={2*max(1.0, 18500*16*gstep/rnom)+0.58} ps={2*max(1.0, 18500*16*gstep/rnom)+0.58}
+xm0   s0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)} l=0.15
++ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)+0.58}
+xm1   s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)} l=0.15
++ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)+0.58}
+xm2   s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)} l=0.15
++ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)+0.58}
+xm3   s3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)} l=0.15
++ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)+0.58}
+xm4   s4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)} l=0.15
++ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)+0.58}
 
 * ------------------------------------------------------------------------------
 * Gate inverters
