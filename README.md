@@ -208,6 +208,8 @@ Two commands do all the set-up on a fresh machine:
 `make blocks` runs the block benches in benches/blocks at the typical corner,
 `make tap-margins` runs the tap block bench at the five corners with each
 corner's calibration codes (DAC spans and saturation margins),
+`make parray-law` checks every poly array's code law bit by bit at the five
+corners and at typical transistors, 1.7 V and 85 C,
 `make layout` draws the tap array into build/gds, and `make crossed` runs each
 block's shortest bench at the crossed corners (doc/crossed_corners.rst).
 Design failures met on the way are kept in doc/notes/, and the review of the
