@@ -65,6 +65,71 @@ def test_bad_cal_logs_fail(text):
 
 
 # ------------------------------------------------------------------------------
+# Settled zq divider
+# ------------------------------------------------------------------------------
+
+SETTLED_LOG = (ROOT / "tests" / "cases" / "zq_settled_slow_cold.log").read_text()
+
+
+def divider_log(differences):
+    return "".join(f"zq_divider {code} {code}.0000001 {value:g}\n" for code, value in enumerate(differences))
+
+
+def test_settled_log_of_slow_cold_changes_sign_after_code_19():
+    differences = cb.parse_settled(SETTLED_LOG)
+    assert differences[16] == pytest.approx(0.0268801)
+    assert differences[24] == pytest.approx(-0.0294402)
+    assert cb.settled_code(differences) == 19
+
+
+@pytest.mark.parametrize("crossing", [0, 1, 5, 16, 22, 30])
+def test_settled_code_is_the_last_code_above(crossing):
+    # 7 mV a code, zero just above the crossing
+    differences = [0.007 * (crossing + 0.5 - code) for code in range(32)]
+    assert cb.settled_code(cb.parse_settled(divider_log(differences))) == crossing
+
+
+def test_settled_code_follows_the_sign_and_the_ends():
+    falling = [0.007 * (9.5 - code) for code in range(32)]
+    assert cb.settled_code(falling) == 9
+    # the same divider with its sign swapped keeps every bit
+    assert cb.settled_code([-value for value in falling]) == 31
+    assert cb.settled_code([0.01] * 32) == 31
+    assert cb.settled_code([-0.01] * 32) == 0
+    assert cb.settled_code([0.0] * 32) == 0
+
+
+def test_settled_code_follows_the_search_on_a_step_in_the_divider():
+    # above everywhere except at code 16, as the search sees it: the MSB is
+    # dropped and the lower bits all kept
+    differences = [0.01] * 32
+    differences[16] = -0.001
+    assert cb.settled_code(differences) == 15
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("zq_divider 20 20 -0.0022983\n", ""),              # a code missing
+    lambda text: text + "zq_divider 7 7 0.0945191\n",                            # a code twice
+    lambda text: text.replace("zq_divider 20 20 -0.0022983", "zq_divider 20 19 -0.0022983"),  # stale point
+    lambda text: text.replace("zq_divider 20 20 -0.0022983", "zq_divider 20 20"),            # a field short
+    lambda text: text.replace("-0.0022983", "-0.00x2983"),                        # not a number
+    lambda text: text.replace("-0.0022983", "nan"),                              # not finite
+    lambda text: text.replace("-0.0022983", "-1.6"),                             # not physical
+    lambda text: text.replace("zq_divider 20 20", "zq_divider 32 32"),            # beyond the array
+    lambda text: text.replace("zq_divider 20 20", "zq_divider 20.5 20.5"),        # between codes
+    lambda text: "zq_settled finished\n",                                         # no points at all
+])
+def test_bad_settled_logs_fail(edit):
+    with pytest.raises(MeasureError):
+        cb.parse_settled(edit(SETTLED_LOG))
+
+
+def test_settled_code_needs_every_code():
+    with pytest.raises(MeasureError):
+        cb.settled_code([0.01] * 31)
+
+
+# ------------------------------------------------------------------------------
 # Chain log
 # ------------------------------------------------------------------------------
 

@@ -16,12 +16,15 @@ BENCHES = ROOT / "benches"
 TAPS = 8
 FAILED_STEP_PS = 99.0
 CAL_GROUPS = ("zq", "lq", "lqf", "lqr")
+ZQ_CODES = 32
+SETTLED_SLACK = 1
 
 CAL_LINE = re.compile(r"^cal_codes\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 CODE_LINE = re.compile(r"^trimmed_code\s+(\d)\s+(\S+)\s*$", re.MULTILINE)
 UNIT_LINE = re.compile(r"^dac_unit\s+(\d)\s+(\S+)\s*$", re.MULTILINE)
 BASE_LINE = re.compile(r"^xdac(\d)\s.*\btap_dac\s+base=(\d+)\s*$", re.MULTILINE)
 TARGET_LINE = re.compile(r"^tap7_code8_db = (\S+)\s*$", re.MULTILINE)
+DIVIDER_LINE = re.compile(r"^zq_divider\b(.*)$", re.MULTILINE)
 SOURCE_LINE = re.compile(r"^(v(zq|lq|lqf|lqr)([0-4]))\s+(\S+)\s+(hi|0)\s+0\s*$")
 
 
@@ -53,6 +56,48 @@ def parse_cal(text):
     codes = {"zq": _code(zq, "zq", 31), "lq": _code(lq, "lq", 31),
              "lqf": _code(lqf, "lqf", 31), "lqr": _code(lqr, "lqr", 31)}
     return codes, _code(fault, "fault", 1)
+
+
+def parse_settled(text):
+    """calp - caln at each zq code, in volts, from the settled deck's zq_divider lines."""
+    differences = {}
+    for fields in DIVIDER_LINE.findall(text):
+        parts = fields.split()
+        if len(parts) != 3:
+            raise MeasureError(f"zq_divider line {fields!r} does not hold a code, its read-back and a difference")
+        code = _code(parts[0], "zq divider code", ZQ_CODES - 1)
+        if _code(parts[1], f"read-back of zq code {code}", ZQ_CODES - 1) != code:
+            raise MeasureError(f"zq code {code} reads back as {parts[1]}, so its operating point is stale")
+        if code in differences:
+            raise MeasureError(f"settled log gives zq code {code} twice")
+        try:
+            difference = float(parts[2])
+        except ValueError:
+            raise MeasureError(f"difference {parts[2]!r} at zq code {code} is not a number") from None
+        if not abs(difference) < 1.0:
+            raise MeasureError(f"difference {parts[2]} V at zq code {code} is not physical")
+        differences[code] = difference
+    if sorted(differences) != list(range(ZQ_CODES)):
+        missing = sorted(set(range(ZQ_CODES)) - set(differences))
+        raise MeasureError(f"settled log has no difference at zq codes {missing}")
+    return [differences[code] for code in range(ZQ_CODES)]
+
+
+def settled_code(differences):
+    """Code of a search that reads the settled divider, keeping each bit while calp is above caln.
+
+    While the divider falls monotonically this is the last code at which the
+    difference is positive.
+    """
+    if len(differences) != ZQ_CODES:
+        raise MeasureError(f"{len(differences)} settled differences, expected {ZQ_CODES}")
+    code = 0
+    weight = ZQ_CODES // 2
+    while weight:
+        if differences[code + weight] > 0:
+            code += weight
+        weight //= 2
+    return code
 
 
 def dac_bases(text):
@@ -129,18 +174,29 @@ def calibrate(env):
     return parse_cal(deck_runner.run_deck(env, "chain_cal", {}, BENCHES))
 
 
+def settle_zq(env):
+    """zq code of a search on the settled divider at the corner."""
+    return settled_code(parse_settled(deck_runner.run_deck(env, "zq_settled", {}, BENCHES)))
+
+
 def main():
     try:
         env = deck_runner.environment()
         folder = env["SIGNOFF_DIR"]
 
         cal, fault = calibrate(env)
+        settled = settle_zq(env)
         for name, code in cal.items():
             print(f"cal_{name} = {code}")
+            if name == "zq":
+                print(f"cal_zq_settled = {settled}")
         failed = []
         if fault:
             failed.append(f"the controller raised fault after the calibration searches "
                           f"(zq {cal['zq']}, lq {cal['lq']})")
+        if abs(cal["zq"] - settled) > SETTLED_SLACK:
+            failed.append(f"the zq search ended at code {cal['zq']}, "
+                          f"{abs(cal['zq'] - settled)} codes from its settled divider at {settled}")
 
         controls = folder / "chain_controls.spice"
         controls.write_text(controls_at((BENCHES / "controls.spice").read_text(), cal))
@@ -155,9 +211,10 @@ def main():
         if ends:
             failed.append(f"the search of tap {ends[0]} ended at code {codes[ends[0]]}")
 
-        # A calibration fault or a search at an end code describes a part that
-        # the controller would flag, so its steps read 99. Ripple and isolation
-        # stay as measured.
+        # A calibration fault, a zq search that missed its settled divider or a
+        # search at an end code describes a part that the controller would flag
+        # or mistrim, so its steps read 99. Ripple and isolation stay as
+        # measured.
         for name, value in chain_post.compute(folder):
             if failed and name == "step_ps":
                 value = FAILED_STEP_PS
