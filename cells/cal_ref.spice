@@ -46,8 +46,8 @@ xzhalf rep vss  vss sky130_fd_pr__res_high_po w=0.35 l=119.4 $ 111 kohm, half an
 * calp must follow each zq code into xcth within the controller's three
 * settle cycles. Near 0.9 V the PMOS hardly conducts at slow_cold, so the NMOS
 * are low-threshold devices, which bring calp's time constant there from about
-* 77 to 7 ns. Two fingers keep the drain junction on caln, which adds to Crep
-* in lq mode, at that of the former 2 um device.
+* 77 to 7 ns. Two fingers hold the drain area on caln, which adds to Crep in
+* lq mode, at 0.58 um2.
 xmpn  calp mb   rep  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xmpp  calp mode rep  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnn  caln mb   rext vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ matched to xmpn, so the kicks stay equal

@@ -86,8 +86,11 @@ command prints these codes. In the runs below it exited non-zero when the
 calibration raised fault or a tap search ended at code 0 or 15, and the tool
 recorded such an exit as a miss of the chain's rows with the command's reason.
 The bench now prints its steps as 99 in that case instead, with ripple and
-isolation as measured. An exit before the codes are printed, or with any other
-reason, is a failed run.
+isolation as measured. It also takes calp - caln of the calibration path at
+every zq code from operating points and prints the code that the zq search
+reaches on these settled levels (cal_zq_settled). A zq search that ends more
+than one code from it is treated as a calibration fault. An exit before the
+codes are printed, or with any other reason, is a failed run.
 
 A block bench has no row of its own and is judged on the working condition
 that the core needs from it, as listed below.
