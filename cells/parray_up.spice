@@ -17,6 +17,10 @@
 * rnom = 300 ohm it takes about a sixth of its leg. Above, it takes about a
 * ninth, because the detector loads drop most of a volt and a switch with a
 * larger share of that drop sits well above its zero-bias resistance.
+* A switch of 4 um or more is split into an even number of fingers of 2 to
+* 4 um with shared drains. That halves the drain junction which an off leg
+* hangs on the node, and with it the code-dependent reactance that the far
+* ends present to the line.
 * Sizes are written out in each instance because a .param inside a subcircuit
 * breaks when the subcircuit is defined twice in one deck under ngbehavior=hsa.
 
@@ -42,16 +46,21 @@ xr3   node s3 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rn
 xr4   node s4 vss sky130_fd_pr__res_high_po w={max(0.69, ceil(200*(345.8/(0.4*rnom/(16*gstep)) - 0.156))/200)}
 + l={max(0.5, (rnom/(16*gstep) - (3240 + 380/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom))/max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom) - 345.8/(max(0.69, ceil(200*(345.8/(0.4*rnom/(16*gstep)) - 0.156))/200) + 0.156))*max(0.69, ceil(200*(345.8/(0.4*rnom/(16*gstep)) - 0.156))/200)/325 - 0.247)}
 
-xm0   s0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)} l=0.15
-+ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)+0.58}
-xm1   s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)} l=0.15
-+ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)+0.58}
-xm2   s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)} l=0.15
-+ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)+0.58}
-xm3   s3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)} l=0.15
-+ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)+0.58}
-xm4   s4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)} l=0.15
-+ ad={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)*0.29} as={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)*0.29} pd={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)+0.58} ps={2*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)+0.58}
+xm0   s0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)} l=0.15 nf={max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))}
++ ad={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))/2)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))*0.29} as={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))/2) + 1)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))*0.29}
++ pd={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))/2)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4)) + 0.29)} ps={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4))/2) + 1)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*1*gstep/rnom)/4)) + 0.29)}
+xm1   s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)} l=0.15 nf={max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))}
++ ad={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))/2)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))*0.29} as={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))/2) + 1)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))*0.29}
++ pd={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))/2)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4)) + 0.29)} ps={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4))/2) + 1)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*2*gstep/rnom)/4)) + 0.29)}
+xm2   s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)} l=0.15 nf={max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))}
++ ad={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))/2)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))*0.29} as={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))/2) + 1)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))*0.29}
++ pd={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))/2)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4)) + 0.29)} ps={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4))/2) + 1)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*4*gstep/rnom)/4)) + 0.29)}
+xm3   s3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)} l=0.15 nf={max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))}
++ ad={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))/2)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))*0.29} as={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))/2) + 1)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))*0.29}
++ pd={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))/2)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4)) + 0.29)} ps={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4))/2) + 1)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*8*gstep/rnom)/4)) + 0.29)}
+xm4   s4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w={max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)} l=0.15 nf={max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))}
++ ad={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))/2)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))*0.29} as={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))/2) + 1)*max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))*0.29}
++ pd={ceil(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))/2)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4)) + 0.29)} ps={(floor(max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4))/2) + 1)*2*(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/max(1, 2*floor(max(1.0, (18500 + 9500*min(1, max(0, ceil(rnom - 300))))*16*gstep/rnom)/4)) + 0.29)}
 
 * ------------------------------------------------------------------------------
 * Gate inverters
