@@ -194,8 +194,8 @@ on the pending list with its figures. Crossed corners have not been run.
 The first transistor cut was reviewed against the plan after its runs at tt,
 slow_hot and fast_cold, and the revised plan was read again. C cases come from
 the first of these reviews, D cases from the second, T cases were found while
-the trim path was rebuilt, and L cases came from the drawn tap array's
-extracted netlist. The table gives the state after the corner closure and the
+the trim path was rebuilt, L cases came from the drawn tap array's
+extracted netlist, and X cases from the crossed corners. The table gives the state after the corner closure and the
 layout of the tap array.
 
 .. list-table::
@@ -448,3 +448,11 @@ layout of the tap array.
        slow_cold at -0.08 uS.
      - ports at five corners; trim at tt and fast_hot; whole CI
      - open, pending
+   * - X1
+     - The 100 ohm arrays' MSB leg sat at its length floor, so code 16 fell
+       below 15; at slow_cold the zq search decided before its divider
+       settled.
+     - serious
+     - Legs resized, fingered switches; low-threshold zq select switches.
+     - make parray-law; chain's cal_zq_settled
+     - chain at every corner in CI; parray-law at six
