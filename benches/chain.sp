@@ -24,7 +24,7 @@ vsrc  src   0 dc 0 ac 1
 
 * Every analysis keeps only what the deck reads. Building plots of all the
 * core's vectors cost more than solving them.
-.save v(out_p) v(out_n) v(vdd) i(vdd)
+.save v(out_p) v(out_n) v(vdd) i(vdd) v(rf_in) v(src)
 
 .control
 set num_threads=1
@@ -93,17 +93,19 @@ foreach k 0 1 2 3 4 5 6 7
   alter ven$k dc = 0
 end
 
-* transfer per setting
+* transfer and input voltage per setting
 foreach k 0 1 2 3 4 5 6 7
   alter ven$k dc = $hi
   ac lin 201 3e9 5e9
   let h = v(out_p)-v(out_n)
   wrdata @DIR@/chain_{$k}.dat h
+  wrdata @DIR@/input_{$k}.dat v(rf_in) v(src)
   alter ven$k dc = 0
 end
 ac lin 201 3e9 5e9
 let h = v(out_p)-v(out_n)
 wrdata @DIR@/chain_off.dat h
+wrdata @DIR@/input_off.dat v(rf_in) v(src)
 echo "chain finished"
 .endc
 

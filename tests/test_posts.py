@@ -85,11 +85,33 @@ def delay_line(gain, delay, freq=FREQ):
     return gain * np.exp(-2j * math.pi * freq * delay)
 
 
+def write_input(path, freq, load, source=1.0):
+    # rf_in behind the board's 50 ohm, with both vectors as wrdata writes them
+    v_in = source * load / (load + 50.0)
+    v_source = np.full(len(freq), source, dtype=complex)
+    path.write_text("".join(f" {f:.8e} {a.real:.8e} {a.imag:.8e} {f:.8e} {b.real:.8e} {b.imag:.8e} \n"
+                            for f, a, b in zip(freq, v_in, v_source)))
+
+
+def series_rc(resistance, capacitance, freq=FREQ):
+    return resistance + 1 / (2j * math.pi * freq * capacitance)
+
+
+def series_rl(resistance, inductance, freq=FREQ):
+    return resistance + 2j * math.pi * freq * inductance
+
+
+def s11_db(load):
+    return 20 * math.log10(abs((load - 50) / (load + 50)))
+
+
 @pytest.fixture
 def chain(tmp_path):
     for tap in range(8):
         write_complex(tmp_path / f"chain_{tap}.dat", FREQ, delay_line(GAINS[tap], DELAYS[tap]))
+        write_input(tmp_path / f"input_{tap}.dat", FREQ, np.full(len(FREQ), 100.0 + 0j))
     write_complex(tmp_path / "chain_off.dat", FREQ, delay_line(OFF_GAIN, 90e-12))
+    write_input(tmp_path / "input_off.dat", FREQ, np.full(len(FREQ), 100.0 + 0j))
     return tmp_path
 
 
@@ -176,6 +198,68 @@ def test_chain_bad_input(chain, damage):
         write_complex(target, FREQ, delay_line(50.0, 200e-12))
     result = run("chain_post.py", chain)
     assert_fails(result, damage)
+    assert not (chain / "chain_table.csv").exists()
+
+
+def test_input_match_known_loads(chain):
+    # 100 ohm reflects a third, -9.54 dB
+    values = figures(run("chain_post.py", chain))
+    assert values["s11_db"] == [pytest.approx(-9.542, abs=1e-3)]
+
+    # 25 ohm reflects a third with the other sign, 40 ohm a ninth
+    write_input(chain / "input_4.dat", FREQ, np.full(len(FREQ), 25.0 + 0j), source=0.7)
+    for setting in list(range(8)) + ["off"]:
+        if setting != 4:
+            write_input(chain / f"input_{setting}.dat", FREQ, np.full(len(FREQ), 40.0 + 0j))
+    assert figures(run("chain_post.py", chain))["s11_db"] == [pytest.approx(-9.542, abs=1e-3)]
+
+    # a matched input reads at the floor
+    for setting in list(range(8)) + ["off"]:
+        write_input(chain / f"input_{setting}.dat", FREQ, np.full(len(FREQ), 50.0 + 0j))
+    assert figures(run("chain_post.py", chain))["s11_db"] == [pytest.approx(-200.0)]
+
+
+@pytest.mark.parametrize("order", [(2, 7), (7, 2)])
+def test_input_match_worst_setting_and_edge(chain, order):
+    # a series RC is worst at the band's low edge, a series RL at its high edge
+    first, second = order
+    for setting in list(range(8)) + ["off"]:
+        write_input(chain / f"input_{setting}.dat", FREQ, np.full(len(FREQ), 52.0 + 0j))
+    capacitive = series_rc(50.0, 1e-12)
+    inductive = series_rl(50.0, 1.5e-9)
+    # a strong reflection outside the band must not count
+    capacitive = np.where(FREQ < 3.05e9, 5.0 + 0j, capacitive)
+    inductive = np.where(FREQ > 4.9e9, 500.0 + 0j, inductive)
+    write_input(chain / f"input_{first}.dat", FREQ, capacitive)
+    write_input(chain / f"input_{second}.dat", FREQ, inductive)
+    low_edge = s11_db(series_rc(50.0, 1e-12, np.array([3.1e9]))[0])
+    high_edge = s11_db(series_rl(50.0, 1.5e-9, np.array([4.8e9]))[0])
+    assert low_edge == pytest.approx(-6.80, abs=0.01) and high_edge == pytest.approx(-7.70, abs=0.01)
+    assert figures(run("chain_post.py", chain))["s11_db"] == [pytest.approx(low_edge, abs=0.02)]
+
+    write_input(chain / f"input_{first}.dat", FREQ, series_rc(50.0, 8e-12))
+    assert figures(run("chain_post.py", chain))["s11_db"] == [pytest.approx(high_edge, abs=0.02)]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "truncated", "columns", "zero"])
+def test_input_match_bad_input(chain, damage):
+    target = chain / "input_off.dat"
+    if damage == "missing":
+        target.unlink()
+    elif damage == "garbled":
+        garble(target, 12, " 3.1e9 0.6 O.1 3.1e9 1 0")
+    elif damage == "truncated":
+        short = FREQ[FREQ >= 3.5e9]
+        write_input(target, short, np.full(len(short), 50.0 + 0j))
+    elif damage == "columns":
+        write_complex(target, FREQ, np.full(len(FREQ), 0.5 + 0j))
+    elif damage == "zero":
+        write_input(target, FREQ, np.full(len(FREQ), 50.0 + 0j), source=0.0)
+    result = run("chain_post.py", chain)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert {"missing": "is missing", "garbled": "not a number", "truncated": "does not cover",
+            "columns": "columns", "zero": "source voltage is zero"}[damage] in result.stderr
     assert not (chain / "chain_table.csv").exists()
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# chain_post.py    delay, ripple, isolation and gain of the chain
+# chain_post.py    delay, ripple, isolation, gain and input match of the chain
 # ------------------------------------------------------------------------------
 import sys
 
@@ -12,6 +12,12 @@ from measure import MeasureError
 TAPS = 8
 MAX_DELAY = 5e-9
 MAX_GAIN_DB = 20.0
+SETTINGS = [str(tap) for tap in range(TAPS)] + ["off"]
+
+# rsrc of the board, and the reference impedance of S11
+SOURCE_OHM = 50.0
+REFERENCE_OHM = 50.0
+FLOOR_DB = -200.0
 
 
 def read_transfer(folder, name):
@@ -22,7 +28,35 @@ def read_transfer(folder, name):
     return freq, h
 
 
+def reflection(v_in, v_source, source_ohm=SOURCE_OHM, reference_ohm=REFERENCE_OHM):
+    """S11 of the port at v_in, fed from the EMF v_source through source_ohm.
+
+    With Zin = Rs v / (Vs - v), (Zin - Z0) / (Zin + Z0) is written without the
+    division by Vs - v, so an open input gives 1 rather than a fault.
+    """
+    across = v_source - v_in
+    numerator = source_ohm * v_in - reference_ohm * across
+    denominator = source_ohm * v_in + reference_ohm * across
+    if np.any(denominator == 0):
+        raise MeasureError("source voltage is zero, so the input reflection is undefined")
+    return numerator / denominator
+
+
+def input_match(folder):
+    """Worst S11 in the band over every setting, in dB."""
+    worst = []
+    for setting in SETTINGS:
+        path = folder / f"input_{setting}.dat"
+        freq, (v_in, v_source) = measure.read_wrdata(path, vectors=2, complex_values=True, min_points=3)
+        measure.require_band(path, freq)
+        magnitude = np.maximum(np.abs(reflection(v_in, v_source)), 10 ** (FLOOR_DB / 20))
+        _, band_db = measure.band_samples(freq, 20 * np.log10(magnitude))
+        worst.append(measure.largest(band_db)[0])
+    return max(worst)
+
+
 def compute(folder):
+    s11_db = input_match(folder)
     off_freq, off_h = read_transfer(folder, "chain_off")
     off_db = measure.db(off_h)
 
@@ -56,6 +90,7 @@ def compute(folder):
     figures = [("step_ps", rows[tap + 1]["delay_ps"] - rows[tap]["delay_ps"]) for tap in range(TAPS - 1)]
     for key in ("ripple_ps", "isolation_db", "gain_db", "delay_ps"):
         figures += [(key, row[key]) for row in rows]
+    figures.append(("s11_db", s11_db))
     return figures
 
 

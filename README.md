@@ -178,7 +178,7 @@ change of the extracted array (bench array_ports).
 
 | Bench | Rows | Content |
 |---|---|---|
-| chain | delay_step, delay_ripple, isolation | the transistor zq and lq searches at the corner with the controller in d_cosim, then AC of the whole core per tap at the codes found, each tap at the DAC code that brings it to tap 7's gain at code 8, and with every tap off |
+| chain | delay_step, delay_ripple, isolation | the transistor zq and lq searches at the corner with the controller in d_cosim, then AC of the whole core per tap at the codes found, each tap at the DAC code that brings it to tap 7's gain at code 8, and with every tap off; it also prints the worst input reflection over the band (s11_db), from rf_in behind the board's 50 ohm |
 | ports | port_cap_change, port_shunt_resistance | admittance of every tap port in the line, on and off |
 | pulse | function_typical | a 1 ns Gaussian pulse at 4 GHz through each tap |
 | trim | function, insertion_gain | power-up, zq and lq calibration, the reference-scale search and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
