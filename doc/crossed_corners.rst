@@ -11,7 +11,7 @@ tsuru-tap crossed corners
 
 The five locked corners move the transistors, the supply, the temperature and
 the passives together. The specification allows a supply of 1.7 to 1.9 V and a
-temperature of -20 to 85 C, so the four corners below cross these in ways that
+temperature of -20 to 85 C, so the five corners below cross these in ways that
 the locked corners do not reach. Each is compared with its nearest locked
 corner. None of them is part of CI or of the sign-off configuration.
 
@@ -53,6 +53,13 @@ corner. None of them is part of CI or of the sign-off configuration.
      - low
      - high
      - tt
+   * - typical_hot_low_supply
+     - tt
+     - 1.7 V
+     - 85 C
+     - nominal
+     - nominal
+     - tt
 
 2. Benches
 ==========
@@ -64,13 +71,16 @@ build/crossed/summary.md and summary.csv. A rerun of some benches (``--bench``)
 replaces their rows in an existing summary and keeps the others. The tool exits
 non-zero when a run crashes, times out or leaves out a figure that its bench
 must print.
+The trim and model benches, which take 5 to 25 minutes a corner, run only
+when named (``--bench trim --corner typical_hot_low_supply``) and only at the
+crossing itself.
 
 The block benches in benches/blocks run in plain ngspice from a copy whose
 header line points at the corner's models, built by tools/kit_header.py from
 the corner's process, supply, temperature, resistors and capacitors. The
 chain, loop, startup and power benches run through ``signoff sim`` on a
 configuration written to crossed.toml in the run folder, whose corners are the
-four crossings and whose cells, benches and rows are those of the sign-off
+crossings and whose cells, benches and rows are those of the sign-off
 configuration. Every bench that holds the tap array (chain, startup and power)
 simulates its extracted netlist, and every other block is simulated from its
 schematic. The power row is stated at 1.8 V and 27 C, so it is judged at the
@@ -112,15 +122,18 @@ that the core needs from it, as listed below.
 3. Results
 ==========
 
-The table below holds the run of 2026-12-20 on the working tree after commit
-f8aa2e7 with the corner-closure changes. Every poly array spans 0.75 to 1.31 of
+The chain rows of the table below come from a rerun on 2026-12-21 on the
+present design, with the binary MSB in the 100 ohm arrays and the low-threshold
+zq select switches, one run a crossing (``--bench chain --no-locked``). Their
+figures at the nearest locked corner come from the chain bench in the
+clean-clone CI run of the same design. Every other row holds the run of
+2026-12-20 on the working tree after commit f8aa2e7 with the corner-closure
+changes, and was not rerun. Every poly array spans 0.75 to 1.31 of
 nominal (0.75 + 0.018 per zq code), cal_ref's lq replica measures the MIM
 alone, the tap cascodes are low-threshold devices and the DAC bases run from
 14 to 25. The figures come from the schematic blocks plus the extracted tap
-array. The run used ``--no-locked``, so no bench except the chain has figures
-at the locked corners on this tree. The chain's figures at the nearest locked
-corner come from the chain bench with the extracted array on the same tree and
-date. Start-up times count from the end of the 10 ns and 100 us supply ramps.
+array. That run used ``--no-locked``, so its benches have no figures at the
+locked corners. Start-up times count from the end of the 10 ns and 100 us supply ramps.
 
 .. list-table::
    :header-rows: 1
@@ -206,32 +219,39 @@ date. Start-up times count from the end of the 10 ns and 100 us supply ramps.
      - met
    * - chain
      - slow_cold_fast_rc
-     - codes zq 1, lq 12, lqf 0, lqr 0, tap 7 at code 8 -18.46 dB, tap codes
-       15 15 15 15 15 14 11 7, no step, ripple or isolation
+     - codes zq 3 (settled 4), lq 9, lqf 1, lqr 1, tap 7 at code 8
+       -17.83 dB, tap 0's search at code 15, no step, ripple up to 4.39 ps
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - slow_cold: 17.95 to 19.87 ps, -15.51 dB
+     - slow_cold: 18.04 to 18.74 ps, -16.86 dB
      - missed (search of tap 0 ended at code 15)
    * - chain
      - fast_hot_low_supply
-     - step 16.47 to 17.56 ps, ripple up to 2.44 ps, isolation 52.7 dB, tap 7
-       at code 8 -18.88 dB
+     - step 15.58 to 18.17 ps, ripple up to 2.81 ps, isolation 52.7 dB, tap 7
+       at code 8 -18.69 dB
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - fast_hot: 16.52 to 17.49 ps, -17.43 dB
+     - fast_hot: 15.58 to 18.14 ps, -17.23 dB
      - met
    * - chain
      - res_high_cap_low
-     - codes zq 21, lq 7, lqf 18, lqr 18, tap 7 at code 8 -15.55 dB, tap
-       0's search at code 15, no step
+     - step 16.43 to 17.61 ps, ripple up to 2.14 ps, isolation 53.5 dB, tap 7
+       at code 8 -16.68 dB (zq 20, lq 8, lqf 17)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 17.28 to 18.15 ps, 2.23 ps, -16.85 dB
-     - missed (search of tap 0 ended at code 15)
+     - tt: 17.23 to 18.56 ps, 2.14 ps, -16.58 dB
+     - met
    * - chain
      - res_low_cap_high
-     - step 18.20 to 19.28 ps, ripple up to 2.30 ps, isolation 54.1 dB, tap 7
-       at code 8 -16.99 dB (zq 5, lq 28, lqf 8, lqr 8)
+     - step 17.21 to 19.70 ps, ripple up to 3.27 ps, isolation 54.1 dB, tap 7
+       at code 8 -16.78 dB (zq 5, lq 28, lqf 8)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 17.28 to 18.15 ps, 2.23 ps, -16.85 dB
+     - tt: 17.23 to 18.56 ps, 2.14 ps, -16.58 dB
      - missed (step)
+   * - chain
+     - typical_hot_low_supply
+     - step 17.10 to 18.26 ps, ripple up to 2.07 ps, isolation 52.8 dB, tap 7
+       at code 8 -17.80 dB (zq 15, lq 19, lqf 15)
+     - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
+     - tt: 17.23 to 18.56 ps, 2.14 ps, -16.58 dB
+     - met
    * - loop
      - slow_cold_fast_rc
      - margin 5.34 dB
@@ -308,31 +328,28 @@ date. Start-up times count from the end of the 10 ns and 100 us supply ramps.
 4. Misses and margins
 =====================
 
-The chain misses at three of the four crossings. Every other bench meets its
-row or working condition at every crossing.
+The chain misses at two of the five crossings. Every other bench meets its
+row or working condition at every crossing where it ran.
 
-At slow_cold_fast_rc the calibration finds zq 1 and loads both far-end codes
-at 0, tap 7 at code 8 sets a level of -18.46 dB (2.95 dB below slow_cold), and
-taps 0 to 4 stay 0.13 to 0.66 dB below that level even at code 15, so the
-search of tap 0 ends at code 15 and the chain's rows are not measured. The
-gains at code 15 are those of the bench's own per-tap transfers at 4 GHz
-(chain_K.dat in the run folder), with tail currents of 0.86 to 0.98 mA.
-
-At res_high_cap_low tap 7 at code 8 sets a level of -15.56 dB (1.3 dB above
-tt), while taps 0 to 3 reach only -16.13 to -15.87 dB at code 15 with 1.294 to
-1.416 mA of tail, below the 1.423 mA of tap 7 at code 8, so the DAC range of
-the low-numbered taps falls short and the search of tap 0 ends at code 15.
+At slow_cold_fast_rc the calibration finds zq 3 (its settled divider gives 4)
+and loads both far-end codes at 1, tap 7 at code 8 sets a level of -17.83 dB
+(0.97 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
+0.93 to 1.01 mA of tail, so the steps are not measured. The DAC range of the
+low-numbered taps falls short at this crossing.
 
 At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and the
-steps run 18.20 to 19.28 ps, the longest 1.13 ps above that of tt, because the
+steps run 17.21 to 19.70 ps, the longest 1.14 ps above that of tt, because the
 calibration sets only the far-end terminations and leaves the line's delay
-untrimmed. Before the forward far ends got their strap (see "line: a strap at
-the forward far end") they ran 16.71 to 20.21 ps.
+untrimmed.
 
-At fast_hot_low_supply the range of steps follows that of fast_hot within
-0.3 ps, while tap 7 at code 8 sets a level 1.45 dB lower (-18.88 against
--17.43 dB), so the lower supply moves the gain far more than the delay. The tap
-codes there (7 to 12) sit well inside the DAC range.
+At res_high_cap_low, where tap 0's search ended at code 15 before the 100 ohm
+arrays got a binary MSB, the steps now run 16.43 to 17.61 ps.
+
+At fast_hot_low_supply and typical_hot_low_supply the steps follow those of
+fast_hot and tt within 0.3 ps, while tap 7 at code 8 sets a level 1.46 and
+1.22 dB lower (-18.69 and -17.80 dB), so the lower supply moves the gain far
+more than the delay. The tap codes there (7 to 12) sit well inside the DAC
+range.
 
 Power at res_low_cap_high meets the row with 4.1 mW to spare. At
 fast_hot_low_supply, where the row does not apply, the bench draws 56.3 mW at
@@ -341,19 +358,25 @@ fast_hot_low_supply, where the row does not apply, the bench draws 56.3 mW at
 5. Trim at the crossings
 ========================
 
-The trim bench was not run at the crossings in this run, so the insertion-gain
-and function rows have no figures at these corners on the present tree.
+The trim bench ran on the present design at the two low-supply hot crossings
+(``--bench trim --no-locked``, 2026-12-21), one run each. At
+typical_hot_low_supply it finds reference scale 2 and ends with code_error 0
+and an insertion gain of -17.33 dB. At fast_hot_low_supply its scale search
+ends at code 0 with fault, and tap 7 is left at -18.07 dB, which misses the
+insertion-gain and function rows. The cause and the attempts at a fix are in
+"balun and out_stage: gain at 1.7 V and 85 C, and the input match" in
+doc/notes, and the miss stands in signoff/pending. The trim was not run at the
+other three crossings.
 
 6. Run times
 ============
 
-The run of all benches took 34 minutes of wall time on a shared 8-core
-machine, two simulations at a time. The chain was then rerun alone at the four
-crossings (``--bench chain --no-locked``) to read the command bench's log.
-After the forward far ends got their strap the chain was rerun the same way,
-and its figures above come from that last rerun; the other benches' figures
-come from the first run, before the strap, which does not touch them. The table below gives the time of one
-run of each bench, least and most over the four crossings.
+The run of all benches on 2026-12-20 took 34 minutes of wall time on a shared
+8-core machine, two simulations at a time. The table below gives the time of
+one run of each bench in it, least and most over the four crossings of that
+run. In the rerun on the present design the chain took 76 to 125 s at the five
+crossings, and the trim 1200 s at typical_hot_low_supply and 1475 s at
+fast_hot_low_supply, while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ failing case with its severity, the fix taken, the bench or run that covers it,
 and how far that run has gone. R and M cases come from the first review, S
 cases from the second. "every corner in CI" means that the bench runs at all
 five locked corners in every CI run; where a row still misses there, it stands
-on the pending list with its figures. Crossed corners have not been run.
+on the pending list with its figures. Crossed corners run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ on the pending list with its figures. Crossed corners have not been run.
      - trim_ctrl computes lqf and lqr from zq and lq with the shares of each
        line, in a table checked at all 1024 code pairs by the logic bench.
      - logic bench table case; chain and trim at crossed corners
-     - logic done; crossed corners not run
+     - logic done; chain at five crossings, trim at two
    * - S2
      - The chain bench loads typical calibration codes, so no delay row sees
        what cal_ref and the searches really find.
@@ -456,3 +456,10 @@ layout of the tap array.
      - Legs resized, fingered switches; low-threshold zq select switches.
      - make parray-law; chain's cal_zq_settled
      - chain at every corner in CI; parray-law at six
+   * - X2
+     - The balun's CG gate and output pair sit on vgp, so their mirrors
+       near triode at 1.7 V, 85 C; the input reflects -7 dB.
+     - minor
+     - None yet; more gain overruns the trim window at tt.
+     - chain s11_db; crossed trim
+     - open, pending

@@ -31,11 +31,12 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit 4941b04 on
+.ci/run` (which calls `make test`) in a clean clone of commit 05a89c9 on
 2026-12-21 with an empty HOME (signoff 1.6c). Its verdicts are SIGNOFF PASS
 for tap_array and SIGNOFF OPEN for tsuru_tap: every row that failed stands in
-signoff/pending, and CI passed. The run took 43.6 minutes on 8 cores and 215
-core-minutes of user and system time. The tap array (slices, DACs and bias) is
+signoff/pending, and CI passed. The run took 45.3 minutes on 8 cores and 205
+core-minutes of user and system time, with two crossed-corner simulations
+sharing the machine for most of it. The tap array (slices, DACs and bias) is
 drawn, and every row whose bench holds it comes from its extracted netlist
 (capacitance only, with each device's fingers merged into one instance); the
 other blocks are schematic netlists with estimated wire loads, so the From
@@ -47,20 +48,20 @@ and report.json.
 
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
-| delay_step | >= 15 and <= 19 | ps | 17.28 to 18.15 | 16.37 to 20.91 | schematic | pending |
-| delay_ripple | <= 5 | ps | 0.7766 to 2.23 | 0.1104 to 3.445 | schematic | pass |
-| isolation | >= 35 | dB | 53.75 to 53.9 | 52.91 to 54.63 | schematic | pass |
-| insertion_gain | >= -18 | dB | -16.2 | -18.07 to -14.02 | schematic | pending |
-| port_cap_change | <= 4 | fF | 0.0367 to 1.67 | 0.02654 to 2.114 | schematic | pass |
-| port_shunt_resistance | >= 4.7 | kOhm | 16.95 to 528 | -764.6 to 575.6 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1292 | 0.1136 to 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1007 to 0.2261 | model | pass |
-| gain_spread_untrimmed | <= 0.5 | dB | 0.7175 | 0.5243 to 1.128 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.0086 to 0.0847 | 0.0011 to 0.1222 | model | pass |
-| function_typical | >= 15 and <= 19 | ps | 17.15 to 17.63 | - | schematic | pass |
+| delay_step | >= 15 and <= 19 | ps | 17.23 to 18.56 | 15.58 to 18.79 | schematic | pass |
+| delay_ripple | <= 5 | ps | 0.3434 to 2.144 | 0.1701 to 3.743 | schematic | pass |
+| isolation | >= 35 | dB | 53.88 to 53.96 | 52.67 to 54.77 | schematic | pass |
+| insertion_gain | >= -18 | dB | -16.1 | -18.59 to -13.93 | schematic | pending |
+| port_cap_change | <= 4 | fF | 0.03707 to 1.664 | 0.02672 to 2.1 | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 16.92 to 538.2 | -1.028e+04 to 570.5 | schematic | pending |
+| gain_spread | <= 0.5 | dB | 0.0692 | 0.0854 to 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.0751 to 0.2154 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.7887 | 0.1157 to 1.341 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.0011 to 0.0965 | 0.0021 to 0.1005 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 16.89 to 18.03 | - | schematic | pass |
 | function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
 | power | <= 60 | mW | 44.57 | - | schematic | pass |
-| settling | <= 20 | ns | 10.83 | 8.805 to 18.59 | schematic | printed (stretch) |
+| settling | <= 20 | ns | 10.82 | 8.805 to 18.59 | schematic | printed (stretch) |
 | startup | <= 10 | us | 0.3059 to 3.694 | 0 to 8.813 | schematic | pass |
 | stability | >= 3 | dB | 5.557 | 5.083 to 5.958 | schematic | pass |
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
@@ -73,36 +74,38 @@ at the supply and temperature of that start-up, and a reset repeats both after
 either has moved.
 
 Rows marked pending stand in signoff/pending with their reasons. The start-up
-trim works from power-up at tt (zq 13, lq 19, reference scale 6, tap 7 at code 8
-against the comparator's threshold at 9, -16.2 dB), at slow_cold (zq 24, scale
-6, -15.3 dB) and at fast_hot (scale 3, tap 7 at code 9 against a threshold of
-11, code_error 1, -16.5 dB). It raises fault at fast_cold, where the chain's
-gain at a fixed code is 4.7 dB above tt and the scale search ends at 15, and
-at slow_hot, where the scale search and then tap 7's search end at 0. There
-tap 7 stays at code 0, which gives the -18.07 dB that misses insertion_gain
-("trim: insertion gain at slow_hot under -18 dB" in doc/notes gives the cause
-and three attempts). The chain bench calibrates itself at every corner and
-finds codes inside their ranges everywhere (zq 5 to 24 and lq 6 to 27); the
-steps miss only at the slow corners. The model decides against the bench
-reference read from the circuit at every scale code, with its noise from
-.noise at the corner, and trims tt, both slow corners and fast_hot to a
-spread of 0.11 to 0.15 dB and its ten mismatch samples at tt to 0.10 to 0.23
-dB; at fast_cold its scale search ends at 15 with fault, as the trim bench's
-does. The drawn array alone passes its own configuration,
-signoff/tap_array.toml (DRC in KLayout and Magic, LVS, extraction, and a port
-capacitance change of at most 2.34 fF).
+trim works from power-up at tt (zq 13, lq 19, reference scale 6, code_error 0,
+-16.1 dB), at slow_cold (zq 19, scale 3, -16.4 dB) and at fast_hot (scale 3,
+code_error 0, -16.3 dB). It raises fault at fast_cold, where the chain's gain
+at a fixed code is 4.6 dB above tt and the scale search ends at 15, and at
+slow_hot, where the scale search and then tap 7's search end at 0. There tap 7
+stays at code 0, which gives the -18.59 dB that misses insertion_gain ("trim:
+insertion gain at slow_hot under -18 dB" and "balun and out_stage: gain at
+1.7 V and 85 C, and the input match" in doc/notes give the causes and the
+attempts). The chain bench calibrates itself at every corner, finds codes
+inside their ranges everywhere (zq 4 to 22 and lq 7 to 29) with the zq search
+on the code of its settled divider, and meets the step, ripple and isolation
+rows at every corner. Its worst input reflection over the band is -6.9 to
+-8.1 dB, short of a 50 ohm match (input_match in signoff/pending). The model
+decides against the bench reference read from the circuit at every scale code,
+with its noise from .noise at the corner, and trims tt, slow_cold and fast_hot
+to a spread of 0.07 to 0.17 dB and its ten mismatch samples at tt to 0.08 to
+0.22 dB; its scale search ends at 0 at slow_hot and at 15 at fast_cold with
+fault, as the trim bench's does. The drawn array alone passes its own
+configuration, signoff/tap_array.toml (DRC in KLayout and Magic, LVS,
+extraction, and a port capacitance change of at most 2.34 fF).
 
 The trim and model benches took the run times below in that run, each on one
 core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 22.1 | 23.4 | 18.6 | 22.0 | 22.1 |
-| Model run time (min) | 3.6 | 3.6 | 4.7 | 6.0 | 4.3 |
+| Trim run time (min) | 27.4 | 28.3 | 22.8 | 25.2 | 24.4 |
+| Model run time (min) | 3.9 | 3.4 | 4.7 | 7.9 | 5.2 |
 
-The ten mismatch samples of the model at tt took 2.6 to 3.3 minutes each. The
-run is inside its 60 minutes on 8 cores but 15 core-minutes over its 200, four
-trim runs are over their 20 minutes and most model runs over their 3 minutes;
+The ten mismatch samples of the model at tt took 3.3 to 4.4 minutes each. The
+run is inside its 60 minutes on 8 cores but 5 core-minutes over its 200, every
+trim run is over its 20 minutes and every model run over its 3 minutes;
 ci_time stands in signoff/pending.
 
 ## 2. Ports

@@ -119,3 +119,7 @@ The capacitance of an off leg is mostly its switch's drain junction, so term_far
 | 16 | 104.8 - j5.4 | 95.6 - j6.5 | 95.8 - j6.1 |
 
 With single-finger switches the chain's steps (chain bench, extracted array, with the calibration path of commit a488258) bowed to 16.85 to 18.77 ps at tt, 15.70 to 18.97 ps at fast_cold and 15.27 to 18.39 ps at fast_hot, where the design before the fix gave 17.28 to 18.15, 16.37 to 17.75 and 16.52 to 17.49 ps. With the fingers they run 17.23 to 18.56, 16.16 to 18.79 and 15.58 to 18.14 ps, and 18.00 to 18.69 ps at slow_hot and 18.04 to 18.74 ps at slow_cold. A switch share of 4000 ohm*um instead of 5500 below 300 ohm, with fingers, took term_far to -j5.7 at code 13 and kept the law, but lifted slow_hot's second step to 19.13 ps, so it was left out. A series inductor of 80 or 160 pH in term_far flattened the fast corners and took slow_hot to 19.50 and 20.66 ps, because the reactance it cancels is the array's, which changes with the code.
+
+## 4. Gain after the fix
+
+The correct 100 ohm terminations take gain wherever the codes reach 16. In the clean-clone CI run of 05a89c9, tap 7 at DAC code 8 gives -17.86 dB at slow_hot in the chain bench, and the trim there ends its scale search at 0 with fault and tap 7 at -18.59 dB, against -18.07 dB before the fix. The model's scale search at slow_hot now also ends at 0, so gain_spread, which was met there before, misses at slow_hot as well. At typical transistors, 1.7 V and 85 C the trim still finds scale 2 with code_error 0 (-17.33 dB, crossed-corner tool). Both misses stand in signoff/pending, and the attempts to restore the gain are in "balun and out_stage: gain at 1.7 V and 85 C, and the input match".
