@@ -36,7 +36,10 @@ The table below holds the figures of the last whole sign-off run, `bash
 for tap_array and SIGNOFF OPEN for tsuru_tap: every row that failed stands in
 signoff/pending, and CI passed. The run took 45.3 minutes on 8 cores and 205
 core-minutes of user and system time, with two crossed-corner simulations
-sharing the machine for most of it. The tap array (slices, DACs and bias) is
+sharing the machine for most of it. A second clean-clone run, of commit
+578f2a4, which changed only documents and pending reasons, gave the same value
+in every row and took 53.0 minutes and 243 core-minutes on the machine alone.
+The tap array (slices, DACs and bias) is
 drawn, and every row whose bench holds it comes from its extracted netlist
 (capacitance only, with each device's fingers merged into one instance); the
 other blocks are schematic netlists with estimated wire loads, so the From
@@ -104,9 +107,9 @@ core while the other benches shared the machine.
 | Model run time (min) | 3.9 | 3.4 | 4.7 | 7.9 | 5.2 |
 
 The ten mismatch samples of the model at tt took 3.3 to 4.4 minutes each. The
-run is inside its 60 minutes on 8 cores but 5 core-minutes over its 200, every
-trim run is over its 20 minutes and every model run over its 3 minutes;
-ci_time stands in signoff/pending.
+run is inside its 60 minutes on 8 cores but 5 core-minutes over its 200 (the
+second run 43 over), every trim run is over its 20 minutes and every model run
+over its 3 minutes; ci_time stands in signoff/pending.
 
 ## 2. Ports
 
