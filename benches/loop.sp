@@ -67,8 +67,8 @@ xtap6 vdd vdd vdd vdd tail6 0 vgp vcas vdd 0 tap cf=50 cr=72
 xdac6 vdd 0 nb tail6 0 0 0 vdd tap_dac base=22
 xtap7 vdd vdd vdd vdd tail7 0 vgp vcas vdd 0 tap cf=9.5 cr=31.5
 xdac7 vdd 0 nb tail7 0 0 0 vdd tap_dac base=25
-xbalun rf_in bfp bfn nb vgp vdd 0 zq0 zq1 zq2 zq3 zq4 balun
-xout  vdd vdd out_p out_n nb vgp vdd 0 out_stage
+xbalun rf_in bfp bfn nb vdd 0 zq0 zq1 zq2 zq3 zq4 balun
+xout  vdd vdd out_p out_n nb vdd 0 out_stage
 xdet  vdd 0 out_p out_n vdd nb det detref ref_p ref_n sc0 sc1 sc2 sc3
 +     zq0 zq1 zq2 zq3 zq4 detector
 

@@ -35,7 +35,7 @@ ven7  en7  0 0
 * ------------------------------------------------------------------------------
 * Core, wired out
 * ------------------------------------------------------------------------------
-xbalun rf_in fp0 fn0 nb vgp vdd 0 0 hi hi hi 0 balun
+xbalun rf_in fp0 fn0 nb vdd 0 0 hi hi hi 0 balun
 xlfp  fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 line
 xlfn  fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 line
 xlrp  rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 line
@@ -83,7 +83,7 @@ xtfrp rp7 vdd 0 0 hi hi hi 0 term_far
 xtfrn rn7 vdd 0 0 hi hi hi 0 term_far
 xtnp  rp0 vdd 0 0 hi hi hi 0 term_near
 xtnn  rn0 vdd 0 0 hi hi hi 0 term_near
-xout  rp0 rn0 out_p out_n nb vgp vdd 0 out_stage
+xout  rp0 rn0 out_p out_n nb vdd 0 out_stage
 
 * ------------------------------------------------------------------------------
 * Excitation

@@ -46,8 +46,8 @@ xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0
 + 0 0 0 dmsb 0 0 0 dmsb 0 0 0 dmsb 0 0 0 dmsb 0 0 0 dmsb 0 0 0 dmsb 0 0 0 dmsb 0 0 0 dmsb
 + zq0 zq1 zq2 zq3 zq4 nb vgp vcas bgood vdd 0 tap_array
-xbalun rf_in bfp bfn nb vgp vdd 0 zq0 zq1 zq2 zq3 zq4 balun
-xout  vdd vdd out_p out_n nb vgp vdd 0 out_stage
+xbalun rf_in bfp bfn nb vdd 0 zq0 zq1 zq2 zq3 zq4 balun
+xout  vdd vdd out_p out_n nb vdd 0 out_stage
 xdet  vdd 0 out_p out_n det_en nb det detref ref_p ref_n sc0 sc1 sc2 sc3
 +     zq0 zq1 zq2 zq3 zq4 detector
 

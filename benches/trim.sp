@@ -61,8 +61,9 @@ xtop  rf_in out_p out_n ref_p ref_n rext clk rst_n en sel0 sel1 sel2
 
 .control
 set num_threads=1
-* static blocks skip their device evaluation while their terminals stand still
-option bypass=1
+* No device bypass: with it, det read about 12 mV low under the tone at tt and
+* the transducer gain 0.5 dB low
+option bypass=0
 * the top cell reads the compiled controller from ./cosim
 shell ln -sfn $ROOT/build/cosim cosim
 

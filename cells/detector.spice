@@ -28,8 +28,8 @@ xoff   ntail enb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
-xrd1   vdd  vbd  vss sky130_fd_pr__res_high_po w=0.35 l=3.15 $ string of 45 kohm, 40 uA, stiff against the reference pair's 10 uA
-xrd2   vbd  vb   vss sky130_fd_pr__res_high_po w=0.35 l=13.05 $ 0.93 vdd unloaded, about 0.88 vdd with the pair's load
+xrd1   vdd  vbd  vss sky130_fd_pr__res_high_po w=0.35 l=0.7 $ string of 45 kohm, 40 uA; about 0.7 kohm at vbd, stiff against the reference pair
+xrd2   vbd  vb   vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ 0.98 vdd unloaded; holds det near where a 10 uA pair left it
 xrd3   vb   vss  vss sky130_fd_pr__res_high_po w=0.35 l=28.8 $ pair gates at 0.64 vdd
 xcbd   vbd  vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF decoupling
 xcb    vb   vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF decoupling
@@ -105,11 +105,11 @@ xcr    detref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xcd
 * ------------------------------------------------------------------------------
 * Each side of the pair is split over the two gates of its detector, so the
 * RF that its drains see cancels at the common source.
-xvap   gdp  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, about 2.5 uA each
+xvap   gdp  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
 xvan   gdn  ref_p sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
 xvbp   grp  ref_n sb  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
 xvbn   grn  ref_n sb  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xvap
-xvt    st   ntail vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.3 ps=2.3 $ 0.2 bias unit, 10 uA, off with the preamp
+xvt    st   ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, 50 uA, off with the preamp; it limits the top codes only
 xsca   sa   st   vss sc0 sc1 sc2 sc3 ref_scale
 xscb   sb   st   vss sc0 sc1 sc2 sc3 ref_scale
 
@@ -132,17 +132,17 @@ cwhrn  hrn  vss 2f
 * ------------------------------------------------------------------------------
 * Reference scale
 * ------------------------------------------------------------------------------
-* Conductance of (4 + code) units of 1/330k: 0.4 to 1.9 of the nominal at code 6.
-* The pair's 1/gm in series compresses the shift to 0.47 to 1.5 of its value at
-* code 6.
+* A base of 3.5 units and binary units of 1/300k: 0.37 to 1.96 of the
+* conductance at code 6. The pair's 1/gm in series and its tail compress the
+* shift to 0.40 to 1.74 of its value at code 6 (reference deck at tt).
 .subckt ref_scale a b vss sc0 sc1 sc2 sc3
-xrb    a    b    vss sky130_fd_pr__res_high_po w=0.35 l=82 $ base, four units
-xs0    a    sc0  n0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 330k
-xr0    n0   b    vss sky130_fd_pr__res_high_po w=0.35 l=330 $ one unit
-xs1    a    sc1  n1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 165k
-xr1    n1   b    vss sky130_fd_pr__res_high_po w=0.35 l=165 $ two units
+xrb    a    b    vss sky130_fd_pr__res_high_po w=0.35 l=86 $ base, 3.5 units
+xs0    a    sc0  n0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 300k
+xr0    n0   b    vss sky130_fd_pr__res_high_po w=0.35 l=300 $ one unit
+xs1    a    sc1  n1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 150k
+xr1    n1   b    vss sky130_fd_pr__res_high_po w=0.35 l=150 $ two units
 xs2    a    sc2  n2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the branch
-xr2    n2   b    vss sky130_fd_pr__res_high_po w=0.35 l=82 $ four units
+xr2    n2   b    vss sky130_fd_pr__res_high_po w=0.35 l=75 $ four units
 xs3    a    sc3  n3  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the branch
-xr3    n3   b    vss sky130_fd_pr__res_high_po w=0.35 l=41 $ eight units
+xr3    n3   b    vss sky130_fd_pr__res_high_po w=0.35 l=37.5 $ eight units
 .ends ref_scale

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * Balun and lines
 * ------------------------------------------------------------------------------
-xbalun rf_in fp0 fn0 nb vgp vdd vss zq0 zq1 zq2 zq3 zq4 balun
+xbalun rf_in fp0 fn0 nb vdd vss zq0 zq1 zq2 zq3 zq4 balun
 xlfp  fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 line
 xlfn  fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 line
 xlrp  rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 line
@@ -38,7 +38,7 @@ xtnn  rn0 vdd vss zq0 zq1 zq2 zq3 zq4 term_near
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
-xout  rp0 rn0 out_p out_n nb vgp vdd vss out_stage
+xout  rp0 rn0 out_p out_n nb vdd vss out_stage
 
 * ------------------------------------------------------------------------------
 * Trim sensing

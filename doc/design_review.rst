@@ -457,9 +457,10 @@ layout of the tap array.
      - make parray-law; chain's cal_zq_settled
      - chain at every corner in CI; parray-law at six
    * - X2
-     - The balun's CG gate and output pair sit on vgp, so their mirrors
-       near triode at 1.7 V, 85 C; the input reflects -7 dB.
+     - The balun's CG gate and output pair sat on vgp, so their mirrors
+       neared triode at 1.7 V, 85 C; the input reflected -7 dB.
      - minor
-     - None yet; more gain overruns the trim window at tt.
+     - Own gate replicas, low-threshold cascodes, series input inductor;
+       wider reference scale.
      - chain s11_db; crossed trim
-     - open, pending
+     - s11 at every corner in CI; trim at two crossings

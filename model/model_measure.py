@@ -193,6 +193,41 @@ def tone_amplitude(t, v, freq):
     return float(math.hypot(sine, cosine))
 
 
+def tone_gain_db(t, vod, tone_mv, window, freq=measure.CENTER):
+    """Gain under the tone, 20 log(Vod / EMF) + 3 as in the gain table.
+
+    The amplitude is fitted over the last window of the record, which must
+    hold at least 20 carrier periods.
+    """
+    t = np.asarray(t, dtype=float)
+    vod = np.asarray(vod, dtype=float)
+    if t.shape != vod.shape or t.ndim != 1 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(vod)):
+        raise MeasureError("the tone record is not one finite trace")
+    if not tone_mv > 0:
+        raise MeasureError(f"tone of {tone_mv:g} mV is not above zero")
+    if window * freq < 20 or t[-1] - t[0] < window:
+        raise MeasureError(f"the tone record of {(t[-1] - t[0]) * 1e9:g} ns is shorter than the "
+                           f"{window * 1e9:g} ns window, or the window under 20 periods")
+    inside = t >= t[-1] - window
+    if np.count_nonzero(inside) < 10 * window * freq:
+        raise MeasureError("fewer than ten points a carrier period in the tone window")
+    amplitude = tone_amplitude(t[inside], vod[inside], freq)
+    if not amplitude > 0:
+        raise MeasureError("no tone in the output record")
+    return 20 * math.log10(amplitude * 1e3 / tone_mv) + 3
+
+
+def parse_small_signal(text):
+    """Tap, code and gain in dB from the one 'small_signal' line of tone_gain.sp."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == ["small_signal"]]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} small_signal lines, expected exactly one")
+    fields = found[0]
+    if len(fields) != 4 or not fields[1].isdigit() or not fields[2].isdigit():
+        raise MeasureError(f"small_signal line {' '.join(fields)!r} is garbled")
+    return int(fields[1]), int(fields[2]), _number(fields[3], "small-signal gain")
+
+
 def detector_points(t, level, vod, samples, window, freq=measure.CENTER):
     """(output amplitude, det - detref) pairs in mV, led by the no-tone point.
 

@@ -29,7 +29,7 @@ xbias  vdd 0 nb vgp vcas bgood zq0 zq1 zq2 zq3 zq4 bias
 * the return line's near end holds the stage inputs at vdd
 vrp    rp      vdd 0
 vrn    rn      vdd 0
-xout   rp rn out_p out_n nb vgp vdd 0 out_stage
+xout   rp rn out_p out_n nb vdd 0 out_stage
 rlp    out_p   vdd 50
 rln    out_n   vdd 50
 

@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_model.py    block simulations, model trim and delay comparison
 # ------------------------------------------------------------------------------
+import re
 import resource
 import subprocess
 import sys
@@ -46,6 +47,11 @@ CARRIER_HZ         = 4e9
 AMPLITUDE_WINDOW_S = 10e-9
 
 ICARUS_TIMEOUT_S   = 300
+
+# tone run: tap 7 at the code that trim_ctrl holds during the scale search, and
+# the output's 4 GHz amplitude over the last 8 ns of 16
+TONE_STOP_NS       = 16.0
+TONE_WINDOW_S      = 8e-9
 
 # Noise slower than a whole trim, nine searches of four bits at three quiet
 # and five strobe cycles of 20 ns, moves every decision of it alike, as an
@@ -126,6 +132,14 @@ def scale_points():
                   f"echo reference {code} $&difference",
                   "destroy all"]
     return "\n".join(lines)
+
+
+def scale_tap_code(source):
+    """SCALE_TAP_CODE of trim_ctrl, the code tap 7 holds during the scale search."""
+    match = re.search(r"localparam\s+logic\s*\[3:0\]\s*SCALE_TAP_CODE\s*=\s*4'd(\d+)\s*;", source)
+    if not match:
+        raise MeasureError("trim_ctrl holds no SCALE_TAP_CODE")
+    return int(match.group(1))
 
 
 def drive_sources(levels_v):
@@ -232,8 +246,23 @@ def model_run(env):
     run_ngspice(env, "tap_delay", {"CODES": code_sources({"zq": cal["zq"]})})
     tap_delay = mm.tap_delay_table([folder / f"tap_delay_{code}.dat" for code in range(mm.CODES)])
 
+    # Gain under the bench tone. The taps and the output stage compress under
+    # it, so the controller model decides on the small-signal table moved by
+    # tap 7's compression at the scale search's code.
+    code = scale_tap_code((ROOT / "rtl" / "trim_ctrl.sv").read_text())
+    tone_log = run_ngspice(env, "tone_gain", {"CONTROLS": controls, "TONE": f"{TONE_MV / 1000:g}",
+                                              "CODE": code, "TAP_SETUP": dac_setup([RESET_CODE] * 7 + [code]),
+                                              "STOP": f"{TONE_STOP_NS:g}n"})
+    tap, tone_code, small_db = mm.parse_small_signal(tone_log)
+    if (tap, tone_code) != (7, code) or abs(small_db - gain[7, code]) > GAIN_CHECK_DB:
+        raise MeasureError(f"tone run gives {small_db:g} dB for tap {tap} code {tone_code}, "
+                           f"the gain table {gain[7, code]:g} dB")
+    t, (vod,) = measure.read_wrdata(folder / "tone_gain.dat", vectors=1, min_points=100)
+    compression_db = mm.tone_gain_db(t, vod, TONE_MV, TONE_WINDOW_S) - small_db
+    tone_gain = gain + compression_db
+
     # detector around the mean gain at the reset code, where the searches work
-    mean_db = float(np.mean(gain[:, RESET_CODE]))
+    mean_db = float(np.mean(tone_gain[:, RESET_CODE]))
     mean_mv = TONE_MV * 10 ** ((mean_db - 3) / 20)
     levels = [mean_mv * 1e-3 * 10 ** (step / 20) / line["output_gain"] for step in DETECTOR_STEPS_DB]
     run_ngspice(env, "detector", {"DRIVE": drive_sources(levels), "STOP": f"{STOP_NS:g}n",
@@ -252,7 +281,7 @@ def model_run(env):
 
     # model trim
     params = folder / "model_params.txt"
-    mm.write_params(params, noise["total_uv"], common_ps, echo["line_ps"], gain, tap_delay, detector,
+    mm.write_params(params, noise["total_uv"], common_ps, echo["line_ps"], tone_gain, tap_delay, detector,
                     calibration=(cal["zq"], cal["lq"]), offset_mv=offsets["offset_mv"], reference=reference)
     bench = run_icarus(env, params, NOISE_SEED_BASE + env["seed"])
     codes = bench["codes"]
@@ -293,7 +322,7 @@ def model_run(env):
             "target_db": bench["target_db"], "ref_mv": bench["ref_mv"], "scale": int(bench["scale"]),
             "reference_mv": shifts, "codes": codes, "line": line, "echo": echo,
             "model_delays": bench["delays"], "chain_delays": chain, "detector": detector, "offsets": offsets,
-            "calibration": cal, "noise": noise}
+            "calibration": cal, "noise": noise, "compression_db": compression_db}
 
 
 def main():
@@ -323,6 +352,7 @@ def main():
     for error in result["step_error_ps"]:
         print(f"step_error_ps = {error:.4f}")
     print(f"target_db = {result['target_db']:.4f}")
+    print(f"tone_compression_db = {result['compression_db']:.4f}")
     print(f"ref_mv = {result['ref_mv']:.4f}")
     print(f"scale = {result['scale']}")
     for shift in result["reference_mv"]:

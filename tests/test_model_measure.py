@@ -54,7 +54,8 @@ def test_templates_hold_their_fields():
     for name, fields in (("core_gain", ("CONTROLS",)), ("tap_delay", ("CODES",)),
                          ("detector", ("DRIVE", "STOP", "CODES")),
                          ("core_chain", ("CONTROLS", "CHECK_SETUP", "CHECK_CODE", "TRIM_SETUP")),
-                         ("line_load", ("CODES",)), ("noise", ("CODES",))):
+                         ("line_load", ("CODES",)), ("noise", ("CODES",)),
+                         ("tone_gain", ("CONTROLS", "TONE", "CODE", "TAP_SETUP", "STOP"))):
         values = {key: "x" for key in ("HEADER", "NETLIST", "DIR") + tuple(fields)}
         mm.render((ROOT / "model" / f"{name}.sp").read_text(), values)
     mm.render((ROOT / "model" / "comparator_noise.sp").read_text(),
@@ -277,6 +278,52 @@ def test_tone_amplitude(phase):
     v = 0.0123 * np.sin(2 * math.pi * 4e9 * t + phase) - 0.4 + 0.001 * np.sin(2 * math.pi * 12e9 * t)
     assert mm.tone_amplitude(t, v, 4e9) == pytest.approx(0.0123, rel=2e-3)
     assert mm.tone_amplitude(t, 2 * v, 4e9) == pytest.approx(0.0246, rel=2e-3)
+
+
+def tone_record(amplitude_v, stop=16e-9, step=10e-12, start_v=None):
+    """Output under the tone: a start-up of another amplitude, then the settled tone."""
+    t = np.arange(0, stop + step / 2, step)
+    t[1:-1] += np.random.default_rng(3).uniform(-0.3, 0.3, len(t) - 2) * step
+    envelope = np.where(t < stop / 2, amplitude_v if start_v is None else start_v, amplitude_v)
+    return t, envelope * np.sin(2 * math.pi * 4e9 * t + 0.4) - 0.03
+
+
+def test_tone_gain_known_answer():
+    # 170 mV of EMF and 22.5 mV at the output: 20 log(22.5 / 170) + 3 = -14.566 dB
+    t, vod = tone_record(0.0225)
+    assert mm.tone_gain_db(t, vod, 170.0, 8e-9) == pytest.approx(-14.566, abs=2e-3)
+    # twice the output is 6 dB more, and the window skips the start-up
+    t, vod = tone_record(0.045, start_v=0.01)
+    assert mm.tone_gain_db(t, vod, 170.0, 8e-9) == pytest.approx(-14.566 + 6.021, abs=2e-3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t, v: (t, v * 0), "no tone"),
+    (lambda t, v: (t, np.where(t > 10e-9, np.nan, v)), "not one finite trace"),
+    (lambda t, v: (t[:-5], v), "not one finite trace"),
+    (lambda t, v: (t[t < 5e-9], v[t < 5e-9]), "shorter than"),
+    (lambda t, v: (t[::20], v[::20]), "ten points a carrier period"),
+])
+def test_tone_gain_rejects(edit, message):
+    t, vod = edit(*tone_record(0.0225))
+    with pytest.raises(MeasureError, match=message):
+        mm.tone_gain_db(t, vod, 170.0, 8e-9)
+
+
+def test_small_signal_line():
+    assert mm.parse_small_signal("x\nsmall_signal 7 10 -14.4578\ntone_gain finished\n") == (7, 10, -14.4578)
+    with pytest.raises(MeasureError, match="0 small_signal lines"):
+        mm.parse_small_signal("tone_gain finished\n")
+    with pytest.raises(MeasureError, match="2 small_signal lines"):
+        mm.parse_small_signal("small_signal 7 10 -14.4\nsmall_signal 7 10 -14.4\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        mm.parse_small_signal("small_signal 7 10 abc\n")
+
+
+def test_scale_tap_code_from_the_controller():
+    assert run_model.scale_tap_code((ROOT / "rtl" / "trim_ctrl.sv").read_text()) == 10
+    with pytest.raises(MeasureError, match="no SCALE_TAP_CODE"):
+        run_model.scale_tap_code("localparam logic [3:0] SCALE_TAP = 4'd10;")
 
 
 def detector_record(levels_mv, outputs_mv, starts, stop, step=10e-12):

@@ -135,8 +135,8 @@ tap's code until the comparator's majority changes. With probe_en low the probe
 is transparent.
 
 The trim expects exactly this tone and reference. The reference scale moves
-the reference seen at the detector from 0.47 to 1.5 times its value at the
-nominal code 6 (detector block bench at tt). The trim bench prints the scale
+the reference seen at the detector from 0.40 to 1.75 times its value at the
+nominal code 6 (detector block bench at tt, schematic). The trim bench prints the scale
 code that the search finds.
 
 Bad inputs have a defined outcome. With the tone missing the scale search ends
@@ -152,7 +152,7 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 
 | Block | File | Content |
 |---|---|---|
-| balun | cells/balun.spice | cascoded CG/CS balun, 2 mA a side, zq-coded back terminations |
+| balun | cells/balun.spice | cascoded CG/CS balun with low-threshold cascodes, 1.6 mA on the CG side, a series input inductor for the 50 ohm match, zq-coded back terminations |
 | line | cells/line.spice | seven 0.85 nH sections with 2.14 ohm in series, one side of one line |
 | tap | cells/tap.spice | always-biased pair, four low-threshold steering cascodes, vcas-supplied gate drivers with 0.5 pF decoupling, node MIMs |
 | tap_dac | cells/tap_dac.spice | graded base and fifteen 50 uA LSB units as separate instances |
@@ -161,8 +161,8 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 | term_far | cells/term_far.spice | far-end poly array in series with 16 pF of MIM |
 | term_far_strap | cells/term_far_strap.spice | forward far end: a 240 pH strap before term_far, which takes up the end node's excess capacitance |
 | term_near | cells/term_near.spice | return-line near end, 100 ohm to vdd |
-| out_stage | cells/out_stage.spice | cascoded open-drain pair, 2 mA a side |
-| detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector, replica, reference pair and its 4-bit scale array |
+| out_stage | cells/out_stage.spice | cascoded open-drain pair with low-threshold cascodes, 2.0 mA a side, its own gate bias |
+| detector | cells/detector.spice | two-stage preamp, MOS-diode envelope detector, replica, reference pair with a 50 uA tail and its 4-bit scale array |
 | strongarm | cells/strongarm.spice | StrongARM latch with two input pairs and an SR latch |
 | cal_ref | cells/cal_ref.spice | zq replica against rext, and the lq timing replica: node-sized MIM units switched by lq, charged through a zq-coded array |
 | tap_array | cells/tap_array.spice, layout/tap_array.tcl | eight tap slices, their DACs and the bias; drawn in Magic from the kit's device generators |
@@ -189,7 +189,7 @@ change of the extracted array (bench array_ports).
 | pulse | function_typical | a 1 ns Gaussian pulse at 4 GHz through each tap |
 | trim | function, insertion_gain | power-up, zq and lq calibration, the reference-scale search and the search on tap 7 with the controller in d_cosim, then the code probe and the output amplitude |
 | power, settle, startup, loop | power, settling, startup, stability | supply current after start-up, a tap change under a tone, two supply ramps on the bias, the bias loop gain |
-| model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | the transistor calibration and block simulations at the corner, among them the bench reference at every scale code, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
+| model | gain_spread, gain_spread_mismatch, gain_spread_untrimmed, model_agreement | the transistor calibration and block simulations at the corner, among them the bench reference at every scale code, the chain's gain under the bench tone at the code that tap 7 holds during the scale search, the real-number model with trim_ctrl and seeded comparator noise in Icarus, and the chain's delays for comparison |
 | logic, flow | logic_bench, logic_reset, flow_routing, flow_slack | self-checking controller benches and reset test in Icarus; the stock OpenROAD flow on sky130hd with slack at the slow and fast corners |
 
 The trim bench is the longest run, because the whole core runs from power-up
