@@ -122,18 +122,15 @@ that the core needs from it, as listed below.
 3. Results
 ==========
 
-The chain rows of the table below come from a rerun on 2026-12-21 on the
-present design, with the binary MSB in the 100 ohm arrays and the low-threshold
-zq select switches, one run a crossing (``--bench chain --no-locked``). Their
-figures at the nearest locked corner come from the chain bench in the
-clean-clone CI run of the same design. Every other row holds the run of
-2026-12-20 on the working tree after commit f8aa2e7 with the corner-closure
-changes, and was not rerun. Every poly array spans 0.75 to 1.31 of
-nominal (0.75 + 0.018 per zq code), cal_ref's lq replica measures the MIM
-alone, the tap cascodes are low-threshold devices and the DAC bases run from
-14 to 25. The figures come from the schematic blocks plus the extracted tap
-array. That run used ``--no-locked``, so its benches have no figures at the
-locked corners. Start-up times count from the end of the 10 ns and 100 us supply ramps.
+Every row of the table below comes from a run on 2026-12-22 on the present
+design (commit 3bb9ff0: the balun and the output stage on their own gate bias
+with the series input inductor, the wider reference scale, the binary MSB in
+the 100 ohm arrays and the low-threshold zq select switches), one run a bench
+and crossing (``--no-locked --jobs 2``), while the clean-clone CI run of the
+same commit shared the machine. The chain's figures at the nearest locked
+corner come from that CI run. The figures come from the schematic blocks plus
+the extracted tap array. Start-up times count from the end of the 10 ns and
+100 us supply ramps.
 
 .. list-table::
    :header-rows: 1
@@ -169,27 +166,39 @@ locked corners. Start-up times count from the end of the 10 ns and 100 us supply
      - decisions 1 0 1 0 1
      - not run
      - met
+   * - strongarm
+     - typical_hot_low_supply
+     - 1 0 1 0 1, delay 839 ps, noise 229 uV
+     - decisions 1 0 1 0 1
+     - not run
+     - met
    * - detector
      - slow_cold_fast_rc
-     - shifts 28.0, 56.0, 76.5 mV, det 55.3 mV
+     - shifts 28.4, 69.9, 120.7 mV, det 54.0 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - fast_hot_low_supply
-     - shifts 28.7, 59.1, 85.4 mV, det 30.2 mV
+     - shifts 28.7, 70.5, 121.3 mV, det 30.1 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - res_high_cap_low
-     - shifts 29.5, 63.3, 95.4 mV, det 55.0 mV
+     - shifts 29.2, 73.1, 128.7 mV, det 54.9 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - res_low_cap_high
-     - shifts 28.6, 58.2, 82.1 mV, det 41.5 mV
+     - shifts 28.7, 70.7, 122.0 mV, det 41.3 mV
+     - 0 < code 0 < code 6 < code 15
+     - not run
+     - met
+   * - detector
+     - typical_hot_low_supply
+     - shifts 28.6, 70.6, 122.3 mV, det 33.4 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
@@ -201,56 +210,57 @@ locked corners. Start-up times count from the end of the 10 ns and 100 us supply
      - met
    * - cal_ref
      - fast_hot_low_supply
-     - zq 7, lq 9 (poly 0.876, MIM 0.882)
+     - zq 7, lq 9 (poly 0.876, MIM 0.882 of nominal)
      - no end code
      - not run
      - met
    * - cal_ref
      - res_high_cap_low
-     - zq 21, lq 8 (poly 1.128, MIM 0.870)
+     - zq 21, lq 8 (poly 1.128, MIM 0.870 of nominal)
      - no end code
      - not run
      - met
    * - cal_ref
      - res_low_cap_high
-     - zq 5, lq 29 (poly 0.840, MIM 1.196)
+     - zq 5, lq 29 (poly 0.840, MIM 1.196 of nominal)
+     - no end code
+     - not run
+     - met
+   * - cal_ref
+     - typical_hot_low_supply
+     - zq 15, lq 20 (poly 1.020, MIM 1.031 of nominal)
      - no end code
      - not run
      - met
    * - chain
      - slow_cold_fast_rc
-     - codes zq 3 (settled 4), lq 9, lqf 1, lqr 1, tap 7 at code 8
-       -17.83 dB, tap 0's search at code 15, no step, ripple up to 4.39 ps
+     - no step (taps 0 to 3 at code 15), ripple up to 5.39 ps, isolation 53.4 dB, tap 7 at code 8 -15.90 dB, S11 -15.61 dB (zq 3, settled 4, lq 9, lqf 1)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - slow_cold: 18.04 to 18.74 ps, -16.86 dB
-     - missed (search of tap 0 ended at code 15)
+     - slow_cold: 18.04 to 18.76 ps, 1.03 ps, -15.39 dB
+     - missed
    * - chain
      - fast_hot_low_supply
-     - step 15.58 to 18.17 ps, ripple up to 2.81 ps, isolation 52.7 dB, tap 7
-       at code 8 -18.69 dB
+     - step 15.59 to 18.17 ps, ripple up to 3.70 ps, isolation 52.6 dB, tap 7 at code 8 -16.49 dB, S11 -17.14 dB (zq 7, settled 7, lq 7, lqf 5)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - fast_hot: 15.58 to 18.14 ps, -17.23 dB
+     - fast_hot: 15.58 to 18.14 ps, 3.71 ps, -15.22 dB
      - met
    * - chain
      - res_high_cap_low
-     - step 16.43 to 17.61 ps, ripple up to 2.14 ps, isolation 53.5 dB, tap 7
-       at code 8 -16.68 dB (zq 20, lq 8, lqf 17)
+     - step 16.43 to 17.75 ps, ripple up to 2.00 ps, isolation 53.4 dB, tap 7 at code 8 -15.00 dB, S11 -16.59 dB (zq 20, settled 20, lq 8, lqf 17)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 17.23 to 18.56 ps, 2.14 ps, -16.58 dB
+     - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - met
    * - chain
      - res_low_cap_high
-     - step 17.21 to 19.70 ps, ripple up to 3.27 ps, isolation 54.1 dB, tap 7
-       at code 8 -16.78 dB (zq 5, lq 28, lqf 8)
+     - step 17.21 to 19.71 ps, ripple up to 4.08 ps, isolation 54.0 dB, tap 7 at code 8 -15.05 dB, S11 -16.48 dB (zq 5, settled 5, lq 28, lqf 8)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 17.23 to 18.56 ps, 2.14 ps, -16.58 dB
-     - missed (step)
+     - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
+     - missed
    * - chain
      - typical_hot_low_supply
-     - step 17.10 to 18.26 ps, ripple up to 2.07 ps, isolation 52.8 dB, tap 7
-       at code 8 -17.80 dB (zq 15, lq 19, lqf 15)
+     - step 17.11 to 18.26 ps, ripple up to 2.10 ps, isolation 52.7 dB, tap 7 at code 8 -16.16 dB, S11 -16.92 dB (zq 15, settled 15, lq 19, lqf 15)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
-     - tt: 17.23 to 18.56 ps, 2.14 ps, -16.58 dB
+     - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - met
    * - loop
      - slow_cold_fast_rc
@@ -260,7 +270,7 @@ locked corners. Start-up times count from the end of the 10 ns and 100 us supply
      - met
    * - loop
      - fast_hot_low_supply
-     - margin 5.10 dB
+     - margin 5.11 dB
      - at least 3 dB
      - not run
      - met
@@ -276,107 +286,128 @@ locked corners. Start-up times count from the end of the 10 ns and 100 us supply
      - at least 3 dB
      - not run
      - met
+   * - loop
+     - typical_hot_low_supply
+     - margin 5.38 dB
+     - at least 3 dB
+     - not run
+     - met
    * - startup
      - slow_cold_fast_rc
-     - 0 to 0.339 us
+     - 0 to 0.3432 us
      - at most 10 us
      - not run
      - met
    * - startup
      - fast_hot_low_supply
-     - 0 to 0.230 us
+     - 0 to 0.1978 us
      - at most 10 us
      - not run
      - met
    * - startup
      - res_high_cap_low
-     - 0.319 to 3.63 us
+     - 0.3221 to 3.631 us
      - at most 10 us
      - not run
      - met
    * - startup
      - res_low_cap_high
-     - 0.280 to 3.79 us
+     - 0.2858 to 3.792 us
+     - at most 10 us
+     - not run
+     - met
+   * - startup
+     - typical_hot_low_supply
+     - 0 to 0.2986 us
      - at most 10 us
      - not run
      - met
    * - power
      - slow_cold_fast_rc
-     - 44.6 mW
+     - 44.9 mW
      - stated at 1.8 V and 27 C only
      - not run
      - printed
    * - power
      - fast_hot_low_supply
-     - 56.3 mW
+     - 57.1 mW
      - stated at 1.8 V and 27 C only
      - not run
      - printed
    * - power
      - res_high_cap_low
-     - 37.4 mW
+     - 37.6 mW
      - at most 60 mW
      - not run
      - met
    * - power
      - res_low_cap_high
-     - 55.9 mW
+     - 56.4 mW
      - at most 60 mW
      - not run
      - met
+   * - power
+     - typical_hot_low_supply
+     - 46.5 mW
+     - stated at 1.8 V and 27 C only
+     - not run
+     - printed
+
 
 4. Misses and margins
 =====================
 
 The chain misses at two of the five crossings. Every other bench meets its
-row or working condition at every crossing where it ran.
+row or working condition at every crossing.
 
 At slow_cold_fast_rc the calibration finds zq 3 (its settled divider gives 4)
-and loads both far-end codes at 1, tap 7 at code 8 sets a level of -17.83 dB
-(0.97 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
+and loads both far-end codes at 1, tap 7 at code 8 sets a level of -15.90 dB
+(0.51 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
 0.93 to 1.01 mA of tail, so the steps are not measured. The DAC range of the
-low-numbered taps falls short at this crossing.
+low-numbered taps falls short at this crossing. Tap 0's group-delay ripple at
+code 15 is 5.39 ps against 5; it was 4.39 ps before the balun and output stage
+got their own gate bias and the series input inductor.
 
 At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and the
-steps run 17.21 to 19.70 ps, the longest 1.14 ps above that of tt, because the
+steps run 17.21 to 19.71 ps, the longest 1.14 ps above that of tt, because the
 calibration sets only the far-end terminations and leaves the line's delay
 untrimmed.
 
-At res_high_cap_low, where tap 0's search ended at code 15 before the 100 ohm
-arrays got a binary MSB, the steps now run 16.43 to 17.61 ps.
+At res_high_cap_low the steps run 16.43 to 17.75 ps.
 
 At fast_hot_low_supply and typical_hot_low_supply the steps follow those of
-fast_hot and tt within 0.3 ps, while tap 7 at code 8 sets a level 1.46 and
-1.22 dB lower (-18.69 and -17.80 dB), so the lower supply moves the gain far
-more than the delay. The tap codes there (7 to 12) sit well inside the DAC
-range.
+fast_hot and tt within 0.4 ps, while tap 7 at code 8 sets a level 1.27 and
+1.24 dB lower (-16.49 and -16.16 dB), so the lower supply moves the gain far
+more than the delay. The tap codes there (7 to 12) sit inside the DAC range.
+The worst input reflection over the band is -15.61 to -17.14 dB at the five
+crossings.
 
-Power at res_low_cap_high meets the row with 4.1 mW to spare. At
-fast_hot_low_supply, where the row does not apply, the bench draws 56.3 mW at
+Power at res_low_cap_high meets the row with 3.7 mW to spare. At
+fast_hot_low_supply, where the row does not apply, the bench draws 57.1 mW at
 1.7 V.
 
 5. Trim at the crossings
 ========================
 
 The trim bench ran on the present design at the two low-supply hot crossings
-(``--bench trim --no-locked``, 2026-12-21), one run each. At
-typical_hot_low_supply it finds reference scale 2 and ends with code_error 0
-and an insertion gain of -17.33 dB. At fast_hot_low_supply its scale search
-ends at code 0 with fault, and tap 7 is left at -18.07 dB, which misses the
-insertion-gain and function rows. The cause and the attempts at a fix are in
-"balun and out_stage: gain at 1.7 V and 85 C, and the input match" in
-doc/notes, and the miss stands in signoff/pending. The trim was not run at the
-other three crossings.
+(``--bench trim --no-locked``, 2026-12-22), one run each, with the extracted
+tap array. At typical_hot_low_supply it finds reference scale 2 and ends with
+code_error 0 and an insertion gain of -16.78 dB, and at fast_hot_low_supply it
+finds scale 1 and ends with code_error 0 and -16.74 dB. Before the balun and
+the output stage got their own gate bias, the scale search at
+fast_hot_low_supply ended at 0 with fault and tap 7 at -18.07 dB ("balun and
+out_stage: gain at 1.7 V and 85 C, and the input match" in doc/notes). The
+trim was not run at the other three crossings.
 
 6. Run times
 ============
 
-The run of all benches on 2026-12-20 took 34 minutes of wall time on a shared
-8-core machine, two simulations at a time. The table below gives the time of
-one run of each bench in it, least and most over the four crossings of that
-run. In the rerun on the present design the chain took 76 to 125 s at the five
-crossings, and the trim 1200 s at typical_hot_low_supply and 1475 s at
-fast_hot_low_supply, while other runs shared the machine.
+The run of all benches on 2026-12-22 took 31 minutes of wall time on a shared
+8-core machine, two simulations at a time, while the clean-clone CI run
+shared it. The table below gives the time of one run of each bench in it,
+least and most over the five crossings. The trim took 1640 s at
+typical_hot_low_supply and 1616 s at fast_hot_low_supply in its own runs,
+while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -390,10 +421,10 @@ fast_hot_low_supply, while other runs shared the machine.
      - startup
      - power
    * - One run (s)
-     - 39 to 82
-     - 211 to 295
-     - 26 to 42
-     - 120 to 126
-     - 3 to 4
-     - 42 to 62
-     - 320 to 465
+     - 37 to 102
+     - 340 to 384
+     - 42 to 55
+     - 91 to 118
+     - 4 to 6
+     - 39 to 47
+     - 81 to 120

@@ -435,7 +435,7 @@ layout of the tap array.
        without fault to -16.76 dB, and the drawn array loses 1.2 dB at the
        pair gates and cascode nodes.
      - trim at slow_hot and tt per attempt; chain on both arrays
-     - open, pending with its best figure
+     - met since X2's change: scale 1, -17.43 dB in CI
    * - T7
      - The output ports of the on taps showed a negative conductance at the
        slow corners (down to -1/42 kohm), through common mode on the tail,

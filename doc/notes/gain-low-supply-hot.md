@@ -42,7 +42,7 @@ Each attempt below was run on a working tree with the extracted tap array. The f
 
 ## 5. Runs
 
-The figures below come from the design as it stands, on the extracted tap array, before its clean-clone CI run: signoff sim of the trim, model and chain benches at the locked corners and the crossed-corner tool at the crossings, one run each on 2026-12-22. The design before the fix is the clean-clone CI run of 05a89c9 (trim bench with bypass on) and the crossed-corner runs on it.
+The figures below come from the design as it stands, on the extracted tap array: the clean-clone CI run of 3bb9ff0 at the locked corners, which gave the same trim, chain and mismatch-sample figures as the runs before it, and the crossed-corner tool at the crossings, one run each on 2026-12-22. The design before the fix is the clean-clone CI run of 05a89c9 (trim bench with bypass on) and the crossed-corner runs on it.
 
 | Bench and corner | Before the fix | Design as it stands |
 |---|---|---|
@@ -55,6 +55,6 @@ The figures below come from the design as it stands, on the extracted tap array,
 | trim typical_hot_low_supply | 2, -17.33 dB | 2, -16.78 dB |
 | model tt: scale, spread | 5, 0.07 dB | 6, 0.17 dB |
 | model tt, ten mismatch samples | 0.08 to 0.22 dB | 0.05 to 0.18 dB, scale 2 to 13 |
-| model slow_cold / slow_hot / fast_hot: scale | 3 / 0, fault / 2 | 4 / 1 / 4 |
+| model slow_cold / slow_hot / fast_hot: scale, spread | 3 / 0, fault / 2 | 4, 0.09 / 2, 0.09 / 4, 0.16 dB |
 
-The model at slow_hot and fast_hot ran on the tree with a base of 4 units of 1/330k (last attempt but one), and the slow_hot trim and the tt mismatch samples were also run with the base of 3.5 units on the old gate string, with the same outcome (slow_hot scale 1, -17.30 dB; samples 0.05 to 0.20 dB). fast_cold still ends its scale search at 15 with fault, as before: its chain gain at a fixed code lies 4.6 dB above tt.
+The slow_hot trim and the tt mismatch samples were also run with the base of 3.5 units on the old gate string, with the same outcome (slow_hot scale 1, -17.30 dB; samples 0.05 to 0.20 dB). fast_cold still ends its scale search at 15 with fault in the trim bench and the model, as before: its chain gain at a fixed code lies 4.6 dB above tt. At slow_cold_fast_rc tap 0's group-delay ripple rose from 4.39 to 5.39 ps with this change (taps 0 to 3 at code 15 there, crossed_chain in signoff/pending).

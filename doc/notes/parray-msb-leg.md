@@ -122,4 +122,4 @@ With single-finger switches the chain's steps (chain bench, extracted array, wit
 
 ## 4. Gain after the fix
 
-The correct 100 ohm terminations take gain wherever the codes reach 16. In the clean-clone CI run of 05a89c9, tap 7 at DAC code 8 gives -17.86 dB at slow_hot in the chain bench, and the trim there ends its scale search at 0 with fault and tap 7 at -18.59 dB, against -18.07 dB before the fix. The model's scale search at slow_hot now also ends at 0, so gain_spread, which was met there before, misses at slow_hot as well. At typical transistors, 1.7 V and 85 C the trim still finds scale 2 with code_error 0 (-17.33 dB, crossed-corner tool). Both misses stand in signoff/pending, and the attempts to restore the gain are in "balun and out_stage: gain at 1.7 V and 85 C, and the input match".
+The correct 100 ohm terminations take gain wherever the codes reach 16. In the clean-clone CI run of 05a89c9, tap 7 at DAC code 8 gives -17.86 dB at slow_hot in the chain bench, and the trim there ends its scale search at 0 with fault and tap 7 at -18.59 dB, against -18.07 dB before the fix. The model's scale search at slow_hot now also ends at 0, so gain_spread, which was met there before, misses at slow_hot as well. At typical transistors, 1.7 V and 85 C the trim still finds scale 2 with code_error 0 (-17.33 dB, crossed-corner tool). The balun and output-stage change of "balun and out_stage: gain at 1.7 V and 85 C, and the input match" restores both: in the clean-clone CI run of 3bb9ff0 tap 7 at code 8 gives -16.47 dB at slow_hot in the chain bench, the trim there finds scale 1 with code_error 0 at -17.43 dB, and the model at slow_hot trims to a spread of 0.09 dB.

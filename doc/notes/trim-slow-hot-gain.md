@@ -38,3 +38,8 @@ The baseline row shows that the schematic array trims at slow_hot without fault 
 ## Where the drawn array loses its gain
 
 The chain bench at slow_hot gives tap 7 at code 8 -15.98 dB on the schematic array and -17.20 dB on the extracted array, so the loss is a small-signal one of 1.2 dB. The extracted netlist hangs these wiring capacitances on tap 7's pair gate gp (gn alike within 2.3 fF): 10.4 fF to vss, 1.6 fF to gn, 1.1 fF to the tail, 0.7 fF to nb and about 1.5 fF to the cascode nodes and DAC nets, and 5.0 fF to fp7 across the coupling MIM, which Magic counts from the plate overlap. Against a pair gate of about 45 fF behind the 96 fF coupling MIM, the shunt share alone takes the divider from about 0.68 to 0.62, near 0.8 dB. Each cascode node (xp, xn) carries another 25 to 28 fF of wiring. The gate spine runs from the pair row up through the bus band to the coupling MIM above the shield, and that run is the first place to win the loss back, for example with the coupling MIM beside the pair or a larger coupling MIM whose extra port load comes off the node MIMs.
+
+## Where it stands
+
+The balun and output-stage change and the wider reference scale of "balun and out_stage: gain at 1.7 V and 85 C, and the input match" mend the corner. In the clean-clone CI run of 3bb9ff0 the trim at slow_hot finds reference scale 1 and tap 7 at code 2 against a threshold of 3 (code_error 0), at -17.43 dB, and the model at slow_hot trims to a spread of 0.09 dB. Tap 7's DAC still moves the detector by less than one scale step there (dac_span in signoff/pending), so the margin is a few codes of tap 7.
+
