@@ -85,15 +85,20 @@ def parse_gain_log(text):
     return table
 
 
-def parse_check(text):
-    """The one repeated gain table point: tap, code and gain in dB."""
-    found = [line.split() for line in text.splitlines() if line.split()[:1] == ["check"]]
+def _tap_code_gain(text, word, what):
+    """Tap, code and gain in dB from the one line 'word tap code gain' of a log."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [word]]
     if len(found) != 1:
-        raise MeasureError(f"{len(found)} check lines, expected exactly one")
+        raise MeasureError(f"{len(found)} {word} lines, expected exactly one")
     fields = found[0]
     if len(fields) != 4 or not fields[1].isdigit() or not fields[2].isdigit():
-        raise MeasureError(f"check line {' '.join(fields)!r} is garbled")
-    return int(fields[1]), int(fields[2]), _number(fields[3], "check gain")
+        raise MeasureError(f"{word} line {' '.join(fields)!r} is garbled")
+    return int(fields[1]), int(fields[2]), _number(fields[3], what)
+
+
+def parse_check(text):
+    """The one repeated gain table point: tap, code and gain in dB."""
+    return _tap_code_gain(text, "check", "check gain")
 
 
 # ------------------------------------------------------------------------------
@@ -219,13 +224,7 @@ def tone_gain_db(t, vod, tone_mv, window, freq=measure.CENTER):
 
 def parse_small_signal(text):
     """Tap, code and gain in dB from the one 'small_signal' line of tone_gain.sp."""
-    found = [line.split() for line in text.splitlines() if line.split()[:1] == ["small_signal"]]
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} small_signal lines, expected exactly one")
-    fields = found[0]
-    if len(fields) != 4 or not fields[1].isdigit() or not fields[2].isdigit():
-        raise MeasureError(f"small_signal line {' '.join(fields)!r} is garbled")
-    return int(fields[1]), int(fields[2]), _number(fields[3], "small-signal gain")
+    return _tap_code_gain(text, "small_signal", "small-signal gain")
 
 
 def detector_points(t, level, vod, samples, window, freq=measure.CENTER):

@@ -249,14 +249,14 @@ def model_run(env):
     # Gain under the bench tone. The taps and the output stage compress under
     # it, so the controller model decides on the small-signal table moved by
     # tap 7's compression at the scale search's code.
-    code = scale_tap_code((ROOT / "rtl" / "trim_ctrl.sv").read_text())
+    hold = scale_tap_code((ROOT / "rtl" / "trim_ctrl.sv").read_text())
     tone_log = run_ngspice(env, "tone_gain", {"CONTROLS": controls, "TONE": f"{TONE_MV / 1000:g}",
-                                              "CODE": code, "TAP_SETUP": dac_setup([RESET_CODE] * 7 + [code]),
+                                              "CODE": hold, "TAP_SETUP": dac_setup([RESET_CODE] * 7 + [hold]),
                                               "STOP": f"{TONE_STOP_NS:g}n"})
     tap, tone_code, small_db = mm.parse_small_signal(tone_log)
-    if (tap, tone_code) != (7, code) or abs(small_db - gain[7, code]) > GAIN_CHECK_DB:
+    if (tap, tone_code) != (7, hold) or abs(small_db - gain[7, hold]) > GAIN_CHECK_DB:
         raise MeasureError(f"tone run gives {small_db:g} dB for tap {tap} code {tone_code}, "
-                           f"the gain table {gain[7, code]:g} dB")
+                           f"the gain table {gain[7, hold]:g} dB")
     t, (vod,) = measure.read_wrdata(folder / "tone_gain.dat", vectors=1, min_points=100)
     compression_db = mm.tone_gain_db(t, vod, TONE_MV, TONE_WINDOW_S) - small_db
     tone_gain = gain + compression_db
