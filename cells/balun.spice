@@ -9,12 +9,16 @@
 * ------------------------------------------------------------------------------
 * Input match
 * ------------------------------------------------------------------------------
-* The series inductor takes up the capacitance that the CG source and the CS
-* gate leave across the input. Lumped model with a Q of 10 at 4 GHz, as the
-* line inductors, outside the drawn core. A shunt inductor matched as well but
-* added 10 ps of group-delay ripple.
-lin   rf_in li 0.9n
-rin   li    ri 2.26
+* The series inductor takes up part of the capacitance that the CG source and
+* the CS gate leave across the input. Lumped model with a Q of 10 at 4 GHz, as
+* the line inductors, outside the drawn core. With about 0.55 pF across the
+* input, 0.3 nH keeps S11 under -10 dB at every corner while the section's
+* group delay stays nearly flat across the band. More inductance matches
+* better, but its delay then rises toward 4.8 GHz (1.6 ps at 0.9 nH) and adds
+* to tap 0's echo ripple.
+* A shunt inductor matched as well but added 10 ps of group-delay ripple.
+lin   rf_in li 0.3n
+rin   li    ri 0.754
 
 * ------------------------------------------------------------------------------
 * Input coupling
