@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 * Input coupling and gate bias
 * ------------------------------------------------------------------------------
-* 1.1 pF against about 135 fF of gate gives a 0.88 divider
-xccp  rp gp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xccn  rn gn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+* 1.35 pF against about 135 fF of gate gives a 0.90 divider
+xccp  rp gp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xccn  rn gn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xrbp  vgo gp vss sky130_fd_pr__res_high_po w=0.35 l=42
 xrbn  vgo gn vss sky130_fd_pr__res_high_po w=0.35 l=42
 
@@ -51,9 +51,9 @@ xbc   vgo vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cwa1  a1   vss 3f
 cwa2  a2   vss 3f
 cwt   tail vss 5f
-* coupling caps' bottom plates, 7 fF each
-cwgp  gp   vss 7f
-cwgn  gn   vss 7f
+* coupling caps' bottom plates, 9 fF each
+cwgp  gp   vss 9f
+cwgn  gn   vss 9f
 cwop  out_p vss 10f
 cwon  out_n vss 10f
 
