@@ -122,13 +122,17 @@ that the core needs from it, as listed below.
 3. Results
 ==========
 
-Every row of the table below comes from a run on 2026-12-22 on the present
-design (commit 3bb9ff0: the balun and the output stage on their own gate bias
-with the series input inductor, the wider reference scale, the binary MSB in
-the 100 ohm arrays and the low-threshold zq select switches), one run a bench
-and crossing (``--no-locked --jobs 2``), while the clean-clone CI run of the
-same commit shared the machine. The chain's figures at the nearest locked
-corner come from that CI run. The figures come from the schematic blocks plus
+The chain rows of the table below come from a run on 2026-12-22 on the
+present design (commit 5ce4ff0: 0.3 nH series input inductor and 1.35 pF
+output coupling caps, the balun and the output stage on their own gate bias,
+the wider reference scale, the binary MSB in the 100 ohm arrays and the
+low-threshold zq select switches), one run a crossing (``--bench chain
+--no-locked --jobs 2``). Every other row comes from a run of every bench on
+commit ee82170 (the same design with 1.1 pF output coupling caps), one run a
+bench and crossing (``--no-locked --jobs 2``), which printed the same figures
+to the digits shown as the run on commit 3bb9ff0 (0.9 nH inductor). The
+chain's figures at the nearest locked corner come from the clean-clone CI run
+of 3bb9ff0 and were not rerun here. The figures come from the schematic blocks plus
 the extracted tap array. Start-up times count from the end of the 10 ns and
 100 us supply ramps.
 
@@ -234,31 +238,31 @@ the extracted tap array. Start-up times count from the end of the 10 ns and
      - met
    * - chain
      - slow_cold_fast_rc
-     - no step (taps 0 to 3 at code 15), ripple up to 5.39 ps, isolation 53.4 dB, tap 7 at code 8 -15.90 dB, S11 -15.61 dB (zq 3, settled 4, lq 9, lqf 1)
+     - no step (taps 0 to 3 at code 15), ripple up to 4.79 ps, isolation 53.4 dB, tap 7 at code 8 -15.78 dB, S11 -10.79 dB (zq 3, settled 4, lq 9, lqf 1)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - slow_cold: 18.04 to 18.76 ps, 1.03 ps, -15.39 dB
-     - missed
+     - missed (steps)
    * - chain
      - fast_hot_low_supply
-     - step 15.59 to 18.17 ps, ripple up to 3.70 ps, isolation 52.6 dB, tap 7 at code 8 -16.49 dB, S11 -17.14 dB (zq 7, settled 7, lq 7, lqf 5)
+     - step 15.59 to 18.17 ps, ripple up to 3.12 ps, isolation 52.6 dB, tap 7 at code 8 -16.36 dB, S11 -11.40 dB (zq 7, settled 7, lq 7, lqf 5)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - fast_hot: 15.58 to 18.14 ps, 3.71 ps, -15.22 dB
      - met
    * - chain
      - res_high_cap_low
-     - step 16.43 to 17.75 ps, ripple up to 2.00 ps, isolation 53.4 dB, tap 7 at code 8 -15.00 dB, S11 -16.59 dB (zq 20, settled 20, lq 8, lqf 17)
+     - step 16.43 to 17.75 ps, ripple up to 1.86 ps, isolation 53.4 dB, tap 7 at code 8 -14.86 dB, S11 -11.46 dB (zq 20, settled 20, lq 8, lqf 17)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - met
    * - chain
      - res_low_cap_high
-     - step 17.21 to 19.71 ps, ripple up to 4.08 ps, isolation 54.0 dB, tap 7 at code 8 -15.05 dB, S11 -16.48 dB (zq 5, settled 5, lq 28, lqf 8)
+     - step 17.21 to 19.71 ps, ripple up to 3.53 ps, isolation 54.0 dB, tap 7 at code 8 -14.92 dB, S11 -11.81 dB (zq 5, settled 5, lq 28, lqf 8)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - missed
    * - chain
      - typical_hot_low_supply
-     - step 17.11 to 18.26 ps, ripple up to 2.10 ps, isolation 52.7 dB, tap 7 at code 8 -16.16 dB, S11 -16.92 dB (zq 15, settled 15, lq 19, lqf 15)
+     - step 17.11 to 18.26 ps, ripple up to 1.78 ps, isolation 52.7 dB, tap 7 at code 8 -16.04 dB, S11 -11.67 dB (zq 15, settled 15, lq 19, lqf 15)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - met
@@ -361,12 +365,12 @@ The chain misses at two of the five crossings. Every other bench meets its
 row or working condition at every crossing.
 
 At slow_cold_fast_rc the calibration finds zq 3 (its settled divider gives 4)
-and loads both far-end codes at 1, tap 7 at code 8 sets a level of -15.90 dB
-(0.51 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
+and loads both far-end codes at 1, tap 7 at code 8 sets a level of -15.78 dB
+(0.39 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
 0.93 to 1.01 mA of tail, so the steps are not measured. The DAC range of the
 low-numbered taps falls short at this crossing. Tap 0's group-delay ripple at
-code 15 is 5.39 ps against 5; it was 4.39 ps before the balun and output stage
-got their own gate bias and the series input inductor.
+code 15 is 4.79 ps against 5; with a 0.9 nH input inductor it was 5.39 ps
+("balun: the input match's group delay raised tap 0's ripple" in doc/notes).
 
 At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and the
 steps run 17.21 to 19.71 ps, the longest 1.14 ps above that of tt, because the
@@ -376,10 +380,10 @@ untrimmed.
 At res_high_cap_low the steps run 16.43 to 17.75 ps.
 
 At fast_hot_low_supply and typical_hot_low_supply the steps follow those of
-fast_hot and tt within 0.4 ps, while tap 7 at code 8 sets a level 1.27 and
-1.24 dB lower (-16.49 and -16.16 dB), so the lower supply moves the gain far
+fast_hot and tt within 0.4 ps, while tap 7 at code 8 sets a level 1.14 and
+1.12 dB lower (-16.36 and -16.04 dB), so the lower supply moves the gain far
 more than the delay. The tap codes there (7 to 12) sit inside the DAC range.
-The worst input reflection over the band is -15.61 to -17.14 dB at the five
+The worst input reflection over the band is -10.79 to -11.81 dB at the five
 crossings.
 
 Power at res_low_cap_high meets the row with 3.7 mW to spare. At
@@ -389,15 +393,17 @@ fast_hot_low_supply, where the row does not apply, the bench draws 57.1 mW at
 5. Trim at the crossings
 ========================
 
-The trim bench ran on the present design at the two low-supply hot crossings
-(``--bench trim --no-locked``, 2026-12-22), one run each, with the extracted
-tap array. At typical_hot_low_supply it finds reference scale 2 and ends with
-code_error 0 and an insertion gain of -16.78 dB, and at fast_hot_low_supply it
-finds scale 1 and ends with code_error 0 and -16.74 dB. Before the balun and
-the output stage got their own gate bias, the scale search at
-fast_hot_low_supply ended at 0 with fault and tap 7 at -18.07 dB ("balun and
-out_stage: gain at 1.7 V and 85 C, and the input match" in doc/notes). The
-trim was not run at the other three crossings.
+The trim bench ran at the two low-supply hot crossings (``--bench trim
+--no-locked``, 2026-12-22), one run each, with the extracted tap array. At
+fast_hot_low_supply, on the present design (a working tree equal to commit
+5ce4ff0), it finds reference scale 1 and ends with code_error 0 and an
+insertion gain of -16.75 dB. At typical_hot_low_supply it ran on commit
+ee82170 (1.1 pF output coupling caps, 0.19 dB less gain under the tone) and
+found scale 2, code_error 0 and -16.73 dB; it was not rerun on 5ce4ff0. On
+ee82170 the scale search at fast_hot_low_supply ended at 0 with fault
+(-17.97 dB), which the larger coupling caps mend ("balun: the input match's
+group delay raised tap 0's ripple" in doc/notes). The trim was not run at the
+other three crossings.
 
 6. Run times
 ============

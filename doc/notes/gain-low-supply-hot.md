@@ -11,8 +11,8 @@ The input impedance had three parts. The 2 pF series MIM gave -j20 ohm. The CG s
 ## 2. Fix
 
 - The CG gate and the output pair's gates sit a replica's gate-source voltage above 7.2 kohm at 50 uA, so the CG source and the output tail stand near 0.35 V. The cascodes of both are low-threshold devices.
-- A 0.9 nH series inductor (lumped, a Q of 10 at 4 GHz) and 4 pF coupling MIMs take up the capacitance across the input, and the CG mirror runs at 1.6 mA, where gm, gmb and the mirror's output conductance add to about 20 mS.
-- The output pair runs at 2.0 mA a side.
+- A 0.3 nH series inductor (lumped, a Q of 10 at 4 GHz) and 4 pF coupling MIMs take up part of the capacitance across the input, and the CG mirror runs at 1.6 mA, where gm, gmb and the mirror's output conductance add to about 20 mS. A larger inductor matched better but raised tap 0's group-delay ripple (see "balun: the input match's group delay raised tap 0's ripple").
+- The output pair runs at 2.0 mA a side, with 1.35 pF coupling caps.
 - The reference scale of the detector has units of 1/300k over a base of 3.5 units and a 50 uA pair tail, so the reference runs from 29.0 to 125.8 mV at tt (model reference deck) where it ran from 29.1 to 89.6 mV. The follower gate string has 0.7 kohm at vbd, so the larger pair current leaves det and detref about where the 10 uA pair left them (detref 715 mV at slow_cold in the model's noise deck, against 693 mV before and 618 mV with the 50 uA tail on the old string).
 - The trim bench runs without device bypass, and the model decides on the chain's gain under the bench tone (see "trim: device bypass read the detector low under the tone" and "Model: gain under the bench tone").
 
@@ -39,12 +39,13 @@ Each attempt below was run on a working tree with the extracted tap array. The f
 | 2.0 mA, 30 uA pair tail, trim bench without bypass, model under the tone | trim met at slow_hot (scale 1, -17.18 dB), fast_hot_low_supply (scale 1, -16.74 dB) and typical_hot_low_supply (scale 2, -16.78 dB); model at tt scale 7, but one mismatch sample of ten at 15 | left out, gain_spread_mismatch fails |
 | as above with a 50 uA tail and units of 1/300k over a base of 4 units of 1/330k (30.1 to 125.9 mV) | every mismatch sample met (scale 2 to 13); trim at slow_hot and fast_hot_low_supply end the scale search at 0 with fault (-17.71 and -17.70 dB), since the first step grew to 26%; detref at slow_cold fell to 618 mV, and the model's comparator noise deck there saw no decision within its window | left out |
 | as above with a base of 3.5 units (28.8 to 125.0 mV) | every mismatch sample met (scale 2 to 13, spread 0.05 to 0.20 dB); trim met at slow_hot (scale 1, -17.30 dB), fast_hot_low_supply (scale 1, -16.74 dB) and typical_hot_low_supply (scale 2, -16.78 dB) | kept, with the stiffer gate string of section 2 |
+| the design above with a 0.9 nH series inductor (commit 3bb9ff0) | every row held at the locked corners, S11 -14.06 to -16.83 dB; at slow_cold_fast_rc tap 0's group-delay ripple rose from 4.39 to 5.39 ps, a listed miss worsened by more than a tenth | left out; the inductor is 0.3 nH |
 
 ## 5. Runs
 
-The figures below come from the design as it stands, on the extracted tap array: the clean-clone CI run of 3bb9ff0 at the locked corners, which gave the same trim, chain and mismatch-sample figures as the runs before it, and the crossed-corner tool at the crossings, one run each on 2026-12-22. The design before the fix is the clean-clone CI run of 05a89c9 (trim bench with bypass on) and the crossed-corner runs on it.
+The figures below come from the design of commit 3bb9ff0 (0.9 nH input inductor, 1.1 pF output coupling caps), on the extracted tap array: the clean-clone CI run of 3bb9ff0 at the locked corners, which gave the same trim, chain and mismatch-sample figures as the runs before it, and the crossed-corner tool at the crossings, one run each on 2026-12-22. The design before the fix is the clean-clone CI run of 05a89c9 (trim bench with bypass on) and the crossed-corner runs on it.
 
-| Bench and corner | Before the fix | Design as it stands |
+| Bench and corner | Before the fix | Commit 3bb9ff0 |
 |---|---|---|
 | chain: tap 7 at code 8, tt / slow_hot / fast_cold | -16.58 / -17.86 / -12.03 dB | -14.92 / -16.47 / -10.36 dB |
 | chain: worst S11 over 3.1 to 4.8 GHz | -6.90 to -8.07 dB | -14.06 (fast_cold) to -16.83 dB (slow_hot) |
@@ -57,4 +58,4 @@ The figures below come from the design as it stands, on the extracted tap array:
 | model tt, ten mismatch samples | 0.08 to 0.22 dB | 0.05 to 0.18 dB, scale 2 to 13 |
 | model slow_cold / slow_hot / fast_hot: scale, spread | 3 / 0, fault / 2 | 4, 0.09 / 2, 0.09 / 4, 0.16 dB |
 
-The slow_hot trim and the tt mismatch samples were also run with the base of 3.5 units on the old gate string, with the same outcome (slow_hot scale 1, -17.30 dB; samples 0.05 to 0.20 dB). fast_cold still ends its scale search at 15 with fault in the trim bench and the model, as before: its chain gain at a fixed code lies 4.6 dB above tt. At slow_cold_fast_rc tap 0's group-delay ripple rose from 4.39 to 5.39 ps with this change (taps 0 to 3 at code 15 there, crossed_chain in signoff/pending).
+The slow_hot trim and the tt mismatch samples were also run with the base of 3.5 units on the old gate string, with the same outcome (slow_hot scale 1, -17.30 dB; samples 0.05 to 0.20 dB). fast_cold still ends its scale search at 15 with fault in the trim bench and the model, as before: its chain gain at a fixed code lies 4.6 dB above tt. At slow_cold_fast_rc tap 0's group-delay ripple rose from 4.39 to 5.39 ps with the 0.9 nH inductor; the 0.3 nH inductor and the 1.35 pF output coupling caps that replaced it, and their figures, are in "balun: the input match's group delay raised tap 0's ripple". The table above was not rerun on that design in this note; the README's results give the latest whole run.
