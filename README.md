@@ -31,13 +31,11 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit 3bb9ff0 on
-2026-12-22 with an empty HOME (signoff 1.6c). Its verdicts are SIGNOFF PASS
-for tap_array and SIGNOFF FAIL for tsuru_tap, whose one failure was the
-pending row of insertion_gain: that row is now met at every corner, so nothing
-failed under it, and the commit after the run removed it. Every other row
-that failed stands in signoff/pending. The run took 52.0 minutes on 8 cores,
-with the crossed-corner tool sharing the machine for its first 32 minutes.
+.ci/run` (which calls `make test`) in a clean clone of commit 5ce4ff0 on
+2026-12-22 with an empty HOME (signoff 1.6c); the commits after it change
+documents only. Its verdicts are SIGNOFF PASS for tap_array and SIGNOFF OPEN
+for tsuru_tap, whose every failed row stands in signoff/pending. The run took
+56.2 minutes on 8 cores and 305 core-minutes of user and system time.
 The tap array (slices, DACs and bias) is
 drawn, and every row whose bench holds it comes from its extracted netlist
 (capacitance only, with each device's fingers merged into one instance); the
@@ -51,20 +49,20 @@ and report.json.
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
 | delay_step | >= 15 and <= 19 | ps | 17.23 to 18.57 | 15.58 to 18.8 | schematic | pass |
-| delay_ripple | <= 5 | ps | 0.1259 to 2.655 | 0.06836 to 4.174 | schematic | pass |
+| delay_ripple | <= 5 | ps | 0.06759 to 2.116 | 0.1955 to 3.799 | schematic | pass |
 | isolation | >= 35 | dB | 53.78 to 53.87 | 52.6 to 54.65 | schematic | pass |
-| insertion_gain | >= -18 | dB | -15.54 | -17.43 to -12.56 | schematic | pass |
-| port_cap_change | <= 4 | fF | 0.03838 to 1.613 | 0.02781 to 2.114 | schematic | pass |
-| port_shunt_resistance | >= 4.7 | kOhm | 17.64 to 583.7 | -542.9 to 624.8 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1727 | 0.0908 to 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.0517 to 0.1774 | model | pass |
-| gain_spread_untrimmed | <= 0.5 | dB | 0.7941 | 0.1148 to 1.347 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.0053 to 0.0972 | 0.0048 to 0.1088 | model | pass |
-| function_typical | >= 15 and <= 19 | ps | 16.89 to 18.03 | - | schematic | pass |
+| insertion_gain | >= -18 | dB | -14.93 | -17.34 to -12.49 | schematic | pass |
+| port_cap_change | <= 4 | fF | 0.03836 to 1.615 | 0.02784 to 2.123 | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 17.81 to 596.3 | -876.6 to 630.7 | schematic | pending |
+| gain_spread | <= 0.5 | dB | 0.0536 | 0.0909 to 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1002 to 0.2156 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.7943 | 0.115 to 1.347 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.0037 to 0.0958 | 0.0012 to 0.1 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 16.89 to 18.04 | - | schematic | pass |
 | function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
 | power | <= 60 | mW | 44.92 | - | schematic | pass |
-| settling | <= 20 | ns | 12.08 | 8.817 to 18.6 | schematic | printed (stretch) |
-| startup | <= 10 | us | 0.3101 to 3.692 | 0 to 8.801 | schematic | pass |
+| settling | <= 20 | ns | 12.33 | 8.809 to 18.59 | schematic | printed (stretch) |
+| startup | <= 10 | us | 0.3088 to 3.687 | 0 to 8.813 | schematic | pass |
 | stability | >= 3 | dB | 5.557 | 5.083 to 5.958 | schematic | pass |
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
@@ -76,24 +74,25 @@ at the supply and temperature of that start-up, and a reset repeats both after
 either has moved.
 
 Rows marked pending stand in signoff/pending with their reasons. The start-up
-trim works from power-up at tt (zq 13, lq 19, reference scale 5, code_error 0,
--15.54 dB), at slow_cold (zq 19, scale 3, -16.15 dB), at slow_hot (zq 22,
-scale 1, -17.43 dB) and at fast_hot (scale 3, -15.94 dB). It raises fault at
+trim works from power-up at tt (zq 13, lq 19, reference scale 6, code_error 0,
+-14.93 dB), at slow_cold (zq 19, scale 3, -16.13 dB), at slow_hot (zq 22,
+scale 1, -17.34 dB) and at fast_hot (scale 3, -15.82 dB). It raises fault at
 fast_cold, where the chain's gain at a fixed code is 4.6 dB above tt and the
 scale search ends at 15 (C2). The trim bench runs without device bypass. The
 chain bench calibrates itself at every corner, finds codes inside their ranges
 everywhere (zq 4 to 22 and lq 7 to 29) with the zq search on the code of its
 settled divider, and meets the step, ripple and isolation rows at every
-corner. Its worst input reflection over 3.1 to 4.8 GHz is -14.06 dB at
-fast_cold and -16.41 to -16.83 dB at the other corners. The model decides
+corner. Its worst input reflection over 3.1 to 4.8 GHz is -11.18 dB at
+fast_cold and -11.54 to -11.79 dB at the other corners. The model decides
 against the bench reference read from the circuit at every scale code, on the
 chain's gain under the bench tone and with its noise from .noise at the
-corner; it trims tt, slow_cold, slow_hot and fast_hot to a spread of 0.09 to
-0.17 dB and its ten mismatch samples at tt to 0.05 to 0.18 dB, and its scale
+corner; it trims tt, slow_cold, slow_hot and fast_hot to a spread of 0.05 to
+0.22 dB and its ten mismatch samples at tt to 0.10 to 0.22 dB, and its scale
 search ends at 15 at fast_cold with fault, as the trim bench's does. At the
 two low-supply hot crossings (tt and ff at 1.7 V and 85 C) the trim ends with
-code_error 0 at -16.78 and -16.74 dB (crossed-corner tool, outside CI; see
-doc/crossed_corners.rst). The drawn array alone passes its own
+code_error 0 at -16.73 dB (tt, on commit ee82170, before the output stage's
+larger coupling caps) and -16.75 dB (ff, on 5ce4ff0) (crossed-corner tool,
+outside CI; see doc/crossed_corners.rst). The drawn array alone passes its own
 configuration, signoff/tap_array.toml (DRC in KLayout and Magic, LVS,
 extraction, and a port capacitance change of at most 2.34 fF).
 
@@ -102,12 +101,11 @@ core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 36.3 | 37.7 | 34.0 | 36.1 | 32.7 |
-| Model run time (min) | 4.7 | 4.4 | 5.5 | 7.2 | 5.5 |
+| Trim run time (min) | 36.9 | 39.4 | 34.4 | 37.4 | 32.9 |
+| Model run time (min) | 4.8 | 4.6 | 5.4 | 8.6 | 7.2 |
 
-The ten mismatch samples of the model at tt took 4.2 to 6.6 minutes each. The
-run is inside its 60 minutes on 8 cores, but its trim and model runs alone
-took 252 minutes of one-core time against 200 core-minutes for the whole run,
+The run is inside its 60 minutes on 8 cores, but it took 305 core-minutes
+against 200 for the whole run,
 every trim run is over its 20 minutes and every model run over its 3 minutes;
 ci_time stands in signoff/pending.
 

@@ -58,4 +58,4 @@ The figures below come from the design of commit 3bb9ff0 (0.9 nH input inductor,
 | model tt, ten mismatch samples | 0.08 to 0.22 dB | 0.05 to 0.18 dB, scale 2 to 13 |
 | model slow_cold / slow_hot / fast_hot: scale, spread | 3 / 0, fault / 2 | 4, 0.09 / 2, 0.09 / 4, 0.16 dB |
 
-The slow_hot trim and the tt mismatch samples were also run with the base of 3.5 units on the old gate string, with the same outcome (slow_hot scale 1, -17.30 dB; samples 0.05 to 0.20 dB). fast_cold still ends its scale search at 15 with fault in the trim bench and the model, as before: its chain gain at a fixed code lies 4.6 dB above tt. At slow_cold_fast_rc tap 0's group-delay ripple rose from 4.39 to 5.39 ps with the 0.9 nH inductor; the 0.3 nH inductor and the 1.35 pF output coupling caps that replaced it, and their figures, are in "balun: the input match's group delay raised tap 0's ripple". The table above was not rerun on that design in this note; the README's results give the latest whole run.
+The slow_hot trim and the tt mismatch samples were also run with the base of 3.5 units on the old gate string, with the same outcome (slow_hot scale 1, -17.30 dB; samples 0.05 to 0.20 dB). fast_cold still ends its scale search at 15 with fault in the trim bench and the model, as before: its chain gain at a fixed code lies 4.6 dB above tt. At slow_cold_fast_rc tap 0's group-delay ripple rose from 4.39 to 5.39 ps with the 0.9 nH inductor; the 0.3 nH inductor and the 1.35 pF output coupling caps that replaced it, and their figures, are in "balun: the input match's group delay raised tap 0's ripple". The table above holds 3bb9ff0's figures; those of the present design are in the README's results (clean-clone CI run of 5ce4ff0).
