@@ -171,3 +171,19 @@ parray-law: headers
 	done; \
 	cat $$summary; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Trim decisions against the settled detector, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: trim-decisions
+
+# The trim bench's deck at one corner with a 10 ps step under the tone, and a
+# held run of the core at each decision's codes; the table goes to
+# $(DECISION_RUNS)/runs/spec/trim_decisions/$(CORNER)/decisions.md
+CORNER        ?= slow_hot
+DECISION_RUNS ?= build/trim_decisions/$(CORNER)
+
+trim-decisions: tools cosim layout
+	rm -rf $(DECISION_RUNS)
+	$(PYTHON) tools/trim_decisions.py --corner $(CORNER) --out $(DECISION_RUNS) --jobs 3

@@ -43,9 +43,10 @@ rprb  en probe_en 100
 * bench tone generator, started by the control script
 vsrc  src   0 sin(0 0.17 4e9 10u)
 
-* Step pacer: its corners every 20 ps hold the time step to 20 ps while the
-* tone runs, so the maximum step can stay long through the calibrations. It
-* drives only its own resistor.
+* Step pacer, started with the tone. It drives only its own resistor. ngspice
+* does not stop at the corners of a pulse of no width, so it does not hold the
+* step: the truncation error sets it under the tone, up to about 31 ps (trim
+* decisions bench at slow_hot).
 vpace pace  0 pulse(0 1 10u 20p 20p 0 40p)
 rpace pace  0 1k
 rsrc  src   rf_in 50
@@ -72,10 +73,11 @@ shell ln -sfn $ROOT/build/cosim cosim
 *
 * The run pauses when the scale phase starts, turns the tone and the pacer on
 * from that instant, and ends 100 ns after the probe is done, with tap 7 at its
-* found code and the detector off. 3.4 us is the bound for a controller or
+* found code and the detector off, about 3.4 us from power-up, or 4.2 us where
+* tap 7 is searched a second time. 4.6 us is the bound for a controller or
 * probe that never gets there.
 stop when v(xtop.phase2) > 0.9
-tran 20p 3.4u 0 0.1n
+tran 20p 4.6u 0 0.1n
 let tone_start = time[length(time) - 1]
 delete all
 stop when v(probe_done) > 0.9
@@ -162,10 +164,10 @@ let gain_db = 20*log10(vod_amp/0.085) - 3
 echo gain_db = $&gain_db
 
 * detector against the scaled reference during the probe's first reading, at
-* the found code, from the end of its three settle cycles
+* the found code, from the end of its four settle cycles
 meas tran t_probe when v(xtop.tap0)=0.9 fall=1
-let read_from = t_probe + 60n
-let read_to = t_probe + 160n
+let read_from = t_probe + 80n
+let read_to = t_probe + 180n
 meas tran det_avg avg v(xtop.xcore.det) from=$&read_from to=$&read_to
 meas tran ref_avg avg v(xtop.xcore.detref) from=$&read_from to=$&read_to
 let det_minus_ref_mv = (det_avg - ref_avg)*1000

@@ -22,7 +22,7 @@ module code_probe (
 );
 
     localparam logic [2:0] PH_TRIM     = 3'd4;
-    localparam logic [3:0] READ_SETTLE = 4'd3;   // quiet cycles after a code change
+    localparam logic [3:0] READ_SETTLE = 4'd4;   // quiet cycles after a code change, as the controller's
     localparam logic [3:0] READ_WINDOW = 4'd5;   // strobe cycles, one strobe each
     localparam logic [3:0] READ_LAST   = READ_SETTLE + READ_WINDOW - 4'd1;
 

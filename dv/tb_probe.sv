@@ -7,7 +7,7 @@
 module tb_probe;
 
     localparam int  MAX_CYCLES = 400;
-    localparam int  SETTLE     = 3;
+    localparam int  SETTLE     = 4;
     localparam int  WINDOW     = 5;
     localparam real STROBE_NS  = 2.0;   // falling clk edge to latched cmp_trim
 
@@ -97,7 +97,7 @@ module tb_probe;
 
         if (strobe) begin
             window_cycles++;
-            window_rule(quiet_cycles >= window_cycles + SETTLE, "strobe window less than three cycles after a code change");
+            window_rule(quiet_cycles >= window_cycles + SETTLE, "strobe window less than four cycles after a code change");
             window_rule(window_cycles <= WINDOW, "strobe window longer than five cycles");
         end else begin
             if (window_cycles != 0)

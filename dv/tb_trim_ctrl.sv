@@ -13,10 +13,10 @@ module tb_trim_ctrl;
     localparam real STEP_MV      = 2.5;     // detector change per DAC step
     localparam real STROBE_NS    = 2.0;     // falling clk edge to latched cmp_trim
     localparam int  WINDOW       = 5;
-    localparam int  SETTLE       = 3;
-    localparam int  SCALE_SETTLE = 6;
-    localparam int  SCALE_CYCLES = SCALE_SETTLE + SETTLE * 3 + WINDOW * 4;
-    localparam int  TRIM_CYCLES  = (SETTLE + WINDOW) * 4 * 8;
+    localparam int  SETTLE       = 4;       // after a DAC code change
+    localparam int  LONG_SETTLE  = 8;       // after a scale or tap change
+    localparam int  SCALE_CYCLES = (LONG_SETTLE + WINDOW) * 4;
+    localparam int  TAP_CYCLES   = LONG_SETTLE + SETTLE * 3 + WINDOW * 4;
     localparam int  WINDOWS      = 4 + 4 * 8;
 
     // phases
@@ -72,6 +72,7 @@ module tb_trim_ctrl;
     int  lq_level;              // reads 1 while lq < lq_level
     int  trim_mode;
     real tap_mv [8];            // detector level of each tap at code 8
+    real step_mv [8];           // detector change per DAC step of each tap
     int  flip_percent;
     int  flip_pattern;          // bit i flips the i-th strobe of every window
     int  seed;
@@ -109,7 +110,7 @@ module tb_trim_ctrl;
     endfunction
 
     function automatic real detector_mv(input int k, input int code);
-        return tap_mv[k] + STEP_MV * (code - 8);
+        return tap_mv[k] + step_mv[k] * (code - 8);
     endfunction
 
     // The trim comparator fires after each falling clk edge inside a trim_clk
@@ -177,6 +178,7 @@ module tb_trim_ctrl;
     int          trim_strobes = 0;
     int          rule_breaks = 0;
     int          quiet_cycles = 0;
+    int          long_quiet_cycles = 0;
     int          window_cycles = 0;
     int          gap_cycles = 0;
     int          scale_cycles = 0;
@@ -186,6 +188,7 @@ module tb_trim_ctrl;
     logic [2:0]  last_phase = 3'd0;
     logic [3:0]  last_scale = 4'd0;
     logic [57:0] last_codes = '0;
+    logic [14:0] last_long = '0;
 
     task automatic rule(input bit ok, input string what);
         if (!ok) begin
@@ -201,6 +204,11 @@ module tb_trim_ctrl;
         else
             quiet_cycles++;
         last_codes = {phase, zq, lq, scale, tap_en, dac, lqf[0]};
+        if ({phase, scale, tap_en} != last_long)
+            long_quiet_cycles = 1;
+        else
+            long_quiet_cycles++;
+        last_long = {phase, scale, tap_en};
 
         if (rst_n) begin
             if (cal_clk && !last_cal_clk) begin
@@ -215,8 +223,10 @@ module tb_trim_ctrl;
                 window_cycles++;
                 if (!last_trim_clk) begin
                     trim_windows++;
-                    rule(gap_cycles >= SETTLE, "trim_clk low for less than three cycles between windows");
-                    rule(quiet_cycles >= SETTLE + 1, "trim_clk rose less than three quiet cycles after a code change");
+                    rule(gap_cycles >= SETTLE, "trim_clk low for less than four cycles between windows");
+                    rule(quiet_cycles >= SETTLE + 1, "trim_clk rose less than four quiet cycles after a code change");
+                    rule(long_quiet_cycles >= LONG_SETTLE + 1,
+                         "trim_clk rose less than eight quiet cycles after a scale, tap or phase change");
                 end
                 rule(quiet_cycles >= window_cycles + SETTLE, "codes moved inside a trim_clk window");
                 rule(window_cycles <= WINDOW, "trim_clk window longer than five cycles");
@@ -230,7 +240,7 @@ module tb_trim_ctrl;
 
             // first scale window waits for the tone and the detector
             if (phase == PH_SCALE) begin
-                rule(!(trim_clk && scale_cycles < SCALE_SETTLE), "first scale window less than six cycles after the phase start");
+                rule(!(trim_clk && scale_cycles < LONG_SETTLE), "first scale window less than eight cycles after the phase start");
                 scale_cycles++;
             end
             if (phase == PH_TRIM)
@@ -248,7 +258,10 @@ module tb_trim_ctrl;
                 default:    rule(1'b0, "phase out of range");
             endcase
             rule(done == (phase == PH_READY), "done outside the ready phase");
-            rule(scale == last_scale || last_phase == PH_SCALE, "scale moved outside its search");
+            // outside its search the scale moves only in tap 7's one retry, by one code up
+            rule(scale == last_scale || last_phase == PH_SCALE
+                 || (phase == PH_TRIM && tap == 3'd7 && scale == last_scale + 4'd1),
+                 "scale moved outside its search and tap 7's retry");
         end
 
         last_cal_clk  = cal_clk;
@@ -309,8 +322,10 @@ module tb_trim_ctrl;
         flip_percent = 0;
         flip_pattern = 0;
         seed         = 20261;
-        for (int k = 0; k < 8; k++)
-            tap_mv[k] = 91.0;
+        for (int k = 0; k < 8; k++) begin
+            tap_mv[k]  = 91.0;
+            step_mv[k] = STEP_MV;
+        end
     endtask
 
     int release_cycle;
@@ -357,7 +372,8 @@ module tb_trim_ctrl;
             check(name, $sformatf("dac tap %0d", k), int'(dac[4 * k +: 4]), int'(expect_dac[4 * k +: 4]));
     endtask
 
-    // a full run has ten calibration strobes and 36 windows of five trim strobes
+    // a full run has ten calibration strobes and 36 windows of five trim strobes,
+    // four more where tap 7 is searched again
     task automatic check_sequence(input string name, input int expect_cal, input int expect_windows);
         check(name, "sequence rule breaks", rule_breaks, 0);
         check(name, "cal_clk pulses", cal_pulses, expect_cal);
@@ -365,7 +381,7 @@ module tb_trim_ctrl;
         check(name, "trim strobes", trim_strobes, WINDOW * expect_windows);
         check(name, "strobes with no single tap on", unknown_tap, 0);
         check(name, "scale search cycles", scale_cycles, (expect_windows == 0) ? 0 : SCALE_CYCLES);
-        check(name, "tap search cycles", search_cycles, (expect_windows == 0) ? 0 : TRIM_CYCLES);
+        check(name, "tap search cycles", search_cycles, (expect_windows == 0) ? 0 : TAP_CYCLES * (expect_windows - 4) / 4);
     endtask
 
     task automatic check_ready(input string name, input int expect_fault);
@@ -476,6 +492,34 @@ module tb_trim_ctrl;
         check_taps("far_below", 0, 32'hffff_ffff);
         check_ready("far_below", 1);
         check_sequence("far_below", 10, WINDOWS);
+
+        // Tap 7's DAC moves 1 mV a code, less than the 10 mV scale step: at
+        // code 10 it reads 99.5 mV and keeps scale 5 (90 mV), runs out at code
+        // 0 there, and trims to code 10 against scale 6 (100 mV) on its retry.
+        // The other taps sit at 100 mV and trim to code 8.
+        defaults();
+        flip_percent = 20;
+        for (int k = 0; k < 7; k++)
+            tap_mv[k] = 100.0;
+        tap_mv[7]  = 97.5;
+        step_mv[7] = 1.0;
+        start_case();
+        wait_done("tap7_retry");
+        check_taps("tap7_retry", 6, 32'ha888_8888);
+        check_ready("tap7_retry", 0);
+        check_sequence("tap7_retry", 10, WINDOWS + 4);
+
+        // the same with 0.2 mV a code: the retry runs out at code 15 and faults
+        defaults();
+        for (int k = 0; k < 7; k++)
+            tap_mv[k] = 100.0;
+        tap_mv[7]  = 97.5;
+        step_mv[7] = 0.2;
+        start_case();
+        wait_done("tap7_retry_short");
+        check_taps("tap7_retry_short", 6, 32'hf888_8888);
+        check_ready("tap7_retry_short", 1);
+        check_sequence("tap7_retry_short", 10, WINDOWS + 4);
 
         // missing tone
         defaults();

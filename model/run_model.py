@@ -34,15 +34,16 @@ END_CODES          = (0, 31)
 NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
 TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
+RETRY_STROBES      = 4 * 5              # tap 7 searched once more, one scale code up
 
 # detector run: tone steps around the mean gain at the reset code. Each level
 # starts on a rising clk edge of detector.sp, as a code change does, and is read
-# 0.5 ns before the first strobe that the controller takes after it, three quiet
-# cycles and half a cycle later.
+# 0.5 ns before the first strobe that the controller takes after a DAC code
+# change, four quiet cycles and half a cycle later.
 DETECTOR_STEPS_DB  = (-2.0, 0.0, 2.0)
-LEVEL_STARTS_NS    = (8.0, 88.0, 168.0)
-SAMPLES_NS         = (79.0, 159.0, 239.0)
-STOP_NS            = 240.0
+LEVEL_STARTS_NS    = (8.0, 108.0, 208.0)
+SAMPLES_NS         = (99.0, 199.0, 299.0)
+STOP_NS            = 300.0
 CARRIER_HZ         = 4e9
 AMPLITUDE_WINDOW_S = 10e-9
 
@@ -53,10 +54,12 @@ ICARUS_TIMEOUT_S   = 300
 TONE_STOP_NS       = 16.0
 TONE_WINDOW_S      = 8e-9
 
-# Noise slower than a whole trim, nine searches of four bits at three quiet
-# and five strobe cycles of 20 ns, moves every decision of it alike, as an
-# offset does, so the detector's noise band starts there.
-TRIM_SECONDS       = (1 + 8) * 4 * (3 + 5) * 20e-9
+# Noise slower than a whole trim moves every decision of it alike, as an
+# offset does, so the detector's noise band starts there. The trim is nine
+# searches of four bits of five strobe cycles of 20 ns, each bit after eight
+# quiet cycles where the scale or the tap has just changed (every scale bit and
+# the first bit of each tap) and after four where only a DAC code has.
+TRIM_SECONDS       = (4 * (8 + 5) + 8 * ((8 + 5) + 3 * (4 + 5))) * 20e-9
 NOISE_LOW_HZ       = 1 / TRIM_SECONDS
 
 
@@ -288,9 +291,10 @@ def model_run(env):
     for name, code in cal.items():
         if bench[name] != code:
             raise MeasureError(f"controller loaded {name} = {bench[name]:g}; the block decks hold {code}")
-    if bench["unmodelled_strobes"] != 0 or bench["strobes"] != TRIM_STROBES:
+    allowed = (TRIM_STROBES, TRIM_STROBES + RETRY_STROBES)
+    if bench["unmodelled_strobes"] != 0 or bench["strobes"] not in allowed:
         raise MeasureError(f"model bench strobed {bench['strobes']:g} times, {bench['unmodelled_strobes']:g} "
-                           f"outside a single-tap state; expected {TRIM_STROBES} and none")
+                           f"outside a single-tap state; expected {' or '.join(map(str, allowed))} and none")
     trimmed = mm.spread(mm.gains_at(gain, codes))
     if bench["done"] != 1 or bench["fault"] != 0:
         note(f"controller ended with done {bench['done']:g} and fault {bench['fault']:g}")

@@ -266,8 +266,10 @@ module tap_model #(
     // Detector and trim comparator
     // ------------------------------------------------------------------------
 
-    // The detector output is its settled value. The controller waits three
-    // cycles after each code change before its strobe window opens.
+    // The detector output is its settled value. The controller waits four
+    // cycles after a DAC code change, and eight after a scale or tap change,
+    // before its strobe window opens, which lets the transistor detector
+    // settle (see the trim decisions bench).
     function automatic int enabled_tap();
         int on_tap;
         on_tap = -1;

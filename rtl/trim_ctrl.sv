@@ -47,8 +47,15 @@ module trim_ctrl #(
     localparam logic [5:0] BIAS_TIMEOUT = 6'd63;  // last of 64 wait cycles
     localparam logic [3:0] CAL_STROBE   = 4'd3;   // three settle cycles, then cal_clk
     localparam logic [3:0] CAL_LOAD     = 4'd4;   // extra lq cycle that loads the far-end codes
-    localparam logic [3:0] TRIM_SETTLE  = 4'd3;   // quiet cycles after a code change
-    localparam logic [3:0] SCALE_SETTLE = 4'd6;   // first scale bit, detector starting
+    // det - detref settles after a code change with a time constant of up to
+    // about 45 ns (slow_hot). The third strobe decides a majority whose
+    // strobes approach the settled level from one side, so it must come late
+    // enough for the largest step before it to have decayed to the
+    // comparator's noise, about 0.2 mV. A step of the reference scale or a
+    // change of tap moves the detector by up to about 25 mV, a step of a tap's
+    // DAC by up to about 4 mV.
+    localparam logic [3:0] TRIM_SETTLE  = 4'd4;   // quiet cycles after a DAC code change: 3rd strobe at 120 ns
+    localparam logic [3:0] LONG_SETTLE  = 4'd8;   // after a scale or tap change or the tone start: at 200 ns
     localparam logic [3:0] TRIM_WINDOW  = 4'd5;   // trim_clk cycles, one strobe each
     localparam logic [4:0] CODE_MID     = 5'd16;
     localparam logic [3:0] DAC_MID      = 4'd8;
@@ -57,6 +64,10 @@ module trim_ctrl #(
     // The scale search keeps a bit while tap 7 reads above, so it stops up to
     // one scale step (about 4 DAC codes) below tap 7's level. Holding tap 7
     // half a step high during the search centres its trimmed code on 8.
+    // Where one scale step is more than tap 7's DAC moves from code 10 down
+    // to code 1 (slow_hot, near scale 1), tap 7's search can run out at code
+    // 0. The scale then rises one code, to the first reference above tap 7's
+    // level at code 10, and tap 7 is searched once more, upwards from there.
     localparam logic [3:0] SCALE_TAP_CODE = 4'd10;
 
     // ------------------------------------------------------------------------
@@ -150,6 +161,8 @@ module trim_ctrl #(
     logic       keep_scale_bit;
     logic [3:0] settle;
     logic [3:0] window_last;
+    logic       long_wait;
+    logic       retried;
 
     // Each comparator fires 1 to 2.5 ns after a falling clk edge inside its
     // strobe window and its latch holds the result, so cmp_cal and cmp_trim
@@ -171,8 +184,11 @@ module trim_ctrl #(
 
     assign scale_result = (scale & ~(4'd1 << bit_index[1:0])) | (4'(keep_scale_bit) << bit_index[1:0]);
 
-    // strobe window position within a bit
-    assign settle      = (phase == PH_SCALE && bit_index == 3'd3) ? SCALE_SETTLE : TRIM_SETTLE;
+    // Strobe window position within a bit. Every scale bit follows a scale
+    // change, and the first bit of each tap search follows the change of tap
+    // (or, for tap 7, the final scale code), so those wait long.
+    assign long_wait   = (phase == PH_SCALE) || (bit_index == 3'd3);
+    assign settle      = long_wait ? LONG_SETTLE : TRIM_SETTLE;
     assign window_last = settle + TRIM_WINDOW - 4'd1;
 
     // ------------------------------------------------------------------------
@@ -197,6 +213,7 @@ module trim_ctrl #(
             lqr       <= CODE_MID;
             scale     <= SCALE_MID;
             dac       <= {8{DAC_MID}};
+            retried   <= 1'b0;
             tap_en    <= 8'd0;
             cal_mode  <= 1'b0;
             cal_clk   <= 1'b0;
@@ -315,6 +332,12 @@ module trim_ctrl #(
                         end else if (bit_index != 3'd0) begin
                             dac[4 * tap +: 4] <= tap_result | (4'd1 << (bit_index[1:0] - 2'd1));
                             bit_index <= bit_index - 3'd1;
+                        end else if (tap == 3'd7 && tap_result == 4'd0 && scale != 4'd15 && !retried) begin
+                            // tap 7 ran out below the reference: one scale code up, search again
+                            scale             <= scale + 4'd1;
+                            retried           <= 1'b1;
+                            dac[4 * tap +: 4] <= DAC_MID;
+                            bit_index         <= 3'd3;
                         end else begin
                             dac[4 * tap +: 4] <= tap_result;
                             if (tap_result == 4'd0 || tap_result == 4'd15)

@@ -367,15 +367,15 @@ def test_drive_sources_add_up_to_each_level():
     assert halves["n"] == pytest.approx(-0.008)
     assert lines[0].split()[1:3] == ["rp", "sp1"]
     assert lines[2].split()[1:3] == ["sp2", "vdd"]
-    assert " 8n " in lines[0] and " 88n " in lines[1] and " 168n " in lines[2]
+    assert " 8n " in lines[0] and " 108n " in lines[1] and " 208n " in lines[2]
 
 
 def test_detector_levels_are_read_at_the_first_strobe():
     # a level starts on a rising clk edge (8 ns + k 20 ns) and the first strobe
-    # after three quiet cycles fires 1.4 ns after the falling edge that follows
+    # after four quiet cycles fires 1.4 ns after the falling edge that follows
     for start, sample in zip(run_model.LEVEL_STARTS_NS, run_model.SAMPLES_NS):
         assert (start - 8.0) % 20.0 == 0
-        assert sample == start + 3 * 20.0 + 10.0 + 1.5 - 0.5
+        assert sample == start + 4 * 20.0 + 10.0 + 1.5 - 0.5
     assert all(sample < start for sample, start in zip(run_model.SAMPLES_NS, run_model.LEVEL_STARTS_NS[1:]))
     assert run_model.SAMPLES_NS[-1] < run_model.STOP_NS
 
