@@ -71,6 +71,15 @@ def note(message):
 # Simulators
 # ------------------------------------------------------------------------------
 
+def check_strobes(bench):
+    """A whole trim strobes the eight tap searches and the scale search, and
+    tap 7's second search where it ran, each in a single-tap state."""
+    allowed = (TRIM_STROBES, TRIM_STROBES + RETRY_STROBES)
+    if bench["unmodelled_strobes"] != 0 or bench["strobes"] not in allowed:
+        raise MeasureError(f"model bench strobed {bench['strobes']:g} times, {bench['unmodelled_strobes']:g} "
+                           f"outside a single-tap state; expected {' or '.join(map(str, allowed))} and none")
+
+
 def run_ngspice(env, name, fields, template=None):
     """Run model/NAME.sp, or the template given, writing into the run folder."""
     return deck_runner.run_deck(env, name, dict(fields, DIR=env["SIGNOFF_DIR"]), MODEL, template)
@@ -291,10 +300,7 @@ def model_run(env):
     for name, code in cal.items():
         if bench[name] != code:
             raise MeasureError(f"controller loaded {name} = {bench[name]:g}; the block decks hold {code}")
-    allowed = (TRIM_STROBES, TRIM_STROBES + RETRY_STROBES)
-    if bench["unmodelled_strobes"] != 0 or bench["strobes"] not in allowed:
-        raise MeasureError(f"model bench strobed {bench['strobes']:g} times, {bench['unmodelled_strobes']:g} "
-                           f"outside a single-tap state; expected {' or '.join(map(str, allowed))} and none")
+    check_strobes(bench)
     trimmed = mm.spread(mm.gains_at(gain, codes))
     if bench["done"] != 1 or bench["fault"] != 0:
         note(f"controller ended with done {bench['done']:g} and fault {bench['fault']:g}")

@@ -645,3 +645,11 @@ def test_command_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
     assert "chain_cal" in output.err
     assert not (tmp_path / "core_gain.sp").exists()
     assert "spread_db" not in output.out
+
+
+def test_trim_strobes_allow_one_retry_of_tap_7():
+    run_model.check_strobes({"strobes": 180, "unmodelled_strobes": 0})
+    run_model.check_strobes({"strobes": 200, "unmodelled_strobes": 0})
+    for strobes, unmodelled in ((190, 0), (220, 0), (160, 0), (180, 1)):
+        with pytest.raises(MeasureError, match="model bench strobed"):
+            run_model.check_strobes({"strobes": strobes, "unmodelled_strobes": unmodelled})

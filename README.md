@@ -137,6 +137,14 @@ the reference seen at the detector from 0.40 to 1.75 times its value at the
 nominal code 6 (detector block bench at tt, schematic). The trim bench prints the scale
 code that the search finds.
 
+Each decision of the reference-scale and tap searches is the majority of five
+strobes, taken eight clock cycles after a change of scale or tap and four after
+a change of a DAC code, once the detector has settled. Where tap 7's search
+ends at code 0, the scale rises one code and tap 7 is searched once more; fault
+rises if that search ends at an end code too. At 50 MHz the calibration and
+trim take about 8.6 us after rst_n's release (429 cycles in the model's logic
+bench at tt), and 0.8 us more where tap 7 is searched twice.
+
 Bad inputs have a defined outcome. With the tone missing the scale search ends
 at code 0 and every tap search at code 15. With the reference pins open they
 are pulled to one level, the reference is zero and the scale search ends at
@@ -218,7 +226,10 @@ Two commands do all the set-up on a fresh machine:
 corner's calibration codes (DAC spans and saturation margins),
 `make parray-law` checks every poly array's code law bit by bit at the five
 corners and at typical transistors, 1.7 V and 85 C,
-`make layout` draws the tap array into build/gds, and `make crossed` runs each
-block's shortest bench at the crossed corners (doc/crossed_corners.rst).
+`make layout` draws the tap array into build/gds, `make crossed` runs each
+block's shortest bench at the crossed corners (doc/crossed_corners.rst), and
+`make trim-decisions CORNER=slow_hot` runs the trim bench's deck with a step
+under 10 ps and judges every scale, tap 7 and probe decision against the
+comparator's reading of the settled detector at that decision's codes.
 Design failures met on the way are kept in doc/notes/, and the review of the
 plan in doc/design_review.rst.

@@ -8,7 +8,7 @@ The noise deck places the detector as the reference deck does, on the real bias 
 
 The detector's noise is integrated over the band that the comparator sees:
 
-- The lower edge is 174 kHz, one over a whole trim (nine searches of four bits at three quiet and five strobe cycles of 20 ns). Slower noise moves every decision of a trim alike, as an offset does, and so moves the target and not the spread.
+- The lower edge is 134 kHz, one over a whole trim (nine searches of four bits, each bit five strobe cycles of 20 ns after eight quiet cycles where the scale or the tap has just changed and four where only a DAC code has). Slower noise moves every decision of a trim alike, as an offset does, and so moves the target and not the spread.
 - The upper edge is the comparator's noise bandwidth, 1/(2 Tint), from the comparator deck at the same corner. The comparator integrates its input over Tint and averages faster noise.
 
 Most of the detector's noise lies below 10 MHz, set by the followers, sinks and averaging resistors into the 1 pF at det. At tt an upper edge of 100 MHz gives 223.8 uV and one of 10 GHz 228.6 uV, against 228.0 uV at 716 MHz. Over the 1 kHz to 100 MHz of Detector noise estimate the same spectrum gives 237.5 uV, against the 0.21 mV given there.
