@@ -464,3 +464,11 @@ layout of the tap array.
        wider reference scale.
      - chain s11_db; crossed trim
      - s11 at every corner in CI; trim at two crossings
+   * - X3
+     - At slow_hot strobes preceded detector settling (43 ns): scale 2
+       dropped, tap 7 out of reach.
+     - serious
+     - Eight quiet cycles after scale or tap changes, four after DAC
+       changes; tap 7 retried one scale code up.
+     - make trim-decisions
+     - five corners, outside CI

@@ -114,39 +114,54 @@ def test_longest_step_counts_only_under_the_tone():
 # ------------------------------------------------------------------------------
 
 def test_parse_held_mean_drift_and_reading():
-    text = ("held 315 1.00 1\nheld 335 1.01 1\nheld 355 1.02 0\nheld 375 1.00 1\nheld 395 1.03 1\n"
+    text = ("held 315 1.00 1\nheld 335 1.01 1\nheld 355 1.02 1\nheld 375 1.00 1\nheld 395 1.03 1\n"
             "trim_settled finished\n")
-    assert td.parse_held(text) == (pytest.approx(1.012), True)
+    assert td.parse_held(text) == (pytest.approx(1.012), True, True)
     low = text.replace(" 1\n", " 0\n")
-    assert td.parse_held(low) == (pytest.approx(1.012), False)
+    assert td.parse_held(low) == (pytest.approx(1.012), False, True)
     moving = text.replace("held 315 1.00", "held 315 1.20")
-    with pytest.raises(MeasureError, match="still move"):
+    with pytest.raises(MeasureError, match="move by more than 0.05"):
         td.parse_held(moving)
     with pytest.raises(MeasureError, match="4 finite reads"):
         td.parse_held("\n".join(text.splitlines()[1:]))
     with pytest.raises(MeasureError, match="not a number"):
         td.parse_held(text.replace("held 335 1.01", "held 335 x"))
     with pytest.raises(MeasureError, match="not 0 or 1"):
-        td.parse_held(text.replace("1.02 0", "1.02 0.5"))
+        td.parse_held(text.replace("1.02 1", "1.02 0.5"))
+
+
+def test_parse_held_mixed_readings_at_threshold():
+    # the slow_cold case: one reading above moves the next read by its kickback
+    text = "held 315 0.244 0\nheld 335 0.272 1\nheld 355 -0.043 0\nheld 375 0.177 0\nheld 395 0.233 0\n"
+    level, above, unanimous = td.parse_held(text)
+    assert level == pytest.approx(0.1766, abs=1e-4)
+    assert (above, unanimous) == (False, False)
+    with pytest.raises(MeasureError, match="move by more than 0.5"):
+        td.parse_held(text.replace("-0.043 0", "-0.643 0"))
 
 
 def test_judge_both_ways():
     above = {"readings": [1, 1, 1, 0, 0]}
     below = {"readings": [0, 0, 1, 1, 0]}
-    assert td.judge(above, True) == (True, True)
-    assert td.judge(above, False) == (True, False)
-    assert td.judge(below, False) == (False, True)
-    assert td.judge(below, True) == (False, False)
+    assert td.judge(above, True) == (True, "right")
+    assert td.judge(above, False) == (True, "wrong")
+    assert td.judge(below, False) == (False, "right")
+    assert td.judge(below, True) == (False, "wrong")
+    assert td.judge(below, True, unanimous=False) == (False, "threshold")
+    assert td.judge(above, True, unanimous=False) == (True, "right")
 
 
 def test_table_marks_wrong_decision():
     decisions = [{"kind": "scale", "scale": 2, "code": 10, "levels": [-6.2, -3.2, -1.2, 0.0, 0.8],
-                  "readings": [0, 0, 0, 0, 1], "settled": 2.0, "settled_above": True},
+                  "readings": [0, 0, 0, 0, 1], "settled": 2.0, "settled_above": True, "unanimous": True},
                  {"kind": "scale", "scale": 1, "code": 10, "levels": [4.5, 6.8, 7.8, 8.4, 8.9],
-                  "readings": [1, 1, 1, 1, 1], "settled": 9.2, "settled_above": True}]
+                  "readings": [1, 1, 1, 1, 1], "settled": 9.2, "settled_above": True, "unanimous": True},
+                 {"kind": "tap 7", "scale": 4, "code": 9, "levels": [0.1, 0.2, 0.2, 0.2, 0.2],
+                  "readings": [1, 1, 1, 0, 1], "settled": 0.18, "settled_above": False, "unanimous": False}]
     lines = td.table(decisions).splitlines()
-    assert "WRONG" in lines[2] and "| below |" in lines[2]
-    assert "right" in lines[3] and "| above |" in lines[3]
+    assert "| wrong |" in lines[2] and "| below |" in lines[2]
+    assert "| right |" in lines[3] and "| above |" in lines[3]
+    assert "below (mixed) | threshold |" in lines[4]
 
 
 def test_parse_codes():

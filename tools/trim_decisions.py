@@ -9,8 +9,10 @@
 # det - detref at the five strobes, the comparator's five readings and their
 # majority. A second deck per decision holds that decision's codes on the core
 # with the tone until the detector has settled, and reads det - detref as the
-# strobes read it. A decision is wrong when its majority says the detector is
-# above the reference and the settled level is below it, or the other way.
+# strobes read it, with the comparator's latched reading after each strobe. A
+# decision is wrong when its majority differs from the comparator's majority on
+# the settled detector: the sign of the settled level as the comparator sees
+# it, its own offset in the core included. The settled level is printed beside.
 #
 #   make trim-decisions CORNER=slow_hot
 #
@@ -47,6 +49,10 @@ STROBES = 5                  # strobes in a trim_clk window
 SETTLED_STOP_NS = 410        # held run; the last falling clk edges are read
 SETTLED_READS = STROBES
 SETTLED_DRIFT_MV = 0.05      # the held reads must agree this well
+# Where the comparator's readings on the held codes differ from strobe to
+# strobe, the settled level lies inside its decision band, and each reading's
+# kickback moves the next read by a few tenths of a millivolt.
+MIXED_SPREAD_MV = 0.5
 RUN_LIMIT_S = 4 * 3600
 
 # columns of the trim run's wrdata file, in order
@@ -267,12 +273,13 @@ def read_trim(folder, vdd):
 HELD = re.compile(r"^held (\d+) (\S+) (\S+)\s*$", re.MULTILINE)
 
 
-def parse_held(text, drift=SETTLED_DRIFT_MV):
-    """Settled level and the comparator's majority from a held run's log.
+def parse_held(text, drift=SETTLED_DRIFT_MV, mixed_spread=MIXED_SPREAD_MV):
+    """Settled level, the comparator's majority and whether its readings agree, from a held run's log.
 
     Each read gives det - detref in mV over the tone period before a falling
-    clk edge and the comparator's latched output after it. The levels must
-    agree within drift, or the run had not settled.
+    clk edge and the comparator's latched output after it. With unanimous
+    readings the levels must agree within drift, or the run had not settled;
+    with mixed readings within mixed_spread.
     """
     values = []
     readings = []
@@ -285,18 +292,27 @@ def parse_held(text, drift=SETTLED_DRIFT_MV):
         readings.append(reading)
     if len(values) != SETTLED_READS or not all(math.isfinite(value) for value in values + readings):
         raise MeasureError(f"held run gives {len(values)} finite reads, expected {SETTLED_READS}")
-    if max(values) - min(values) > drift:
-        raise MeasureError(f"held reads {', '.join(f'{value:.3f}' for value in values)} mV still move "
-                           f"by more than {drift} mV")
     if not all(reading in (0.0, 1.0) for reading in readings):
         raise MeasureError(f"held comparator readings {readings} are not 0 or 1")
-    return sum(values) / len(values), int(sum(readings)) >= 3
+    unanimous = len(set(readings)) == 1
+    limit = drift if unanimous else mixed_spread
+    if max(values) - min(values) > limit:
+        raise MeasureError(f"held reads {', '.join(f'{value:.3f}' for value in values)} mV move "
+                           f"by more than {limit} mV")
+    return sum(values) / len(values), int(sum(readings)) >= 3, unanimous
 
 
-def judge(decision, settled_above):
-    """The decision's majority against the comparator's majority on the settled detector."""
+def judge(decision, settled_above, unanimous=True):
+    """The decision's majority against the comparator's majority on the settled detector.
+
+    Returns the majority and the verdict: right, wrong, or threshold where the
+    comparator's own readings on the settled detector were mixed and the
+    decision went the other way.
+    """
     above = sum(decision["readings"]) >= 3
-    return above, above == settled_above
+    if above == settled_above:
+        return above, "right"
+    return above, "wrong" if unanimous else "threshold"
 
 
 def table(decisions):
@@ -304,12 +320,13 @@ def table(decisions):
              "Settled reading | Verdict |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for index, decision in enumerate(decisions):
-        above, right = judge(decision, decision["settled_above"])
+        above, verdict = judge(decision, decision["settled_above"], decision["unanimous"])
         lines.append(f"| {index} | {decision['kind']} | {decision['scale']} | {decision['code']} | "
                      f"{', '.join(f'{level:+.2f}' for level in decision['levels'])} | "
                      f"{''.join(str(reading) for reading in decision['readings'])} | "
                      f"{'above' if above else 'below'} | {decision['settled']:+.2f} | "
-                     f"{'above' if decision['settled_above'] else 'below'} | {'right' if right else 'WRONG'} |")
+                     f"{'above' if decision['settled_above'] else 'below'}"
+                     f"{'' if decision['unanimous'] else ' (mixed)'} | {verdict} |")
     return "\n".join(lines) + "\n"
 
 
@@ -368,17 +385,19 @@ def bench(jobs, step_ps):
     note(f"{len(decisions)} decisions at {len(keys)} code pairs; holding each pair")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         settled = dict(pool.map(lambda key: run_settled(env, codes, key, step_ps), keys))
-    wrong = 0
+    verdicts = []
     for decision in decisions:
-        decision["settled"], decision["settled_above"] = settled[(decision["scale"], decision["code"])]
-        wrong += not judge(decision, decision["settled_above"])[1]
+        decision["settled"], decision["settled_above"], decision["unanimous"] = \
+            settled[(decision["scale"], decision["code"])]
+        verdicts.append(judge(decision, decision["settled_above"], decision["unanimous"])[1])
     report = table(decisions)
     (env["SIGNOFF_DIR"] / "decisions.md").write_text(report)
     print(report, flush=True)
     for kind in ("scale", "tap 7", "probe"):
         count = sum(1 for decision in decisions if decision["kind"] == kind)
         print(f"{kind.replace(' ', '')}_decisions = {count}")
-    print(f"wrong_decisions = {wrong}")
+    print(f"threshold_decisions = {verdicts.count('threshold')}")
+    print(f"wrong_decisions = {verdicts.count('wrong')}")
     return 0
 
 

@@ -31,11 +31,12 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit 5ce4ff0 on
+.ci/run` (which calls `make test`) in a clean clone of commit cabada8 on
 2026-12-22 with an empty HOME (signoff 1.6c); the commits after it change
-documents only. Its verdicts are SIGNOFF PASS for tap_array and SIGNOFF OPEN
+documents, and the trim decisions tool, which runs outside CI, with its unit
+tests. Its verdicts are SIGNOFF PASS for tap_array and SIGNOFF OPEN
 for tsuru_tap, whose every failed row stands in signoff/pending. The run took
-56.2 minutes on 8 cores and 305 core-minutes of user and system time.
+19.9 minutes on 8 cores and 103 core-minutes of user and system time.
 The tap array (slices, DACs and bias) is
 drawn, and every row whose bench holds it comes from its extracted netlist
 (capacitance only, with each device's fingers merged into one instance); the
@@ -51,13 +52,13 @@ and report.json.
 | delay_step | >= 15 and <= 19 | ps | 17.23 to 18.57 | 15.58 to 18.8 | schematic | pass |
 | delay_ripple | <= 5 | ps | 0.06759 to 2.116 | 0.1955 to 3.799 | schematic | pass |
 | isolation | >= 35 | dB | 53.78 to 53.87 | 52.6 to 54.65 | schematic | pass |
-| insertion_gain | >= -18 | dB | -14.93 | -17.34 to -12.49 | schematic | pass |
+| insertion_gain | >= -18 | dB | -15.48 | -17.34 to -12.49 | schematic | pass |
 | port_cap_change | <= 4 | fF | 0.03836 to 1.615 | 0.02784 to 2.123 | schematic | pass |
 | port_shunt_resistance | >= 4.7 | kOhm | 17.81 to 596.3 | -876.6 to 630.7 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.0536 | 0.0909 to 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1002 to 0.2156 | model | pass |
+| gain_spread | <= 0.5 | dB | 0.1855 | 0.1262 to 99 | model | pending |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.0531 to 0.1699 | model | pass |
 | gain_spread_untrimmed | <= 0.5 | dB | 0.7943 | 0.115 to 1.347 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.0037 to 0.0958 | 0.0012 to 0.1 | model | pass |
+| model_agreement | <= 1 | ps | 0.001 to 0.0827 | 0.0017 to 0.0953 | model | pass |
 | function_typical | >= 15 and <= 19 | ps | 16.89 to 18.04 | - | schematic | pass |
 | function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
 | power | <= 60 | mW | 44.92 | - | schematic | pass |
@@ -67,15 +68,15 @@ and report.json.
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
-| flow_slack | >= 0 | ns | 0.14 to 14.44 | - | OpenROAD flow | pass |
+| flow_slack | >= 0 | ns | 0.131 to 14.07 | - | OpenROAD flow | pass |
 
 The calibration and trim run once, after rst_n is released. Every figure holds
 at the supply and temperature of that start-up, and a reset repeats both after
 either has moved.
 
 Rows marked pending stand in signoff/pending with their reasons. The start-up
-trim works from power-up at tt (zq 13, lq 19, reference scale 6, code_error 0,
--14.93 dB), at slow_cold (zq 19, scale 3, -16.13 dB), at slow_hot (zq 22,
+trim works from power-up at tt (zq 13, lq 19, reference scale 5, code_error 0,
+-15.48 dB), at slow_cold (zq 19, scale 3, -16.13 dB), at slow_hot (zq 22,
 scale 1, -17.34 dB) and at fast_hot (scale 3, -15.82 dB). It raises fault at
 fast_cold, where the chain's gain at a fixed code is 4.6 dB above tt and the
 scale search ends at 15 (C2). The trim bench runs without device bypass. The
@@ -86,13 +87,18 @@ corner. Its worst input reflection over 3.1 to 4.8 GHz is -11.18 dB at
 fast_cold and -11.54 to -11.79 dB at the other corners. The model decides
 against the bench reference read from the circuit at every scale code, on the
 chain's gain under the bench tone and with its noise from .noise at the
-corner; it trims tt, slow_cold, slow_hot and fast_hot to a spread of 0.05 to
-0.22 dB and its ten mismatch samples at tt to 0.10 to 0.22 dB, and its scale
+corner; it trims tt, slow_cold, slow_hot and fast_hot to a spread of 0.13 to
+0.19 dB and its ten mismatch samples at tt to 0.05 to 0.17 dB, and its scale
 search ends at 15 at fast_cold with fault, as the trim bench's does. At the
-two low-supply hot crossings (tt and ff at 1.7 V and 85 C) the trim ends with
+two low-supply hot crossings (tt and ff at 1.7 V and 85 C) the trim ended with
 code_error 0 at -16.73 dB (tt, on commit ee82170, before the output stage's
-larger coupling caps) and -16.75 dB (ff, on 5ce4ff0) (crossed-corner tool,
-outside CI; see doc/crossed_corners.rst). The drawn array alone passes its own
+larger coupling caps) and -16.75 dB (ff, on 5ce4ff0), both with the
+controller's earlier three quiet cycles and not rerun since (crossed-corner
+tool, outside CI; see doc/crossed_corners.rst). The trim decisions bench
+(outside CI, maximum step 9.5 ps, design of 4080441) finds every scale, tap 7
+and probe decision of the trim in agreement with the comparator's reading of
+the settled detector at tt, slow_cold, slow_hot, fast_cold and fast_hot; see the note "trim: scale decisions on an
+unsettled detector at slow_hot". The drawn array alone passes its own
 configuration, signoff/tap_array.toml (DRC in KLayout and Magic, LVS,
 extraction, and a port capacitance change of at most 2.34 fF).
 
@@ -101,13 +107,15 @@ core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 36.9 | 39.4 | 34.4 | 37.4 | 32.9 |
-| Model run time (min) | 4.8 | 4.6 | 5.4 | 8.6 | 7.2 |
+| Trim run time (min) | 12.9 | 13.7 | 12.1 | 13.3 | 11.1 |
+| Model run time (min) | 2.2 | 2.0 | 2.4 | 2.5 | 2.1 |
 
-The run is inside its 60 minutes on 8 cores, but it took 305 core-minutes
-against 200 for the whole run,
-every trim run is over its 20 minutes and every model run over its 3 minutes;
-ci_time stands in signoff/pending.
+The ten mismatch samples of the model took 1.7 to 2.1 minutes each. The run
+is inside its 60 minutes on 8 cores and its 200 core-minutes, every trim run
+inside its 20 minutes and every model run inside its 3 minutes. The clean-clone
+run of 5ce4ff0, on the machine of an earlier session, took 305 core-minutes
+with trim runs of 32.9 to 39.4 minutes for a shorter tone (1.8 us against
+2.3 us), so these times depend on the machine that runs them.
 
 ## 2. Ports
 
@@ -200,7 +208,8 @@ change of the extracted array (bench array_ports).
 
 The trim bench is the longest run, because the whole core runs from power-up
 and carries the 4 GHz tone from the start of the scale search to 100 ns after
-the probe, about 1.8 us; it is allowed 60 minutes at each corner. The planted faults in
+the probe, about 2.3 us (2.32 us at slow_hot in the trim decisions run of
+4080441); it is allowed 60 minutes at each corner. The planted faults in
 tests/faults are a tap with its steering cascodes swapped and a layout whose
 return tracks trade places in every slice's cascode row, which the isolation
 row must catch, and a controller that keeps a bit one strobe past the majority,
