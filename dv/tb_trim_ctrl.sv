@@ -493,33 +493,26 @@ module tb_trim_ctrl;
         check_ready("far_below", 1);
         check_sequence("far_below", 10, WINDOWS);
 
-        // Tap 7's DAC moves 1 mV a code, less than the 10 mV scale step: at
-        // code 10 it reads 99.5 mV and keeps scale 5 (90 mV), runs out at code
-        // 0 there, and trims to code 10 against scale 6 (100 mV) on its retry.
-        // The other taps sit at 100 mV and trim to code 8.
-        defaults();
-        flip_percent = 20;
-        for (int k = 0; k < 7; k++)
-            tap_mv[k] = 100.0;
-        tap_mv[7]  = 97.5;
-        step_mv[7] = 1.0;
-        start_case();
-        wait_done("tap7_retry");
-        check_taps("tap7_retry", 6, 32'ha888_8888);
-        check_ready("tap7_retry", 0);
-        check_sequence("tap7_retry", 10, WINDOWS + 4);
-
-        // the same with 0.2 mV a code: the retry runs out at code 15 and faults
-        defaults();
-        for (int k = 0; k < 7; k++)
-            tap_mv[k] = 100.0;
-        tap_mv[7]  = 97.5;
-        step_mv[7] = 0.2;
-        start_case();
-        wait_done("tap7_retry_short");
-        check_taps("tap7_retry_short", 6, 32'hf888_8888);
-        check_ready("tap7_retry_short", 1);
-        check_sequence("tap7_retry_short", 10, WINDOWS + 4);
+        // Tap 7 reads 99.5 mV at code 10 and keeps scale 5 (90 mV); the other
+        // taps sit at 100 mV. At 1 mV a code, less than the 10 mV scale step,
+        // tap 7 runs out at code 0 there and trims to code 10 against scale 6
+        // (100 mV) on its retry, and the other taps trim to code 8. At 0.2 mV
+        // a code the retry runs out at code 15 and faults.
+        for (int i = 0; i < 2; i++) begin
+            string name;
+            name = (i == 0) ? "tap7_retry" : "tap7_retry_short";
+            defaults();
+            flip_percent = (i == 0) ? 20 : 0;
+            for (int k = 0; k < 7; k++)
+                tap_mv[k] = 100.0;
+            tap_mv[7]  = 97.5;
+            step_mv[7] = (i == 0) ? 1.0 : 0.2;
+            start_case();
+            wait_done(name);
+            check_taps(name, 6, (i == 0) ? 32'ha888_8888 : 32'hf888_8888);
+            check_ready(name, (i == 0) ? 0 : 1);
+            check_sequence(name, 10, WINDOWS + 4);
+        end
 
         // missing tone
         defaults();

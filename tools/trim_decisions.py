@@ -34,7 +34,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck_runner                          # noqa: E402
 from chain_bench import controls_at         # noqa: E402
-from measure import MeasureError, read_wrdata   # noqa: E402
+from crossed_corners import toml_table      # noqa: E402
+from measure import MeasureError, read_wrdata, rising_crossings   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -121,10 +122,6 @@ echo trim_run finished
     return replace_once(text, "\n.endc\n", tail)
 
 
-def held_controls(text, zq, lq, lqf, lqr):
-    return controls_at(text, {"zq": zq, "lq": lq, "lqf": lqf, "lqr": lqr})
-
-
 def settled_fields(controls, step_ps=STEP_PS, stop_ns=SETTLED_STOP_NS):
     """Field values of benches/trim_settled.sp.
 
@@ -137,7 +134,7 @@ def settled_fields(controls, step_ps=STEP_PS, stop_ns=SETTLED_STOP_NS):
 
 
 def _held_lines(scale, code):
-    """alter lines that hold tap 7 on at its code, every other DAC at 8, and the scale."""
+    """Levels of the control nets that hold tap 7 on at its code, every other DAC at 8, and the scale."""
     levels = {"en7": 1, "det_en": 1, "trim_clk": 1}
     for tap in range(7):
         for bit in range(4):
@@ -185,11 +182,7 @@ def parse_codes(text):
 
 def edges(t, v, level, rising):
     """Times at which v crosses level, rising or falling, by linear interpolation."""
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    return rising_crossings(t, v, level) if rising else rising_crossings(t, -v, -level)
 
 
 def mean_over(t, v, start, stop):
@@ -354,7 +347,7 @@ def run_settled(env, codes, key, step_ps):
     scale, code = key
     name = f"trim_settled_s{scale}_c{code}"
     controls = env["SIGNOFF_DIR"] / f"{name}_controls.spice"
-    base = held_controls((BENCHES / "controls.spice").read_text(), **codes)
+    base = controls_at((BENCHES / "controls.spice").read_text(), codes)
     controls.write_text(hold_sources(base, _held_lines(scale, code)))
     fields = settled_fields(controls, step_ps)
     template = (BENCHES / "trim_settled.sp").read_text()
@@ -405,20 +398,6 @@ def bench(jobs, step_ps):
 # Driver
 # ------------------------------------------------------------------------------
 
-def toml_value(value):
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    return str(value)
-
-
-def toml_table(title, entries):
-    return title + "\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in entries.items())
-
-
 def scratch_config(jobs, step_ps):
     """A configuration of the locked corners, the design's cells and this bench alone."""
     locked = tomllib.loads((ROOT / CONFIG).read_text())
@@ -440,7 +419,7 @@ def scratch_config(jobs, step_ps):
         "cell": chain["cell"], "minutes": RUN_LIMIT_S // 60}))
     parts.append(toml_table("[[spec]]", {
         "name": "settled_decisions", "figure": "trim_decisions.wrong_decisions", "max": 0,
-        "about": "trim decisions whose majority differs from the sign of the settled detector level"}))
+        "about": "trim decisions whose majority differs from the comparator's reading of the settled detector"}))
     return "\n".join(parts)
 
 
