@@ -33,8 +33,9 @@ decides the detector against the replica at one common mode.
 The table below holds the figures of the last whole sign-off run, `bash
 .ci/run` (which calls `make test`) in a clean clone of commit cabada8 on
 2026-12-22 with an empty HOME (signoff 1.6c); the commits after it change
-documents, and the trim decisions tool, which runs outside CI, with its unit
-tests. Its verdicts are SIGNOFF PASS for tap_array and SIGNOFF OPEN
+documents, the trim decisions tool (which runs outside CI) with its unit
+tests, and the layout of the controller bench's cases, and a clean-clone run
+of 9221f8a gave the same verdicts and the same table. Its verdicts are SIGNOFF PASS for tap_array and SIGNOFF OPEN
 for tsuru_tap, whose every failed row stands in signoff/pending. The run took
 19.9 minutes on 8 cores and 103 core-minutes of user and system time.
 The tap array (slices, DACs and bias) is
