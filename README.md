@@ -213,8 +213,10 @@ the probe, about 2.3 us (2.32 us at slow_hot in the trim decisions run of
 4080441); it is allowed 60 minutes at each corner. The planted faults in
 tests/faults are a tap with its steering cascodes swapped and a layout whose
 return tracks trade places in every slice's cascode row, which the isolation
-row must catch, and a controller that keeps a bit one strobe past the majority,
-which the logic bench must catch. The measurement scripts in tools/ and model/
+row must catch, a core whose DAC bits of taps 6 and 7 are wired to each
+other's slices, which the model's trimmed spread in the mismatch samples must
+catch (the model takes its gain table from the core), and a controller that
+keeps a bit one strobe past the majority, which the logic bench must catch. The measurement scripts in tools/ and model/
 have unit tests in tests/.
 
 ## 5. Use
