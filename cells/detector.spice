@@ -132,9 +132,13 @@ cwhrn  hrn  vss 2f
 * ------------------------------------------------------------------------------
 * Reference scale
 * ------------------------------------------------------------------------------
-* A base of 3.5 units and binary units of 1/300k: 0.37 to 1.96 of the
-* conductance at code 6. The pair's 1/gm in series and its tail compress the
-* shift to 0.40 to 1.74 of its value at code 6 (reference deck at tt).
+* The three low bits switch binary units of 1/300k onto a base of 3.5 units,
+* and sc3 puts a copy of that array 2.5 times over in parallel, so codes 8 to
+* 15 repeat codes 0 to 7 at 3.5 times the conductance. The conductance runs
+* from 3.5 units at code 0 to 10.5 at code 7, 12.25 at code 8 and 36.75 at
+* code 15, steps of 0.9 to 2.2 dB, where a plain binary array of the same
+* base ended at 18.5 units: the chain's gain at a fixed code lies about
+* 4.6 dB higher at fast_cold than at tt, and the preamp's about 1.8 dB more.
 .subckt ref_scale a b vss sc0 sc1 sc2 sc3
 xrb    a    b    vss sky130_fd_pr__res_high_po w=0.35 l=86 $ base, 3.5 units
 xs0    a    sc0  n0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 300k
@@ -143,6 +147,13 @@ xs1    a    sc1  n1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xr1    n1   b    vss sky130_fd_pr__res_high_po w=0.35 l=150 $ two units
 xs2    a    sc2  n2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the branch
 xr2    n2   b    vss sky130_fd_pr__res_high_po w=0.35 l=75 $ four units
-xs3    a    sc3  n3  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the branch
-xr3    n3   b    vss sky130_fd_pr__res_high_po w=0.35 l=37.5 $ eight units
+* the copy, 2.5 times the conductance of the array above
+xs3    a    sc3  m   vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16 $ about 150 ohm against 11 kohm at code 15
+xrbm   m    b    vss sky130_fd_pr__res_high_po w=0.35 l=34.29 $ base, 8.75 units
+xs0m   m    sc0  m0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 120k
+xr0m   m0   b    vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 2.5 units
+xs1m   m    sc1  m1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the branch
+xr1m   m1   b    vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 5 units
+xs2m   m    sc2  m2  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the branch
+xr2m   m2   b    vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 10 units
 .ends ref_scale

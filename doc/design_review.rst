@@ -223,12 +223,17 @@ layout of the tap array.
      - The chain gain at a fixed DAC code moves by about 9 dB over the
        corners, because the bias devices are longer than the RF devices.
      - serious
-     - None yet. A core built of the pair's own 0.15 um device was tried and
-       taken back, because its gm times R moved by -13% to +14%. With each
-       corner's own codes tap 7 at code 8 gives -16.9 dB at tt and -12.1 dB at
-       fast_cold on the extracted array, more than the reference scale spans.
-     - chain at a fixed code at every corner (printed as tap7_code8_db)
-     - five corners; open
+     - The drift itself is not mended. A core built of the pair's own
+       0.15 um device was tried and taken back, because its gm times R moved
+       by -13% to +14%. With each corner's own codes tap 7 at code 8 gives
+       -16.9 dB at tt and -12.1 dB at fast_cold on the extracted array, more
+       than the reference scale spanned. The scale's upper half now runs at
+       3.5 times the conductance of its lower half, so its top reaches
+       fast_cold's level, and a tap search that ends at an end code moves the
+       scale one code towards it, once, before every tap is searched again.
+     - chain at a fixed code at every corner (printed as tap7_code8_db);
+       trim (function) and model (gain_spread) at every corner
+     - five corners
    * - C3
      - The lq replica measures poly times MIM, and its search saturates at
        the slow and fast corners.

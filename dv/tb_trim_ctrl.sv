@@ -183,6 +183,7 @@ module tb_trim_ctrl;
     int          gap_cycles = 0;
     int          scale_cycles = 0;
     int          search_cycles = 0;
+    int          scale_moves = 0;
     logic        last_cal_clk = 1'b0;
     logic        last_trim_clk = 1'b0;
     logic [2:0]  last_phase = 3'd0;
@@ -258,10 +259,14 @@ module tb_trim_ctrl;
                 default:    rule(1'b0, "phase out of range");
             endcase
             rule(done == (phase == PH_READY), "done outside the ready phase");
-            // outside its search the scale moves only in tap 7's one retry, by one code up
-            rule(scale == last_scale || last_phase == PH_SCALE
-                 || (phase == PH_TRIM && tap == 3'd7 && scale == last_scale + 4'd1),
-                 "scale moved outside its search and tap 7's retry");
+            // outside its search the scale moves only in the one retry, by one
+            // code, as the searches start again from tap 7
+            if (scale != last_scale && last_phase != PH_SCALE) begin
+                scale_moves++;
+                rule(phase == PH_TRIM && tap == 3'd7 && dac[31:28] == 4'd8
+                     && (scale == last_scale + 4'd1 || scale == last_scale - 4'd1),
+                     "scale moved outside its search and the retry");
+            end
         end
 
         last_cal_clk  = cal_clk;
@@ -343,6 +348,7 @@ module tb_trim_ctrl;
         rule_breaks   = 0;
         scale_cycles  = 0;
         search_cycles = 0;
+        scale_moves   = 0;
         flips_total   = 0;
         unknown_tap   = 0;
         #7 rst_n = 1'b1;
@@ -373,9 +379,10 @@ module tb_trim_ctrl;
     endtask
 
     // a full run has ten calibration strobes and 36 windows of five trim strobes,
-    // four more where tap 7 is searched again
+    // four more for each tap search that a retry repeats
     task automatic check_sequence(input string name, input int expect_cal, input int expect_windows);
         check(name, "sequence rule breaks", rule_breaks, 0);
+        check(name, "scale moves after its search", scale_moves, (expect_windows > WINDOWS) ? 1 : 0);
         check(name, "cal_clk pulses", cal_pulses, expect_cal);
         check(name, "trim_clk windows", trim_windows, expect_windows);
         check(name, "trim strobes", trim_strobes, WINDOW * expect_windows);
@@ -513,6 +520,42 @@ module tb_trim_ctrl;
             check_ready(name, (i == 0) ? 0 : 1);
             check_sequence(name, 10, WINDOWS + 4);
         end
+
+        // Tap 0 sits low, at 68.75 mV at code 8, and the others at 86 mV; tap 7
+        // reads 96 mV at code 10 and keeps scale 5 (90 mV). Tap 0 runs out at
+        // code 15 there, so the scale falls to 4 (80 mV) and every tap is
+        // searched again: tap 7 to code 3, taps 1 to 6 to code 5 and tap 0 to
+        // code 12. At 60 mV tap 0 runs out at code 15 on the retry as well and
+        // faults.
+        for (int i = 0; i < 2; i++) begin
+            string name;
+            name = (i == 0) ? "tap0_retry" : "tap0_retry_short";
+            defaults();
+            flip_percent = (i == 0) ? 20 : 0;
+            seed         = 4242;
+            for (int k = 1; k < 7; k++)
+                tap_mv[k] = 86.0;
+            tap_mv[0] = (i == 0) ? 68.75 : 60.0;
+            start_case();
+            wait_done(name);
+            check_taps(name, 4, (i == 0) ? 32'h3555_555c : 32'h3555_555f);
+            check_ready(name, (i == 0) ? 0 : 1);
+            check_sequence(name, 10, WINDOWS + 32);
+        end
+
+        // Tap 3 sits high, at 113.75 mV at code 8, and runs out at code 0
+        // against scale 5 (90 mV). The scale rises to 6 (100 mV) after tap 3's
+        // search, and every tap is searched again: tap 3 to code 2 and the
+        // others, at 91 mV, to code 11.
+        defaults();
+        flip_percent = 20;
+        seed         = 4343;
+        tap_mv[3]    = 113.75;
+        start_case();
+        wait_done("tap3_retry");
+        check_taps("tap3_retry", 6, 32'hbbbb_2bbb);
+        check_ready("tap3_retry", 0);
+        check_sequence("tap3_retry", 10, WINDOWS + 20);
 
         // missing tone
         defaults();

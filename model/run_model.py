@@ -34,7 +34,7 @@ END_CODES          = (0, 31)
 NOISE_SEED_BASE    = 1000
 GAIN_CHECK_DB      = 0.002
 TRIM_STROBES       = (1 + 8) * 4 * 5    # scale search, then eight taps
-RETRY_STROBES      = 4 * 5              # tap 7 searched once more, one scale code up
+SEARCH_STROBES     = 4 * 5              # one tap search, repeated for taps 7 down to a retry's tap
 
 # detector run: tone steps around the mean gain at the reset code. Each level
 # starts on a rising clk edge of detector.sp, as a code change does, and is read
@@ -72,9 +72,10 @@ def note(message):
 # ------------------------------------------------------------------------------
 
 def check_strobes(bench):
-    """A whole trim strobes the eight tap searches and the scale search, and
-    tap 7's second search where it ran, each in a single-tap state."""
-    allowed = (TRIM_STROBES, TRIM_STROBES + RETRY_STROBES)
+    """A whole trim strobes the eight tap searches and the scale search, each
+    in a single-tap state. A retry searches taps 7 down to the tap that ran
+    out once more, one to eight searches."""
+    allowed = tuple(TRIM_STROBES + SEARCH_STROBES * searches for searches in range(9))
     if bench["unmodelled_strobes"] != 0 or bench["strobes"] not in allowed:
         raise MeasureError(f"model bench strobed {bench['strobes']:g} times, {bench['unmodelled_strobes']:g} "
                            f"outside a single-tap state; expected {' or '.join(map(str, allowed))} and none")

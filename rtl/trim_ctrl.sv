@@ -66,8 +66,11 @@ module trim_ctrl #(
     // half a step high during the search centres its trimmed code on 8.
     // Where one scale step is more than tap 7's DAC moves from code 10 down
     // to code 1 (slow_hot, near scale 1), tap 7's search can run out at code
-    // 0. The scale then rises one code, to the first reference above tap 7's
-    // level at code 10, and tap 7 is searched once more, upwards from there.
+    // 0; where the reference lands near tap 7's level at code 10 and the taps
+    // spread more than their DACs hold (fast_cold), a weak tap runs out at
+    // code 15. Once in a trim, and only while fault is low, a tap search that
+    // ends at an end code moves the scale one code towards that tap, and every
+    // tap is searched again from tap 7. A second end code raises fault.
     localparam logic [3:0] SCALE_TAP_CODE = 4'd10;
 
     // ------------------------------------------------------------------------
@@ -332,11 +335,16 @@ module trim_ctrl #(
                         end else if (bit_index != 3'd0) begin
                             dac[4 * tap +: 4] <= tap_result | (4'd1 << (bit_index[1:0] - 2'd1));
                             bit_index <= bit_index - 3'd1;
-                        end else if (tap == 3'd7 && tap_result == 4'd0 && scale != 4'd15 && !retried) begin
-                            // tap 7 ran out below the reference: one scale code up, search again
-                            scale             <= scale + 4'd1;
+                        end else if (!retried && !fault && ((tap_result == 4'd0 && scale != 4'd15)
+                                                            || (tap_result == 4'd15 && scale != 4'd0))) begin
+                            // the tap ran out of its DAC: one scale code towards
+                            // it, and every tap searched again from tap 7
+                            scale             <= (tap_result == 4'd0) ? scale + 4'd1 : scale - 4'd1;
                             retried           <= 1'b1;
                             dac[4 * tap +: 4] <= DAC_MID;
+                            dac[31:28]        <= DAC_MID;
+                            tap               <= 3'd7;
+                            tap_en            <= 8'b1000_0000;
                             bit_index         <= 3'd3;
                         end else begin
                             dac[4 * tap +: 4] <= tap_result;

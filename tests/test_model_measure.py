@@ -647,9 +647,10 @@ def test_command_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
     assert "spread_db" not in output.out
 
 
-def test_trim_strobes_allow_one_retry_of_tap_7():
+def test_trim_strobes_allow_one_retry_from_any_tap():
     run_model.check_strobes({"strobes": 180, "unmodelled_strobes": 0})
-    run_model.check_strobes({"strobes": 200, "unmodelled_strobes": 0})
-    for strobes, unmodelled in ((190, 0), (220, 0), (160, 0), (180, 1)):
+    run_model.check_strobes({"strobes": 200, "unmodelled_strobes": 0})    # tap 7 ran out
+    run_model.check_strobes({"strobes": 340, "unmodelled_strobes": 0})    # tap 0 ran out
+    for strobes, unmodelled in ((190, 0), (360, 0), (160, 0), (180, 1), (340, 1)):
         with pytest.raises(MeasureError, match="model bench strobed"):
             run_model.check_strobes({"strobes": strobes, "unmodelled_strobes": unmodelled})

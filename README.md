@@ -133,7 +133,7 @@ The IP has the ports below. Digital ports are 1.8 V CMOS.
 | en | input | low turns every tap off once done is high; ignored before |
 | sel0 to sel2 | input | selected tap after calibration |
 | done | output | high once calibration and trim have ended |
-| fault | output | high if the bias never became good or a search ended at either end of its code range |
+| fault | output | high if the bias never became good, a calibration or scale search ended at either end of its code range, or a tap search did so after the one retry |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 The top netlist also carries the test pins of the code probe (probe_en and its
@@ -142,17 +142,21 @@ tap's code until the comparator's majority changes. With probe_en low the probe
 is transparent.
 
 The trim expects exactly this tone and reference. The reference scale moves
-the reference seen at the detector from 0.40 to 1.75 times its value at the
-nominal code 6 (detector block bench at tt, schematic). The trim bench prints the scale
+the reference seen at the detector from 0.40 to 2.88 times its value at the
+nominal code 6 (detector block bench at tt, schematic). Codes 8 to 15 repeat
+codes 0 to 7 at 3.5 times the conductance, so the steps run from 0.6 to 2.2 dB
+over the whole range. The trim bench prints the scale
 code that the search finds.
 
 Each decision of the reference-scale and tap searches is the majority of five
 strobes, taken eight clock cycles after a change of scale or tap and four after
-a change of a DAC code, once the detector has settled. Where tap 7's search
-ends at code 0, the scale rises one code and tap 7 is searched once more; fault
-rises if that search ends at an end code too. At 50 MHz the calibration and
+a change of a DAC code, once the detector has settled. Where a tap search ends
+at code 0 the scale rises one code, where it ends at code 15 the scale falls one
+code, and every tap is searched again from tap 7. This retry runs once in a
+trim, and fault rises on any later end code. At 50 MHz the calibration and
 trim take about 8.6 us after rst_n's release (429 cycles in the model's logic
-bench at tt), and 0.8 us more where tap 7 is searched twice.
+bench at tt), and 0.8 us more for each tap search that a retry repeats, up to
+6.4 us.
 
 Bad inputs have a defined outcome. With the tone missing the scale search ends
 at code 0 and every tap search at code 15. With the reference pins open they

@@ -1,0 +1,13 @@
+# trim: reference scale too short for fast_cold
+
+The whole run of commit cabada8 ended the reference-scale search at code 15 with fault at fast_cold, in the trim bench and in the model alike, so function and gain_spread failed at that corner. The chain's gain at a fixed code lies about 4.6 dB above tt there (C2), and the detector's preamp adds about 1.8 dB more to the detector's conversion (5.5 mV of det - detref per mV of output at tt, 6.7 at fast_cold, model runs at the two corners). Tap 7 at code 10 then reads about 195 mV above the replica, and the scale, a base of 3.5 units plus binary units of 1/300k, reached only 128 mV at code 15 (model reference deck at fast_cold, design of 789be52).
+
+## Fix: an upper half at 3.5 times the conductance
+
+The scale bit sc3 no longer adds eight units. It switches in a copy of the three-bit array at 2.5 times its conductance, so codes 8 to 15 repeat codes 0 to 7 at 3.5 times. Codes 0 to 7 are as before, so every corner that trimmed below code 8 keeps its codes. At fast_cold the scale now spans 29.4 to 210.4 mV, and 29.0 to 207.5 mV at tt (model reference deck, schematic detector). The pair's own 1/gm compresses the upper half from 3.0 to 2.3 times.
+
+## Then: weak taps at code 15
+
+With the longer scale the model at fast_cold ended the scale search at code 13, 182 mV, about 0.1 dB below tap 7's level at code 10, and tap 7 trimmed to code 9. Taps 0 to 3 then ran out at code 15 and raised fault, because at fast_cold the taps lie 1.35 dB apart at code 8 (0.79 dB at tt) and tap 0 reaches only -10.99 dB at code 15 against tap 7's -11.05 dB at code 9. The scale search only puts the reference within one scale step below tap 7's level at code 10, so where the step is small and the spread large the weakest tap cannot follow.
+
+The retry that raised the scale when tap 7 ran out at code 0 now covers every tap and both ends. Once in a trim, a tap search that ends at code 0 raises the scale one code, one that ends at code 15 lowers it one code, and every tap is searched again from tap 7. A second end code raises fault, as does an end code with the scale already at its own end. At fast_cold the model's tap 3 ran out at code 15, the scale fell to 12 (166 mV), and every tap then trimmed to codes 5 to 12 with a spread of 0.21 dB (model run at fast_cold, design of the fix, 280 strobes against 180 without the retry). The controller bench holds a case in which tap 0 runs out at code 15, one in which it runs out on the retry too and faults, and one in which tap 3 runs out at code 0. The earlier controller fails all three.
