@@ -461,7 +461,7 @@ module tb_trim_ctrl;
             check_sequence(name, 10, WINDOWS);
         end
 
-        // every scale code, each tap 2.5 mV above its reference, end codes raise fault
+        // every scale code, each tap 2.5 mV above its reference, end codes too
         flips_sweep = 0;
         for (int s = 0; s < 16; s++) begin
             string name;
@@ -474,7 +474,7 @@ module tb_trim_ctrl;
             start_case();
             wait_done(name);
             check_taps(name, s, 32'h7777_7777);
-            check_ready(name, (s == 0 || s == 15) ? 1 : 0);
+            check_ready(name, 0);
             check_sequence(name, 10, WINDOWS);
             flips_sweep += flips_total;
         end

@@ -70,7 +70,11 @@ module trim_ctrl #(
     // spread more than their DACs hold (fast_cold), a weak tap runs out at
     // code 15. Once in a trim, and only while fault is low, a tap search that
     // ends at an end code moves the scale one code towards that tap, and every
-    // tap is searched again from tap 7. A second end code raises fault.
+    // tap is searched again from tap 7. A second end code raises fault. The
+    // scale search itself may end at code 0 or 15, because tap 7's level can
+    // lie within its DAC's reach beyond either end (ss with low resistors at
+    // 1.7 V and -20 C sits below code 0); where it lies further, tap 7's
+    // search runs out and faults with the scale at that end.
     localparam logic [3:0] SCALE_TAP_CODE = 4'd10;
 
     // ------------------------------------------------------------------------
@@ -325,9 +329,7 @@ module trim_ctrl #(
                                 scale     <= scale_result | (4'd1 << (bit_index[1:0] - 2'd1));
                                 bit_index <= bit_index - 3'd1;
                             end else begin
-                                scale <= scale_result;
-                                if (scale_result == 4'd0 || scale_result == 4'd15)
-                                    fault <= 1'b1;
+                                scale      <= scale_result;
                                 phase      <= PH_TRIM;
                                 dac[31:28] <= DAC_MID;
                                 bit_index  <= 3'd3;

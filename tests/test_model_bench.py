@@ -212,8 +212,8 @@ def test_detector_curve_from_its_no_tone_point(binary, tmp_path):
     assert mm.parse_bench(output)["codes"] == expected_trim(gain)[1]
 
 
-@pytest.mark.parametrize("shift_db, scale", [(2.0, 15), (-20.0, 0)])
-def test_scale_at_an_end_raises_fault(binary, tmp_path, shift_db, scale):
+@pytest.mark.parametrize("shift_db, scale", [(3.0, 15), (-20.0, 0)])
+def test_tap_7_beyond_an_end_of_the_scale_raises_fault(binary, tmp_path, shift_db, scale):
     offsets = list(OFFSETS_DB)
     offsets[7] += shift_db
     gain = linear_table(offsets)
@@ -222,8 +222,24 @@ def test_scale_at_an_end_raises_fault(binary, tmp_path, shift_db, scale):
     bench = mm.parse_bench(output)
     assert expected_trim(gain)[0] == scale
     assert printed_scale(output) == scale
+    assert bench["codes"][7] == (0 if scale == 15 else 15)
     assert (bench["done"], bench["fault"]) == (1, 1)
     assert bench["spread_db"] == 99.0
+
+
+def test_scale_at_its_end_trims_where_tap_7_reaches(binary, tmp_path):
+    # tap 7 2 dB up: above every reference at code 10, yet code 4 meets the top one
+    offsets = list(OFFSETS_DB)
+    offsets[7] += 2.0
+    gain = linear_table(offsets)
+    status, output = run(binary, write(tmp_path, gain))
+    assert status == 0, output
+    bench = mm.parse_bench(output)
+    scale, codes = expected_trim(gain)
+    assert scale == 15 and codes[7] == 4
+    assert (printed_scale(output), bench["codes"]) == (scale, codes)
+    assert (bench["done"], bench["fault"]) == (1, 0)
+    assert bench["spread_db"] == pytest.approx(mm.spread(mm.gains_at(gain, codes)), abs=1e-4)
 
 
 def test_unreachable_target_raises_fault(binary, tmp_path):

@@ -133,7 +133,7 @@ The IP has the ports below. Digital ports are 1.8 V CMOS.
 | en | input | low turns every tap off once done is high; ignored before |
 | sel0 to sel2 | input | selected tap after calibration |
 | done | output | high once calibration and trim have ended |
-| fault | output | high if the bias never became good, a calibration or scale search ended at either end of its code range, or a tap search did so after the one retry |
+| fault | output | high if the bias never became good, a calibration search ended at either end of its code range, or a tap search did so after the one retry |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 The top netlist also carries the test pins of the code probe (probe_en and its
@@ -153,15 +153,17 @@ strobes, taken eight clock cycles after a change of scale or tap and four after
 a change of a DAC code, once the detector has settled. Where a tap search ends
 at code 0 the scale rises one code, where it ends at code 15 the scale falls one
 code, and every tap is searched again from tap 7. This retry runs once in a
-trim, and fault rises on any later end code. At 50 MHz the calibration and
+trim, and fault rises on any later end code. The scale search itself may end
+at code 0 or 15, since tap 7 can still reach a reference just beyond either
+end. Where it cannot, its search runs out and raises fault. At 50 MHz the calibration and
 trim take about 8.6 us after rst_n's release (429 cycles in the model's logic
 bench at tt), and 0.8 us more for each tap search that a retry repeats, up to
 6.4 us.
 
 Bad inputs have a defined outcome. With the tone missing the scale search ends
 at code 0 and every tap search at code 15. With the reference pins open they
-are pulled to one level, the reference is zero and the scale search ends at
-code 15. With rext open the zq search ends at an end code. Each of these raises
+are pulled to one level, the reference is zero, the scale search ends at code
+15 and tap 7's search at code 0. With rext open the zq search ends at an end code. Each of these raises
 fault while done still rises. A bias that never signals bias-good raises fault
 after 64 cycles and loads mid codes.
 
