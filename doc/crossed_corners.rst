@@ -132,8 +132,11 @@ commit ee82170 (the same design with 1.1 pF output coupling caps), one run a
 bench and crossing (``--no-locked --jobs 2``), which printed the same figures
 to the digits shown as the run on commit 3bb9ff0 (0.9 nH inductor). The
 chain's figures at the nearest locked corner come from the clean-clone CI run
-of 3bb9ff0 and were not rerun here. The figures come from the schematic blocks plus
-the extracted tap array. Start-up times count from the end of the 10 ns and
+of 3bb9ff0 and were not rerun here. The detector rows come from a run on
+2026-12-23 on commit d9aac7e (the reference scale with its upper half at 3.5
+times the conductance), one run a crossing (``--bench detector --no-locked
+--jobs 2``). The figures come from the schematic blocks plus the extracted
+tap array. Start-up times count from the end of the 10 ns and
 100 us supply ramps.
 
 .. list-table::
@@ -178,31 +181,31 @@ the extracted tap array. Start-up times count from the end of the 10 ns and
      - met
    * - detector
      - slow_cold_fast_rc
-     - shifts 28.4, 69.9, 120.7 mV, det 54.0 mV
+     - shifts 28.4, 69.9, 195.7 mV, det 54.0 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - fast_hot_low_supply
-     - shifts 28.7, 70.5, 121.3 mV, det 30.1 mV
+     - shifts 28.7, 70.6, 195.1 mV, det 30.1 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - res_high_cap_low
-     - shifts 29.2, 73.1, 128.7 mV, det 54.9 mV
+     - shifts 29.2, 73.1, 215.4 mV, det 54.9 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - res_low_cap_high
-     - shifts 28.7, 70.7, 122.0 mV, det 41.3 mV
+     - shifts 28.7, 70.7, 197.2 mV, det 41.3 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
    * - detector
      - typical_hot_low_supply
-     - shifts 28.6, 70.6, 122.3 mV, det 33.4 mV
+     - shifts 28.6, 70.6, 198.9 mV, det 33.4 mV
      - 0 < code 0 < code 6 < code 15
      - not run
      - met
