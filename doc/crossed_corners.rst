@@ -364,14 +364,17 @@ tap array. Start-up times count from the end of the 10 ns and
 4. Misses and margins
 =====================
 
-The chain misses at two of the five crossings. Every other bench meets its
+The chain misses at two of the five crossings, and one mismatch sample of the
+model faults at fast_hot_low_supply (section 5). Every other bench meets its
 row or working condition at every crossing.
 
 At slow_cold_fast_rc the calibration finds zq 3 (its settled divider gives 4)
 and loads both far-end codes at 1, tap 7 at code 8 sets a level of -15.78 dB
 (0.39 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
 0.93 to 1.01 mA of tail, so the steps are not measured. The DAC range of the
-low-numbered taps falls short at this crossing. Tap 0's group-delay ripple at
+low-numbered taps falls short of tap 7's level at code 8 at this crossing. The
+controller's retry lowers the level there instead (section 5), and at the codes
+that the model's trim finds the steps run 16.25 to 19.60 ps. Tap 0's group-delay ripple at
 code 15 is 4.79 ps against 5; with a 0.9 nH input inductor it was 5.39 ps
 ("balun: the input match's group delay raised tap 0's ripple" in doc/notes).
 
@@ -393,20 +396,67 @@ Power at res_low_cap_high meets the row with 3.7 mW to spare. At
 fast_hot_low_supply, where the row does not apply, the bench draws 57.1 mW at
 1.7 V.
 
-5. Trim at the crossings
-========================
+5. Trim and model at the crossings
+==================================
 
-The trim bench ran at the two low-supply hot crossings (``--bench trim
---no-locked``, 2026-12-22), one run each, with the extracted tap array. At
-fast_hot_low_supply, on the present design (a working tree equal to commit
-5ce4ff0), it finds reference scale 1 and ends with code_error 0 and an
-insertion gain of -16.75 dB. At typical_hot_low_supply it ran on commit
-ee82170 (1.1 pF output coupling caps, 0.19 dB less gain under the tone) and
-found scale 2, code_error 0 and -16.73 dB; it was not rerun on 5ce4ff0. On
-ee82170 the scale search at fast_hot_low_supply ended at 0 with fault
-(-17.97 dB), which the larger coupling caps mend ("balun: the input match's
-group delay raised tap 0's ripple" in doc/notes). The trim was not run at the
-other three crossings.
+The trim bench ran once at each of the five crossings on 2026-12-23 (``--bench
+trim --no-locked --jobs 2``) on commit d9aac7e, the reference scale with its
+upper half at 3.5 times the conductance and the retry from any tap, with the
+extracted tap array. None of these runs ended its scale search at code 0 or
+15, so the later change that stops an end scale code from raising fault by
+itself (commit ce263b6) does not bear on them. The table below gives the scale
+code, the code error of tap 7 against the comparator's own threshold and the
+insertion gain after the trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Scale code
+     - code_error (LSB)
+     - Insertion gain (dB)
+     - Status
+   * - slow_cold_fast_rc
+     - 2
+     - 0
+     - -16.99
+     - met
+   * - fast_hot_low_supply
+     - 1
+     - 0
+     - -16.75
+     - met
+   * - res_high_cap_low
+     - 6
+     - 0
+     - -15.35
+     - met
+   * - res_low_cap_high
+     - 4
+     - 0
+     - -15.35
+     - met
+   * - typical_hot_low_supply
+     - 2
+     - 0
+     - -16.81
+     - met
+
+The model bench ran at each crossing with its ten mismatch samples as well
+(``--bench model``), at res_high_cap_low and res_low_cap_high on commit
+d9aac7e and at the other three on ce263b6. Without mismatch it trims every
+crossing to a spread of 0.10 to 0.16 dB. At slow_cold_fast_rc the first pass
+runs tap 3 out at code 15 and the retry lowers the scale to 2, after which tap 7
+ends at code 1 and taps 0 to 3 at code 10. Of the 50 mismatch samples, 49 trim
+to 0.06 to 0.25 dB. Sample 5 at fast_hot_low_supply, whose detector and
+comparator offset is -5.3 mV, leaves tap 7 below the reference at scale code 0
+even at DAC code 15, so every tap ends at code 15 with fault. Mismatch is
+specified at the typical corner only, and the case stands in the pending list
+as crossed_mismatch.
+
+The model's chain run at the trimmed codes gives steps of 16.25 to 19.60 ps at
+slow_cold_fast_rc, where tap 7's low code adds to its own delay, and 17.43 to
+19.75 ps at res_low_cap_high. Both exceed 19 ps, as listed under crossed_chain.
 
 6. Run times
 ============
@@ -414,9 +464,9 @@ other three crossings.
 The run of all benches on 2026-12-22 took 31 minutes of wall time on a shared
 8-core machine, two simulations at a time, while the clean-clone CI run
 shared it. The table below gives the time of one run of each bench in it,
-least and most over the five crossings. The trim took 1640 s at
-typical_hot_low_supply and 1616 s at fast_hot_low_supply in its own runs,
-while other runs shared the machine.
+least and most over the five crossings. The trim took 935 to 1191 s at
+the five crossings in its runs of 2026-12-23, and the model, with its ten
+mismatch samples, 273 to 608 s, while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
