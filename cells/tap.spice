@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------
 * The pair is biased at all times; only the cascode gates move with on, so the
 * line sees the same pair in either state. cf and cr are the MIM shares of the
-* forward and return node capacitance in fF, after the tap's own port loading.
+* forward and return node capacitance in fF, after the tap's own port loading;
+* rn's MIM is skew fF smaller than rp's, since rn runs further to its bleed.
 * A MIM of C fF is drawn square with a side of sqrt(C/2) - 0.15 um.
 
-.subckt tap fp fn rp rn tail on vgp vcas vdd vss cf=50 cr=72 cc=96
+.subckt tap fp fn rp rn tail on vgp vcas vdd vss cf=50 cr=72 skew=0 cc=96
 
 * ------------------------------------------------------------------------------
 * Node capacitors
@@ -14,7 +15,7 @@
 xcfp  fp vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cf/2) - 0.15} l={sqrt(cf/2) - 0.15}
 xcfn  fn vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cf/2) - 0.15} l={sqrt(cf/2) - 0.15}
 xcrp  rp vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cr/2) - 0.15} l={sqrt(cr/2) - 0.15}
-xcrn  rn vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cr/2) - 0.15} l={sqrt(cr/2) - 0.15}
+xcrn  rn vss sky130_fd_pr__cap_mim_m3_1 w={sqrt((cr - skew)/2) - 0.15} l={sqrt((cr - skew)/2) - 0.15}
 
 * ------------------------------------------------------------------------------
 * Input coupling and gate bias
@@ -60,5 +61,14 @@ xd2n  gon  goff vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * 0.5 pF holds each cascode gate at AC ground against its 6 fF overlap
 xcdon gon  vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcdof goff vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* ------------------------------------------------------------------------------
+* Return node bleeds
+* ------------------------------------------------------------------------------
+* About 25 kohm from each return node to vdd keeps the on tap's return port
+* conductance positive at the slow corners. The return line sits at vdd, so
+* the bleeds carry almost no current.
+xrlp  rp vdd vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xrln  rn vdd vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 .ends tap

@@ -446,13 +446,14 @@ layout of the tap array.
        slow corners (down to -1/42 kohm), through common mode on the tail,
        the DAC gates and the shared nb.
      - serious
-     - Not mended. A 10 kohm resistor to each DAC's gates with 1 pF of MIM
-       on nb in every slice kept every port above 9.6 kohm at the five
-       corners, but cost 0.6 to 1.3 dB of trimmed gain under the bench tone;
-       a bleed on each return node costs 0.13 dB; nb capacitors alone left
+     - A bleed of about 25 kohm from each return node to vdd in every
+       slice, drawn in a row of its own, with the return MIMs rebalanced and
+       the far-end table on the new return share. A 10 kohm resistor to each
+       DAC's gates with 1 pF of MIM on nb cost 0.6 to 1.3 dB of trimmed gain
+       under the bench tone and was left out; nb capacitors alone left
        slow_cold at -0.08 uS.
      - ports at five corners; trim at tt and fast_hot; whole CI
-     - open, pending
+     - five corners in CI
    * - X1
      - The 100 ohm arrays' MSB leg sat at its length floor, so code 16 fell
        below 15; at slow_cold the zq search decided before its divider

@@ -8,7 +8,7 @@ module tb_trim_ctrl;
 
     localparam int  MAX_CYCLES   = 2000;
     localparam real SHARE_FWD    = 0.684;
-    localparam real SHARE_RET    = 0.715;
+    localparam real SHARE_RET    = 0.640;
     localparam real NOMINAL_MV   = 100.0;   // reference at scale 6
     localparam real STEP_MV      = 2.5;     // detector change per DAC step
     localparam real STROBE_NS    = 2.0;     // falling clk edge to latched cmp_trim

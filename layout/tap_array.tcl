@@ -371,15 +371,15 @@ proc dummy {entry net} {
     return [list $type $w $l 1 $net [list $net $net]]
 }
 
-# poly resistor in series stripes of at most 48 um, an odd count so that its
-# first net ends at the top. Each further stripe adds the head resistance of
-# its contacts, about 2% on the zq arrays' longest legs, which carry the low
+# poly resistor in series stripes of at most longest um, an odd count so that
+# its first net ends at the top. Each further stripe adds the head resistance
+# of its contacts, about 2% on the zq arrays' longest legs, which carry the low
 # bits.
-proc poly {cell part scope {names {}}} {
+proc poly {cell part scope {names {}} {longest 48.0}} {
     lassign [nets $cell $part $names] upper lower
     set w [size $cell $part w $scope]
     set l [size $cell $part l $scope]
-    set n [expr {int(ceil($l / 48.0))}]
+    set n [expr {int(ceil($l / $longest))}]
     set n [expr {$n % 2 ? $n : $n + 1}]
     return [list r $w [expr {$l / $n}] $n $upper $lower]
 }
@@ -483,6 +483,10 @@ proc slice {k x0} {
     lassign [row $start $y 0.6 vdd {vcas goff gon} {on goff} $entries] y end
     set entries [list [unit tap xd1n $tap] [unit tap xd2n $tap]]
     lassign [row $start $y 0.6 vss {vss goff gon} {on goff} $entries] y end
+
+    # Return node bleeds
+    set entries [list [poly tap xrlp $tap {} 7.5] [poly tap xrln $tap {} 7.5]]
+    lassign [row $start $y 1.5 vss {rp rn} {vdd} $entries] y end
 
     # Return node capacitors, their plates on one vss floor. Their spines
     # stay clear of the cascodes, and the further capacitor's strap runs higher.

@@ -6,7 +6,7 @@
 
 module trim_ctrl #(
     parameter int SHARE_FWD = 684,   // forward line node capacitance that moves with the MIM, per mille
-    parameter int SHARE_RET = 715    // return line node capacitance that moves with the MIM, per mille
+    parameter int SHARE_RET = 640    // return line node capacitance that moves with the MIM, per mille
 ) (
     input  logic        clk,
     input  logic        rst_n,

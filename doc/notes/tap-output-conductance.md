@@ -56,14 +56,16 @@ The before figures come from a copy of the tree without this change, built with 
 
 ## Status
 
-The bleeds are not in the design. They cost tap 7 about 0.13 dB, and the trim bench on the design without them reads -18.04 dB at slow_hot, where the reference-scale search ends at 0 and tap 7 at code 0 with fault high, against the insertion gain's -18 dB. They can go in once the slow_hot trim lands on a code above 0 (see "trim: the slow corners"), or the resistor between nb and the DAC gates can be drawn in their place. port_shunt_resistance stays on the pending list until then.
+The bleeds held back while the slow_hot trim ended at code 0. The trim now lands inside the range there (scale 1, -17.34 dB in the clean-clone CI run of fb32726), so the bleeds are in the design, drawn again as above with 22.5 um of poly each and the return MIMs rebalanced (see "tap_array: line nodes heavier than the section on the extracted array"). The controller's far-end table takes the return share that they leave, 640 per mille.
 
-## Recorded attempt: gate resistor and nb capacitor
+The ports bench on the extracted array with the bleeds, one run a corner, gives the worst shunt resistance in kohm and the largest capacitance change in fF below.
 
-A second copy of the design took each DAC's gates from nb through 10 kohm of high-resistance poly (w = 0.35 um, l = 9.1 um) and put a 1 pF MIM from nb to vss in every slice, both drawn, with the node MIMs rebalanced (cr 60.35 fF inside and 17.95 fF at the ends, cf 0.2 fF lower inside). A MIM on the gates in place of the one on nb left tap 5's rp at -8.1 uS at slow_cold, because the resistor hides the gates' own capacitance from nb, which then swings with the balun's and the output stage's tails.
+| Corner | Inputs | Outputs | Largest dc_ff |
+|---|---|---|---|
+| tt | 25.2 | 10.18 | 1.58 |
+| slow_cold | 29.7 | 13.14 | 1.50 |
+| slow_hot | 28.7 | 13.06 | 1.63 |
+| fast_cold | 20.7 | 6.73 | 1.68 |
+| fast_hot | 22.1 | 6.95 | 2.10 |
 
-On the extracted array the ports bench then read every port positive at all five corners, the weakest output at 9.6 kohm (fast_hot) and 25.5, 22.3, 17.4 and 10.8 kohm at slow_cold, slow_hot, tt and fast_cold, and the small-signal chain did not move (tap 7 at code 8 -16.85 dB at tt, -17.20 dB at slow_hot). The array's own configuration passed, and settling grew by 1 to 3 ns (19.59 ns at slow_hot).
-
-The trim bench under the bench tone told otherwise. In the clean-clone CI run of that copy tap 7's trimmed gain read -16.80 dB at tt (scale 4, tap 7 at code 8) and -17.81 dB at fast_hot (scale 1, code 4), where the same tree without the gate resistors and nb capacitors read -16.20 dB (scale 6, code 8) and -16.50 dB (scale 3, code 9) in runs of the trim bench at those corners. At the same code the resistor costs about 0.6 dB of large-signal gain at tt, and the lower detector level moves the scale search two codes down, which in the model's mismatch samples at tt left one sample at scale 0 with fault. The large tone's ripple on the tail reaches the DAC gates through their gate-to-drain capacitance once the resistor lets them move, and shifts the tail current. A third copy with the nb MIMs alone and the gates back on nb read -0.08 uS (-12.3 Mohm) on 18 output ports at slow_cold and met the row at slow_hot.
-
-Neither copy is in the design. A gate MIM beside the resistor, to hold the gates at the tone's harmonics while the resistor keeps nb apart, has not been tried.
+The lowest output is tap 0, on, at every corner. The chain bench at tt gives steps of 16.80 to 18.51 ps, ripple up to 2.14 ps, isolation of 53.50 to 53.68 dB and -14.92 dB for tap 7 at code 8, with the far-end table of the earlier share.

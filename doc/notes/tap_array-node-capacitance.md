@@ -21,4 +21,21 @@ The table below gives the MIM values in fF and the node capacitance in fF at tt 
 
 Every interior node and both end return nodes hold their value within 0.6 fF with the tap off. The forward end nodes F0 and F7 stay 11 to 13 fF above 42.5 fF with the kit's smallest MIM, 2 um square (9.25 fF). The pair's input port alone shows 34.9 fF in antiphase on the schematic and the drawn wiring adds about 10 fF, so no node MIM can meet the half-section there. F0 may exceed it, but F7 may not, and a scratch chain run at tt with 11.7 fF taken off F7 narrowed the steps from 16.0 to 18.5 ps to 16.5 to 18.0 ps.
 
-The MIM share of the interior nodes, cf or cr over the off-state node capacitance, is 467 per mille forward and 715 per mille return. Runs with every MIM scaled by 0.85 and 1.15 show that the forward node moves with 684 per mille of its capacitance, because the coupling capacitor sets a third of the input port, while the return node moves with 715 per mille.
+The MIM share of the interior nodes, cf or cr over the off-state node capacitance, was 467 per mille forward and 715 per mille return. Runs with every MIM scaled by 0.85 and 1.15 show that the forward node moves with 684 per mille of its capacitance, because the coupling capacitor sets a third of the input port, while the return node moved with 715 per mille.
+
+## With the return node bleeds
+
+The bleeds of "tap: negative conductance at the return ports" sit in a row of their own under the cascode gate drivers, and their wiring loads the return nodes, rn by about 2.5 fF more than rp, because it runs further. The return MIMs were set again from the off state, with rn's MIM smaller than rp's by skew fF. The table below gives the values in fF at tt without the plate overlap (tools/node_cap.py on the extracted array).
+
+| Slice | cf | cr | skew | fp off | fn off | rp off | rn off | rp on | rn on |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 9.25 | 13.4 | 2.8 | 53.51 | 54.33 | 42.43 | 42.55 | 45.60 | 45.71 |
+| 1 | 39.9 | 55.65 | 2.6 | 84.49 | 85.36 | 85.09 | 85.00 | 88.26 | 88.16 |
+| 2 | 39.85 | 55.65 | 2.6 | 84.56 | 85.47 | 85.09 | 85.00 | 88.27 | 88.17 |
+| 3 | 39.75 | 55.65 | 2.6 | 84.44 | 85.42 | 85.09 | 85.00 | 88.28 | 88.18 |
+| 4 | 39.55 | 55.65 | 2.6 | 84.38 | 85.47 | 85.09 | 85.00 | 88.29 | 88.19 |
+| 5 | 39.5 | 55.65 | 2.6 | 84.44 | 85.55 | 85.09 | 85.00 | 88.30 | 88.20 |
+| 6 | 39.4 | 55.65 | 2.6 | 84.37 | 85.49 | 85.09 | 85.00 | 88.31 | 88.21 |
+| 7 | 9.25 | 13.4 | 2.8 | 54.16 | 55.15 | 42.43 | 42.52 | 45.66 | 45.74 |
+
+Every return node holds its target within 0.1 fF with the tap off. The forward nodes moved by about -0.05 fF, which leaves F4 and F6 on fp 0.62 and 0.63 fF under 85 fF. The MIM generator rounds sides to 10 nm, so cf moves in steps of about 0.18 fF, and the next step overshoots on fn. The return node now moves with 640 per mille of its capacitance under the 0.85 and 1.15 MIM runs (the forward one with 684), and the controller's far-end table takes that share.
