@@ -148,7 +148,7 @@ xr1    n1   b    vss sky130_fd_pr__res_high_po w=0.35 l=150 $ two units
 xs2    a    sc2  n2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the branch
 xr2    n2   b    vss sky130_fd_pr__res_high_po w=0.35 l=75 $ four units
 * the copy, 2.5 times the conductance of the array above
-xs3    a    sc3  m   vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 150 ohm against 11 kohm at code 15; one finger, since two took 60% more Newton iterations
+xs3    a    sc3  m   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm against 11 kohm at code 15; wider ones slowed Newton at fast_cold
 xrbm   m    b    vss sky130_fd_pr__res_high_po w=0.35 l=34.29 $ base, 8.75 units
 xs0m   m    sc0  m0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kohm against 120k
 xr0m   m0   b    vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 2.5 units

@@ -11,12 +11,12 @@ model core gain: tap gain table and line node transfers
 .include benches/board.spice
 .include @CONTROLS@
 
-* KLU, and plain Newton ahead of gmin stepping. On the merged array Newton
-* finds each operating point in about 35 iterations, where dynamic gmin
-* stepping took about 235 and Sparse factors each one about 1.4 times slower.
-* At the cold corners Newton gives up on every point, and gmin stepping in
-* factors of 100 then finds the same point in about a third of the time.
-.options klu gminfactor=100
+* KLU, and gmin stepping in factors of 100 from the start. Sparse factors each
+* point about 1.4 times slower. Plain Newton ahead of the stepping fails on
+* most points at the hot corners and at fast_cold, and the deck took 14, 13,
+* 38, 67 and 44 s at tt, slow_cold, slow_hot, fast_cold and fast_hot with it
+* against 18, 16, 20, 48 and 26 s without, with the same gain table.
+.options klu gminfactor=100 noopiter
 
 * Save only the nets that the control block reads. A full AC plot of the core
 * costs more than its analysis.

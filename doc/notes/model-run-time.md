@@ -43,3 +43,7 @@ The deck times before are wall seconds, which stood within a few seconds of proc
 ## 5. slow_cold
 
 At slow_cold the run now stops at the offset bench. With zq at the corner's 24 the trim comparator decides low at every level of the staircase up to +8 mV, so no trip point is found and the run fails. A diagnostic copy of the bench with a staircase of -32 to +32 mV in 2 mV steps put the trip at an offset of -11.0 mV, against -0.75 mV at zq 14. The detector's common mode at the operating point falls from 674 to 653 mV as zq moves from 14 to 24. With the other block results of that run and that offset the model trims to a spread of 0.150 dB, so the offset bench's range, not the trim, stopped the run. The offset bench's staircase now runs from -16 to +16 mV by 0.5 mV, 65 levels in 1.3 us. Run alone through the slow_cold header at zq 24 it finds -9.25 mV (comparator -9.71 mV, detector 0.46 mV), and at tt 0.25 mV as before. The comparator's offset at the detector's low common mode at slow_cold stays a design matter.
+
+## 6. core_gain at the hot corners and fast_cold
+
+The model's run at fast_cold reached 187 to 190 s in the clean-clone CI runs of fb32726 and b9ff6b3, against 3 minutes, of which the core_gain deck took 76 to 85 s. Plain Newton ahead of gmin stepping fails on most of the deck's 128 operating points at slow_hot, fast_cold and fast_hot. Run alone on the netlists of single model runs, the deck took 14, 13, 38, 67 and 44 s at tt, slow_cold, slow_hot, fast_cold and fast_hot, and with gmin stepping from the start (option noopiter) 18, 16, 20, 48 and 26 s, with a gain table equal in every printed digit. The deck now starts with gmin stepping at every corner.

@@ -18,4 +18,4 @@ At slow_cold_fast_rc (ss, 1.7 V, -20 C, resistors and capacitors low) the scale'
 
 ## Run time of the model's detector deck
 
-In the clean-clone CI run of fb32726 the model took 187 s at fast_cold against its 3 minutes. Its detector deck had grown from 33 s to 53 to 60 s at fast_cold with the new scale, while it stayed near 35 s at the other corners. The transient needed 4.9 Newton iterations a time point against 3.0 before, with the same time points and none rejected. The copy's sc3 switch was drawn as two fingers (w=8, nf=2), and the same switch as one finger of 8 um, or as 4 um, brought the deck back to 3.0 iterations a point and 32 s (the deck of the fast_cold model run, on both netlists). The switch is now one finger. The model at fast_cold then took 154 s, with the detector deck at 36 s, the same scale code 12 and a spread of 0.15 dB.
+In the clean-clone CI run of fb32726 the model took 187 s at fast_cold against its 3 minutes. Its detector deck had grown from 33 s to 53 to 60 s at fast_cold with the new scale, while it stayed near 35 s at the other corners. The transient needed 4.9 Newton iterations a time point against 3.0 before, with the same time points and none rejected. The copy's sc3 switch was drawn as two fingers (w=8, nf=2). As one finger of 8 um it brought the detector deck back to 3.0 iterations a point, but the model's offset deck at fast_cold then took 76847 iterations against 52642 (39 s against 24 s). A switch of 4 um, one finger, kept both decks at their earlier counts (detector deck 32 s, offset deck 27 s, on the netlists of the fast_cold model run), and the switch is now 4 um. In the clean-clone run of b9ff6b3 the model still took 190 s at fast_cold, because its core_gain deck took 85 s on the loaded machine. That deck now starts each operating point with gmin stepping (see "model: run time").
