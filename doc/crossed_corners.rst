@@ -122,12 +122,10 @@ that the core needs from it, as listed below.
 3. Results
 ==========
 
-The chain rows of the table below come from a run on 2026-12-22 on the
-present design (commit 5ce4ff0: 0.3 nH series input inductor and 1.35 pF
-output coupling caps, the balun and the output stage on their own gate bias,
-the wider reference scale, the binary MSB in the 100 ohm arrays and the
-low-threshold zq select switches), one run a crossing (``--bench chain
---no-locked --jobs 2``). Every other row comes from a run of every bench on
+The chain rows of the table below come from a run on 2026-12-23 on commit
+f656118 (the return node bleeds in every tap slice and the far-end table on
+their return share), one run a crossing (``--bench chain --no-locked --jobs
+2``). Every other row comes from a run of every bench on
 commit ee82170 (the same design with 1.1 pF output coupling caps), one run a
 bench and crossing (``--no-locked --jobs 2``), which printed the same figures
 to the digits shown as the run on commit 3bb9ff0 (0.9 nH inductor). The
@@ -241,31 +239,31 @@ tap array. Start-up times count from the end of the 10 ns and
      - met
    * - chain
      - slow_cold_fast_rc
-     - no step (taps 0 to 3 at code 15), ripple up to 4.79 ps, isolation 53.4 dB, tap 7 at code 8 -15.78 dB, S11 -10.79 dB (zq 3, settled 4, lq 9, lqf 1)
+     - no step (taps 1 to 3 at code 15), ripple up to 4.98 ps, isolation 53.2 dB, tap 7 at code 8 -15.95 dB, S11 -10.79 dB (zq 3, lq 9)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - slow_cold: 18.04 to 18.76 ps, 1.03 ps, -15.39 dB
      - missed (steps)
    * - chain
      - fast_hot_low_supply
-     - step 15.59 to 18.17 ps, ripple up to 3.12 ps, isolation 52.6 dB, tap 7 at code 8 -16.36 dB, S11 -11.40 dB (zq 7, settled 7, lq 7, lqf 5)
+     - step 15.33 to 17.97 ps, ripple up to 2.95 ps, isolation 52.5 dB, tap 7 at code 8 -16.60 dB, S11 -11.40 dB (zq 7, lq 7)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - fast_hot: 15.58 to 18.14 ps, 3.71 ps, -15.22 dB
      - met
    * - chain
      - res_high_cap_low
-     - step 16.43 to 17.75 ps, ripple up to 1.86 ps, isolation 53.4 dB, tap 7 at code 8 -14.86 dB, S11 -11.46 dB (zq 20, settled 20, lq 8, lqf 17)
+     - step 16.44 to 17.66 ps, ripple up to 1.78 ps, isolation 53.3 dB, tap 7 at code 8 -14.98 dB, S11 -11.46 dB (zq 20, lq 8)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - met
    * - chain
      - res_low_cap_high
-     - step 17.21 to 19.71 ps, ripple up to 3.53 ps, isolation 54.0 dB, tap 7 at code 8 -14.92 dB, S11 -11.81 dB (zq 5, settled 5, lq 28, lqf 8)
+     - step 16.89 to 19.58 ps, ripple up to 3.29 ps, isolation 53.7 dB, tap 7 at code 8 -15.06 dB, S11 -11.81 dB (zq 5, lq 28)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - missed
    * - chain
      - typical_hot_low_supply
-     - step 17.11 to 18.26 ps, ripple up to 1.78 ps, isolation 52.7 dB, tap 7 at code 8 -16.04 dB, S11 -11.67 dB (zq 15, settled 15, lq 19, lqf 15)
+     - step 16.67 to 18.20 ps, ripple up to 1.72 ps, isolation 52.5 dB, tap 7 at code 8 -16.16 dB, S11 -11.67 dB (zq 15, lq 19)
      - step 15 to 19 ps, ripple at most 5 ps, isolation at least 35 dB
      - tt: 17.23 to 18.57 ps, 2.65 ps, -14.92 dB
      - met
@@ -368,27 +366,26 @@ The chain misses at two of the five crossings, and one mismatch sample of the
 model faults at fast_hot_low_supply (section 5). Every other bench meets its
 row or working condition at every crossing.
 
-At slow_cold_fast_rc the calibration finds zq 3 (its settled divider gives 4)
-and loads both far-end codes at 1, tap 7 at code 8 sets a level of -15.78 dB
-(0.39 dB below slow_cold), and taps 0 to 3 end their searches at code 15 with
-0.93 to 1.01 mA of tail, so the steps are not measured. The DAC range of the
+At slow_cold_fast_rc the calibration finds zq 3 and lq 9, tap 7 at code 8
+sets a level of -15.95 dB, and taps 1 to 3 end their searches at code 15 (taps
+0 to 3 on commit 5ce4ff0, before the bleeds), so the steps are not measured. The DAC range of the
 low-numbered taps falls short of tap 7's level at code 8 at this crossing. The
 controller's retry lowers the level there instead (section 5), and at the codes
 that the model's trim finds the steps run 16.25 to 19.60 ps. Tap 0's group-delay ripple at
-code 15 is 4.79 ps against 5; with a 0.9 nH input inductor it was 5.39 ps
+code 14 is 4.98 ps against 5; with a 0.9 nH input inductor it was 5.39 ps
 ("balun: the input match's group delay raised tap 0's ripple" in doc/notes).
 
 At res_low_cap_high the MIM is 1.20 of nominal (cal_ref's replica) and the
-steps run 17.21 to 19.71 ps, the longest 1.14 ps above that of tt, because the
+steps run 16.89 to 19.58 ps (17.21 to 19.71 ps before the bleeds), because the
 calibration sets only the far-end terminations and leaves the line's delay
 untrimmed.
 
-At res_high_cap_low the steps run 16.43 to 17.75 ps.
+At res_high_cap_low the steps run 16.44 to 17.66 ps.
 
 At fast_hot_low_supply and typical_hot_low_supply the steps follow those of
-fast_hot and tt within 0.4 ps, while tap 7 at code 8 sets a level 1.14 and
-1.12 dB lower (-16.36 and -16.04 dB), so the lower supply moves the gain far
-more than the delay. The tap codes there (7 to 12) sit inside the DAC range.
+fast_hot and tt within 0.4 ps, while tap 7 at code 8 sets a level 1.4 and
+1.2 dB lower (-16.60 and -16.16 dB), so the lower supply moves the gain far
+more than the delay. The tap codes there (7 to 11) sit inside the DAC range.
 The worst input reflection over the band is -10.79 to -11.81 dB at the five
 crossings.
 

@@ -31,13 +31,13 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit cabada8 on
-2026-12-22 with an empty HOME (signoff 1.6c); the commits after it change
-documents, the trim decisions tool (which runs outside CI) with its unit
-tests, and the layout of the controller bench's cases, and a clean-clone run
-of 9221f8a gave the same verdicts and the same table. Its verdicts are SIGNOFF PASS for tap_array and SIGNOFF OPEN
-for tsuru_tap, whose every failed row stands in signoff/pending. The run took
-19.9 minutes on 8 cores and 103 core-minutes of user and system time.
+.ci/run` (which calls `make test`) in a clean clone of commit f656118 on
+2026-12-23 with an empty HOME (signoff 1.6c); the commits after it change
+documents and the pending list's reasons only. Its verdicts are SIGNOFF PASS
+for tap_array and SIGNOFF PASS for tsuru_tap, with every binding row met at
+the five corners and in the mismatch samples and all four planted faults
+caught. The
+run took 32.3 minutes on 8 cores and 164 core-minutes of user and system time.
 The tap array (slices, DACs and bias) is
 drawn, and every row whose bench holds it comes from its extracted netlist
 (capacitance only, with each device's fingers merged into one instance); the
@@ -50,37 +50,40 @@ and report.json.
 
 | Row | Limit | Unit | tt | Other corners and samples | From | Status |
 |---|---|---|---|---|---|---|
-| delay_step | >= 15 and <= 19 | ps | 17.23 to 18.57 | 15.58 to 18.8 | schematic | pass |
-| delay_ripple | <= 5 | ps | 0.06759 to 2.116 | 0.1955 to 3.799 | schematic | pass |
-| isolation | >= 35 | dB | 53.78 to 53.87 | 52.6 to 54.65 | schematic | pass |
-| insertion_gain | >= -18 | dB | -15.48 | -17.34 to -12.49 | schematic | pass |
-| port_cap_change | <= 4 | fF | 0.03836 to 1.615 | 0.02784 to 2.123 | schematic | pass |
-| port_shunt_resistance | >= 4.7 | kOhm | 17.81 to 596.3 | -876.6 to 630.7 | schematic | pending |
-| gain_spread | <= 0.5 | dB | 0.1855 | 0.1262 to 99 | model | pending |
-| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.0531 to 0.1699 | model | pass |
-| gain_spread_untrimmed | <= 0.5 | dB | 0.7943 | 0.115 to 1.347 | model | printed (stretch) |
-| model_agreement | <= 1 | ps | 0.001 to 0.0827 | 0.0017 to 0.0953 | model | pass |
-| function_typical | >= 15 and <= 19 | ps | 16.89 to 18.04 | - | schematic | pass |
-| function | <= 1 | LSB | 0 | 0 to 99 | schematic | pending |
+| delay_step | >= 15 and <= 19 | ps | 16.8 to 18.51 | 15.11 to 18.85 | schematic | pass |
+| delay_ripple | <= 5 | ps | 0.1442 to 2.144 | 0.155 to 4.007 | schematic | pass |
+| isolation | >= 35 | dB | 53.49 to 53.68 | 52.31 to 54.41 | schematic | pass |
+| insertion_gain | >= -18 | dB | -15.47 | -17.31 to -11.31 | schematic | pass |
+| port_cap_change | <= 4 | fF | 0.03817 to 1.575 | 0.02788 to 2.096 | schematic | pass |
+| port_shunt_resistance | >= 4.7 | kOhm | 10.18 to 28.12 | 6.731 to 35.11 | schematic | pass |
+| gain_spread | <= 0.5 | dB | 0.1523 | 0.1265 to 0.2027 | model | pass |
+| gain_spread_mismatch | <= 0.5 | dB | not measured | 0.1114 to 0.2099 | model | pass |
+| gain_spread_untrimmed | <= 0.5 | dB | 0.671 | 0.1825 to 1.244 | model | printed (stretch) |
+| model_agreement | <= 1 | ps | 0.0011 to 0.0962 | 0.0016 to 0.1264 | model | pass |
+| function_typical | >= 15 and <= 19 | ps | 16.67 to 18.04 | - | schematic | pass |
+| function | <= 1 | LSB | 0 | 0 to 1 | schematic | pass |
 | power | <= 60 | mW | 44.92 | - | schematic | pass |
 | settling | <= 20 | ns | 12.33 | 8.809 to 18.59 | schematic | printed (stretch) |
-| startup | <= 10 | us | 0.3088 to 3.687 | 0 to 8.813 | schematic | pass |
+| startup | <= 10 | us | 0.3088 to 3.685 | 0 to 8.812 | schematic | pass |
 | stability | >= 3 | dB | 5.557 | 5.083 to 5.958 | schematic | pass |
 | logic_bench | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | logic_reset | <= 0 |  | 0 | - | RTL in Icarus | pass |
 | flow_routing | <= 0 |  | 0 | - | OpenROAD flow | pass |
-| flow_slack | >= 0 | ns | 0.131 to 14.07 | - | OpenROAD flow | pass |
+| flow_slack | >= 0 | ns | 0.093 to 13.73 | - | OpenROAD flow | pass |
 
 The calibration and trim run once, after rst_n is released. Every figure holds
 at the supply and temperature of that start-up, and a reset repeats both after
 either has moved.
 
-Rows marked pending stand in signoff/pending with their reasons. The start-up
-trim works from power-up at tt (zq 13, lq 19, reference scale 5, code_error 0,
--15.48 dB), at slow_cold (zq 19, scale 3, -16.13 dB), at slow_hot (zq 22,
-scale 1, -17.34 dB) and at fast_hot (scale 3, -15.82 dB). It raises fault at
-fast_cold, where the chain's gain at a fixed code is 4.6 dB above tt and the
-scale search ends at 15 (C2). The trim bench runs without device bypass. The
+No signoff row is pending. signoff/pending lists the parts of the
+specification and the crossed-corner findings that stay open, with their
+reasons. The start-up trim works from power-up at every corner: at tt (zq 13,
+lq 19, reference scale 5, code_error 0, -15.47 dB), at slow_cold (zq 19, scale
+3, -16.02 dB), at slow_hot (zq 22, scale 1, code_error 1, -17.31 dB), at
+fast_cold (zq 4, scale 12, -11.31 dB) and at fast_hot (zq 7, scale 3,
+-15.80 dB). At fast_cold the chain's gain at a fixed code
+lies 4.6 dB above tt (C2), which the upper half of the reference scale now
+reaches. The trim bench runs without device bypass. The
 chain bench calibrates itself at every corner, finds codes inside their ranges
 everywhere (zq 4 to 22 and lq 7 to 29) with the zq search on the code of its
 settled divider, and meets the step, ripple and isolation rows at every
@@ -88,32 +91,36 @@ corner. Its worst input reflection over 3.1 to 4.8 GHz is -11.18 dB at
 fast_cold and -11.54 to -11.79 dB at the other corners. The model decides
 against the bench reference read from the circuit at every scale code, on the
 chain's gain under the bench tone and with its noise from .noise at the
-corner; it trims tt, slow_cold, slow_hot and fast_hot to a spread of 0.13 to
-0.19 dB and its ten mismatch samples at tt to 0.05 to 0.17 dB, and its scale
-search ends at 15 at fast_cold with fault, as the trim bench's does. At the
-two low-supply hot crossings (tt and ff at 1.7 V and 85 C) the trim ended with
-code_error 0 at -16.73 dB (tt, on commit ee82170, before the output stage's
-larger coupling caps) and -16.75 dB (ff, on 5ce4ff0), both with the
-controller's earlier three quiet cycles and not rerun since (crossed-corner
-tool, outside CI; see doc/crossed_corners.rst). The trim decisions bench
-(outside CI, maximum step 9.5 ps, design of 4080441) finds every scale, tap 7
-and probe decision of the trim in agreement with the comparator's reading of
-the settled detector at tt, slow_cold, slow_hot, fast_cold and fast_hot; see the note "trim: scale decisions on an
-unsettled detector at slow_hot". The drawn array alone passes its own
+corner; it trims the five corners to a spread of 0.13 to 0.20 dB and its ten
+mismatch samples at tt to 0.11 to 0.21 dB. Before the return node bleeds, its
+first pass at fast_cold ran tap 3 out at code 15, and the retry lowered the
+scale one code and trimmed every tap again (see the note "trim: reference
+scale too short for fast_cold"). At the five crossed corners (outside CI,
+crossed-corner tool; see doc/crossed_corners.rst) the trim bench ends with
+code_error 0 and -15.35 to -16.99 dB, and the model trims each crossing to 0.10
+to 0.16 dB (both before the bleeds, on commits d9aac7e and ce263b6) and 49 of its 50 mismatch samples to 0.06 to 0.25 dB. The delay
+steps exceed 19 ps at two crossings (chain bench on f656118), and one mismatch sample faults at
+fast_hot_low_supply (crossed_chain and crossed_mismatch in signoff/pending).
+The trim decisions bench (outside CI, maximum step 9.5 ps, design of 4080441,
+before the longer reference scale, and not rerun since) finds every scale,
+tap 7 and probe decision of the trim in agreement with the comparator's
+reading of the settled detector at tt, slow_cold, slow_hot and fast_hot; see
+the note "trim: scale decisions on an unsettled detector at slow_hot". The drawn array alone passes its own
 configuration, signoff/tap_array.toml (DRC in KLayout and Magic, LVS,
-extraction, and a port capacitance change of at most 2.34 fF).
+extraction, and a port capacitance change of at most 2.33 fF).
 
 The trim and model benches took the run times below in that run, each on one
 core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 12.9 | 13.7 | 12.1 | 13.3 | 11.1 |
-| Model run time (min) | 2.2 | 2.0 | 2.4 | 2.5 | 2.1 |
+| Trim run time (min) | 16.9 | 18.2 | 17.3 | 18.5 | 15.2 |
+| Model run time (min) | 2.2 | 2.2 | 2.6 | 2.9 | 2.3 |
 
-The ten mismatch samples of the model took 1.7 to 2.1 minutes each. The run
+The ten mismatch samples of the model took 1.9 to 2.3 minutes each. The run
 is inside its 60 minutes on 8 cores and its 200 core-minutes, every trim run
-inside its 20 minutes and every model run inside its 3 minutes. The clean-clone
+inside its 20 minutes and every model run inside its 3 minutes, the model at
+fast_cold with 5 s to spare. The clean-clone
 run of 5ce4ff0, on the machine of an earlier session, took 305 core-minutes
 with trim runs of 32.9 to 39.4 minutes for a shorter tone (1.8 us against
 2.3 us), so these times depend on the machine that runs them.
@@ -175,7 +182,7 @@ Each block is one SPICE subcircuit in cells/, and the controller is in rtl/.
 |---|---|---|
 | balun | cells/balun.spice | cascoded CG/CS balun with low-threshold cascodes, 1.6 mA on the CG side, a series input inductor for the 50 ohm match, zq-coded back terminations |
 | line | cells/line.spice | seven 0.85 nH sections with 2.14 ohm in series, one side of one line |
-| tap | cells/tap.spice | always-biased pair, four low-threshold steering cascodes, vcas-supplied gate drivers with 0.5 pF decoupling, node MIMs |
+| tap | cells/tap.spice | always-biased pair, four low-threshold steering cascodes, vcas-supplied gate drivers with 0.5 pF decoupling, node MIMs, 25 kohm return node bleeds to vdd |
 | tap_dac | cells/tap_dac.spice | graded base and fifteen 50 uA LSB units as separate instances |
 | bias | cells/bias.spice | constant-gm core with a zq-coded resistor, start-up, vgp and vcas, bias-good |
 | parray_up, parray_dn | cells/parray_*.spice | 5-bit poly arrays, conductance 0.75 + 0.018 code of nominal |
