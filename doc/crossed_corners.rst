@@ -133,8 +133,11 @@ chain's figures at the nearest locked corner come from the clean-clone CI run
 of 3bb9ff0 and were not rerun here. The detector rows come from a run on
 2026-12-23 on commit d9aac7e (the reference scale with its upper half at 3.5
 times the conductance), one run a crossing (``--bench detector --no-locked
---jobs 2``). The figures come from the schematic blocks plus the extracted
-tap array. Start-up times count from the end of the 10 ns and
+--jobs 2``). The strongarm, cal_ref, loop, startup and power rows come from a
+rerun on 2026-12-23 on commit b496d95 (``--no-locked --jobs 1``), which
+printed the same figures to the digits shown as the run on ee82170 but for
+start-up times within 4 ns. The figures come from the schematic blocks plus
+the extracted tap array. Start-up times count from the end of the 10 ns and
 100 us supply ramps.
 
 .. list-table::
@@ -299,31 +302,31 @@ tap array. Start-up times count from the end of the 10 ns and
      - met
    * - startup
      - slow_cold_fast_rc
-     - 0 to 0.3432 us
+     - 0 to 0.345 us
      - at most 10 us
      - not run
      - met
    * - startup
      - fast_hot_low_supply
-     - 0 to 0.1978 us
+     - 0 to 0.2017 us
      - at most 10 us
      - not run
      - met
    * - startup
      - res_high_cap_low
-     - 0.3221 to 3.631 us
+     - 0.321 to 3.631 us
      - at most 10 us
      - not run
      - met
    * - startup
      - res_low_cap_high
-     - 0.2858 to 3.792 us
+     - 0.2845 to 3.788 us
      - at most 10 us
      - not run
      - met
    * - startup
      - typical_hot_low_supply
-     - 0 to 0.2986 us
+     - 0 to 0.2963 us
      - at most 10 us
      - not run
      - met
