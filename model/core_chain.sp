@@ -10,12 +10,8 @@ model core chain: transfer of every tap at the model's trimmed codes
 .include benches/board.spice
 .include @CONTROLS@
 
-* KLU, and plain Newton ahead of gmin stepping. On the merged array Newton
-* finds each operating point in about 35 iterations, where dynamic gmin
-* stepping took about 235 and Sparse factors each one about 1.4 times slower.
-* At the cold corners Newton gives up on every point, and gmin stepping in
-* factors of 100 then finds the same point in about a third of the time.
-.options klu gminfactor=100
+* as in core_gain.sp, so that both decks reach the same operating point
+.options klu gminfactor=100 noopiter
 
 * Save only the nets that the control block reads. A full AC plot of the core
 * costs more than its analysis.

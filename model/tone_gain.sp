@@ -14,7 +14,7 @@ model tone gain: the chain's gain under the bench tone
 .include @CONTROLS@
 
 * as in core_gain.sp
-.options klu gminfactor=100
+.options klu gminfactor=100 noopiter
 
 .save v(out_p) v(out_n)
 

@@ -47,3 +47,5 @@ At slow_cold the run now stops at the offset bench. With zq at the corner's 24 t
 ## 6. core_gain at the hot corners and fast_cold
 
 The model's run at fast_cold reached 187 to 190 s in the clean-clone CI runs of fb32726 and b9ff6b3, against 3 minutes, of which the core_gain deck took 76 to 85 s. Plain Newton ahead of gmin stepping fails on most of the deck's 128 operating points at slow_hot, fast_cold and fast_hot. Run alone on the netlists of single model runs, the deck took 14, 13, 38, 67 and 44 s at tt, slow_cold, slow_hot, fast_cold and fast_hot, and with gmin stepping from the start (option noopiter) 18, 16, 20, 48 and 26 s, with a gain table equal in every printed digit. The deck now starts with gmin stepping at every corner.
+
+The tone_gain and core_chain decks check their small-signal gain of tap 7 against the table within 0.002 dB, and they first kept plain Newton. In the model's run at res_high_cap_low, mismatch sample 5 (crossed-corner tool on commit 534a8c4), tone_gain then read -15.1057 dB against the table's -15.1078 dB, because the two starts settle on operating points that differ within the solver's tolerance, and the run failed. With gmin stepping from the start in all three decks the same deck read -15.1078 dB.
