@@ -374,7 +374,7 @@ sets a level of -15.95 dB, and taps 1 to 3 end their searches at code 15 (taps
 0 to 3 on commit 5ce4ff0, before the bleeds), so the steps are not measured. The DAC range of the
 low-numbered taps falls short of tap 7's level at code 8 at this crossing. The
 controller's retry lowers the level there instead (section 5), and at the codes
-that the model's trim finds the steps run 16.25 to 19.60 ps. Tap 0's group-delay ripple at
+that the model's trim finds the steps run 15.98 to 19.49 ps. Tap 0's group-delay ripple at
 code 14 is 4.98 ps against 5; with a 0.9 nH input inductor it was 5.39 ps
 ("balun: the input match's group delay raised tap 0's ripple" in doc/notes).
 
@@ -443,20 +443,23 @@ insertion gain after the trim.
      - met
 
 The model bench ran at each crossing with its ten mismatch samples as well
-(``--bench model``), at res_high_cap_low and res_low_cap_high on commit
-d9aac7e and at the other three on ce263b6. Without mismatch it trims every
-crossing to a spread of 0.10 to 0.16 dB. At slow_cold_fast_rc the first pass
-runs tap 3 out at code 15 and the retry lowers the scale to 2, after which tap 7
-ends at code 1 and taps 0 to 3 at code 10. Of the 50 mismatch samples, 49 trim
-to 0.06 to 0.25 dB. Sample 5 at fast_hot_low_supply, whose detector and
-comparator offset is -5.3 mV, leaves tap 7 below the reference at scale code 0
-even at DAC code 15, so every tap ends at code 15 with fault. Mismatch is
-specified at the typical corner only, and the case stands in the pending list
-as crossed_mismatch.
+(``--bench model``), first on commits d9aac7e and ce263b6 and again on the
+design with the return node bleeds (commit 534a8c4, and 5dc34e3 at
+res_high_cap_low, where one sample of 534a8c4 failed the model's own gain
+check; see "model: run time"). The figures below are those of the second run.
+Without mismatch it trims every crossing to a spread of 0.09 to 0.21 dB. At
+slow_cold_fast_rc the first pass runs a tap out at code 15 and the retry lowers
+the scale to 2, after which tap 7 ends at code 2 and taps 0 to 3 at codes 10
+and 11. Of the 50 mismatch samples, 49 trim to 0.04 to 0.30 dB. Sample 5 at
+fast_hot_low_supply, whose detector and comparator offset was -5.3 mV in the
+first run, leaves tap 7 below the reference at scale code 0 even at DAC code
+15, so every tap ends at code 15 with fault. Mismatch is specified at the
+typical corner only, and the case stands in the pending list as
+crossed_mismatch.
 
-The model's chain run at the trimmed codes gives steps of 16.25 to 19.60 ps at
-slow_cold_fast_rc, where tap 7's low code adds to its own delay, and 17.43 to
-19.75 ps at res_low_cap_high. Both exceed 19 ps, as listed under crossed_chain.
+The model's chain run at the trimmed codes gives steps of 15.98 to 19.49 ps at
+slow_cold_fast_rc, where tap 7's low code adds to its own delay, and 16.85 to
+19.65 ps at res_low_cap_high. Both exceed 19 ps, as listed under crossed_chain.
 
 6. Run times
 ============
@@ -466,7 +469,7 @@ The run of all benches on 2026-12-22 took 31 minutes of wall time on a shared
 shared it. The table below gives the time of one run of each bench in it,
 least and most over the five crossings. The trim took 935 to 1191 s at
 the five crossings in its runs of 2026-12-23, and the model, with its ten
-mismatch samples, 273 to 608 s, while other runs shared the machine.
+mismatch samples, 257 to 608 s, while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -97,8 +97,9 @@ first pass at fast_cold ran tap 3 out at code 15, and the retry lowered the
 scale one code and trimmed every tap again (see the note "trim: reference
 scale too short for fast_cold"). At the five crossed corners (outside CI,
 crossed-corner tool; see doc/crossed_corners.rst) the trim bench ends with
-code_error 0 and -15.35 to -16.99 dB, and the model trims each crossing to 0.10
-to 0.16 dB (both before the bleeds, on commits d9aac7e and ce263b6) and 49 of its 50 mismatch samples to 0.06 to 0.25 dB. The delay
+code_error 0 and -15.35 to -16.99 dB (commit d9aac7e, before the bleeds), and
+the model trims each crossing to 0.09 to 0.21 dB and 49 of its 50 mismatch
+samples to 0.04 to 0.30 dB (commits 534a8c4 and 5dc34e3). The delay
 steps exceed 19 ps at two crossings (chain bench on f656118), and one mismatch sample faults at
 fast_hot_low_supply (crossed_chain and crossed_mismatch in signoff/pending).
 The trim decisions bench (outside CI, maximum step 9.5 ps, design of 4080441,
