@@ -31,13 +31,14 @@ decides the detector against the replica at one common mode.
 ## 1. Results
 
 The table below holds the figures of the last whole sign-off run, `bash
-.ci/run` (which calls `make test`) in a clean clone of commit f656118 on
+.ci/run` (which calls `make test`) in a clean clone of commit 5dc34e3 on
 2026-12-23 with an empty HOME (signoff 1.6c); the commits after it change
-documents and the pending list's reasons only. Its verdicts are SIGNOFF PASS
+documents and the pending list's reasons only, and the run of f656118, before
+the model's check decks moved to gmin stepping, gave the same table. Its verdicts are SIGNOFF PASS
 for tap_array and SIGNOFF PASS for tsuru_tap, with every binding row met at
 the five corners and in the mismatch samples and all four planted faults
 caught. The
-run took 32.3 minutes on 8 cores and 164 core-minutes of user and system time.
+run took 30.0 minutes on 8 cores and 140 core-minutes of user and system time.
 The tap array (slices, DACs and bias) is
 drawn, and every row whose bench holds it comes from its extracted netlist
 (capacitance only, with each device's fingers merged into one instance); the
@@ -115,13 +116,12 @@ core while the other benches shared the machine.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Trim run time (min) | 16.9 | 18.2 | 17.3 | 18.5 | 15.2 |
-| Model run time (min) | 2.2 | 2.2 | 2.6 | 2.9 | 2.3 |
+| Trim run time (min) | 15.8 | 16.3 | 15.0 | 16.0 | 13.8 |
+| Model run time (min) | 2.8 | 2.5 | 2.8 | 2.4 | 2.0 |
 
-The ten mismatch samples of the model took 1.9 to 2.3 minutes each. The run
+The ten mismatch samples of the model took 1.7 to 1.9 minutes each. The run
 is inside its 60 minutes on 8 cores and its 200 core-minutes, every trim run
-inside its 20 minutes and every model run inside its 3 minutes, the model at
-fast_cold with 5 s to spare. The clean-clone
+inside its 20 minutes and every model run inside its 3 minutes. The clean-clone
 run of 5ce4ff0, on the machine of an earlier session, took 305 core-minutes
 with trim runs of 32.9 to 39.4 minutes for a shorter tone (1.8 us against
 2.3 us), so these times depend on the machine that runs them.
