@@ -171,14 +171,19 @@ def test_trim_reads_the_table(binary, tmp_path):
     assert scales == [9, 7]
 
 
+def trim_with_tap_7_moved(binary, folder, shift_db):
+    """Gain table with tap 7 shifted, and the bench's output and figures on it."""
+    offsets = list(OFFSETS_DB)
+    offsets[7] += shift_db
+    gain = linear_table(offsets)
+    status, output = run(binary, write(folder, gain))
+    assert status == 0, output
+    return gain, output, mm.parse_bench(output)
+
+
 def test_scale_follows_tap_7(binary, tmp_path):
     # tap 7 0.3 dB above the rest raises the reference two steps, and every tap follows it
-    offsets = list(OFFSETS_DB)
-    offsets[7] += 0.3
-    gain = linear_table(offsets)
-    status, output = run(binary, write(tmp_path, gain))
-    assert status == 0, output
-    bench = mm.parse_bench(output)
+    gain, output, bench = trim_with_tap_7_moved(binary, tmp_path, 0.3)
     scale, codes = expected_trim(gain)
     assert (scale, codes) == (11, [11, 9, 11, 10, 12, 10, 11, 9])
     assert printed_scale(output) == scale
@@ -214,12 +219,7 @@ def test_detector_curve_from_its_no_tone_point(binary, tmp_path):
 
 @pytest.mark.parametrize("shift_db, scale", [(3.0, 15), (-20.0, 0)])
 def test_tap_7_beyond_an_end_of_the_scale_raises_fault(binary, tmp_path, shift_db, scale):
-    offsets = list(OFFSETS_DB)
-    offsets[7] += shift_db
-    gain = linear_table(offsets)
-    status, output = run(binary, write(tmp_path, gain))
-    assert status == 0, output
-    bench = mm.parse_bench(output)
+    gain, output, bench = trim_with_tap_7_moved(binary, tmp_path, shift_db)
     assert expected_trim(gain)[0] == scale
     assert printed_scale(output) == scale
     assert bench["codes"][7] == (0 if scale == 15 else 15)
@@ -229,12 +229,7 @@ def test_tap_7_beyond_an_end_of_the_scale_raises_fault(binary, tmp_path, shift_d
 
 def test_scale_at_its_end_trims_where_tap_7_reaches(binary, tmp_path):
     # tap 7 2 dB up: above every reference at code 10, yet code 4 meets the top one
-    offsets = list(OFFSETS_DB)
-    offsets[7] += 2.0
-    gain = linear_table(offsets)
-    status, output = run(binary, write(tmp_path, gain))
-    assert status == 0, output
-    bench = mm.parse_bench(output)
+    gain, output, bench = trim_with_tap_7_moved(binary, tmp_path, 2.0)
     scale, codes = expected_trim(gain)
     assert scale == 15 and codes[7] == 4
     assert (printed_scale(output), bench["codes"]) == (scale, codes)
