@@ -33,7 +33,8 @@ decides the detector against the replica at one common mode.
 The table below holds the figures of the last whole sign-off run, `bash
 .ci/run` (which calls `make test`) in a clean clone of commit 5dc34e3 on
 2026-12-23 with an empty HOME (signoff 1.6c); the commits after it change
-documents and the pending list's reasons only, and the run of f656118, before
+documents, the pending list's reasons and the layout of three unit tests
+only, and the run of f656118, before
 the model's check decks moved to gmin stepping, gave the same table. Its verdicts are SIGNOFF PASS
 for tap_array and SIGNOFF PASS for tsuru_tap, with every binding row met at
 the five corners and in the mismatch samples and all four planted faults
